@@ -1,0 +1,211 @@
+.. ------------------------------------------------------------------
+.. design_review.rst  project review table of the plan's findings
+.. ------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Findings of the plan's review
+===============================
+
+This table holds one row for each finding of the design review of the
+architecture plan, R1 to R8. Each row gives the failing case in brief, its
+severity, the fix that the plan took, and the test or run that covers it. The
+rows keep the review's order, which is by severity.
+
+The repository so far builds the SKY130 kit table, the transistor drawer,
+``mirror`` and ``guard_ring``, together with the mirror testbench. No OTA
+schematic, no ``diff_pair`` and no SG13G2 kit exist yet. R1 to R7 concern the
+OTA and R8 concerns ``diff_pair``, so no finding is covered yet. Each covering
+entry reads "open, issue to come" and names the run that is planned for it.
+
+The findings and their covering runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - R1
+     - high
+     - The pseudo-resistor does not keep the quasi-floating gate at M11's
+       level. On SKY130 the junction leakage of a minimum-size device sets
+       the node. On SG13G2 the gate tunnelling current of M9 pulls the gate
+       down until the folding sources starve.
+     - A PMOS pseudo-resistor sits in an n-well of its own, tied to the M11
+       side. On SG13G2 its resistance times M9's gate current stays below
+       5 mV at ss_cold, through a replica-biased gate or a small M9 gate
+       area. The binding row ``qfg_bias`` keeps the gate within 10 mV of
+       M11's gate at every corner and sample.
+     - Open, issue to come. Planned run is the quiescent testbench
+       ``qfg_error_mv`` at seven corners and 40 samples, on the schematic
+       first.
+   * - R2
+     - high
+     - Wider followers cannot change the supply current, because each
+       folding node sinks a fixed 2 IB. A floor row on the current passes
+       with and without the fault, so ``fvf_widened`` would go uncaught.
+     - The floor row is removed. The ``spec:supply_current`` entry stays and
+       is listed as a miss with its derivation. Further entries go to rows
+       that the fault does move, such as GBW, once every corner confirms
+       them.
+     - Open, issue to come. Planned run is ``fvf_widened`` on the schematic
+       on both kits, all rows, seven corners.
+   * - R3
+     - high
+     - Joining the plates of C_BAT makes α equal to 1 and raises M9's gate
+       to V_DD − V_SG5, so the class AB boost grows rather than vanishing.
+       On SG13G2 M9 then draws far more current than the budget allows.
+     - The three required entries of ``cbat_short`` stay, and one that does
+       not flip is listed as a miss with the simulated figures. A
+       ``spec:supply_current`` entry is added where it flips. The new fault
+       ``qfg_tied`` sets α to 0 and shows the slew falling toward
+       2 IB/C_L.
+     - Open, issue to come. Planned run is ``cbat_short`` and ``qfg_tied``
+       on the schematic on both kits, before their entries are written.
+   * - R4
+     - high
+     - The input window was worked at ss_cold only and left out M3's
+       saturation bound. Its width is about M5's threshold. On SG13G2 one
+       sizing had no common point across ss −40 °C, tt and ff 125 °C, and
+       at ff 125 °C the pair current rose above M9's current and starved
+       the folding branch. Neither the slew step nor the settling step
+       fits.
+     - Both bounds are tabulated at seven corners with body effect, and no
+       low-threshold shunt is used. The input pair current stays below
+       0.7 × 2 IB at both ends of each step, and the project's own row
+       ``pair_current`` bounds it. The step end points are written in the
+       deck. Thick-oxide shunts, a level shift to M5's gate and bulk-tied
+       followers are the named remedies.
+     - Open, issue to come. Planned runs are the window table from
+       ``sizing.py`` at seven corners and the step testbench on the
+       schematic at ss_cold and ff_hot on both kits.
+   * - R5
+     - high
+     - The slew budget assumed the full overdrive of M6. M6 always keeps
+       IB/n, so its gate moves only by a small release swing, and the
+       rising slew stays below 4 V/us on both kits. Sizing M6 for slew
+       instead lowers the top of the window.
+     - The slew is budgeted from the release swing, which ``sizing.py``
+       prints beside equation (5) of the first reference. Slew and window
+       are closed together at ss_cold and 125 °C, through a larger n,
+       strong-inversion shunts with bulk-tied followers, or IB = 6 uA
+       within the current budget.
+     - Open, issue to come. Planned run is the release-swing prediction of
+       ``sizing.py`` against the step testbench at seven corners.
+   * - R6
+     - medium
+     - The 10% to 90% reading on a 0.4 V step is capped by the GBW. At
+       3 MHz and 60° of phase margin it stays under 4 V/us however fast
+       the output slews.
+     - The aims are set on the measured reading at every corner, with a GBW
+       of at least 4.5 MHz and a true slew of at least 6 V/us. ``sizing.py``
+       predicts the reading from GBW, phase margin and slew. The 10% to 90%
+       measurement stays.
+     - Open, issue to come. Planned run is the reading predicted by
+       ``sizing.py`` against the step testbench at one point, within 10%.
+   * - R7
+     - medium
+     - Below the pseudo-resistor's corner C_BAT is open and the DC gain
+       falls to 2 gm1 R_out. The corner moves from below a millihertz at
+       ss_cold to above a kilohertz at ff_hot, so a low-frequency reading
+       means different things at different corners. On SG13G2 at
+       ff 125 °C the planned output stacks fall short of 60 dB.
+     - ``dc_gain_db`` is read at 1 uHz at every corner. The SG13G2 output
+       stacks are sized for an R_out of at least 7 MΩ at ff_hot, about
+       4/2 um, and the folding-node pole is checked again afterwards.
+     - Open, issue to come. Planned run is the loop testbench at 1 uHz on
+       the schematic at seven corners.
+   * - R8
+     - medium
+     - ``diff_pair`` could not draw the OTA's input devices. M1 and M2 have
+       separate sources, so an ABBA row on shared diffusion joins the two
+       FVF nodes. An end dummy that shares a drain is not reduced by LVS,
+       so the schematic must carry it.
+     - A split-source form breaks the diffusion between devices on
+       different source nets and draws M1 to M4 as one common-centroid quad
+       with two centroid groups. Every dummy that does not reduce is listed
+       in the subcircuit.
+     - Open, issue to come. Planned run is the split-source quad test cell
+       through ``signoff`` LVS on both kits.
+
+2 Cases of the second review
+============================
+
+The second review of the plan, filed as issue 8, raised three cases from the
+plan and the specification alone. Cases 1 and 2 have not been simulated,
+because the OTA, its power-up path and the split-source form of ``diff_pair``
+do not exist yet. Their rules go into the description of the part, and each
+is listed in ``signoff/pending`` under the configuration or library item that
+it belongs to. Case 1 belongs to the OTA configurations and case 2 to
+``diff_pair``.
+
+Case 3 holds for the plan, and the transistor drawer already handles it. The
+drawer gives each finger its source and drain sides in turn and breaks the
+diffusion wherever the shared side would have to serve two unlike nets. The
+SKY130 test cells ``row_n_abab`` and ``row_p_abab`` draw a common-source ABAB
+row, and ``row_n_abba`` an ABBA row, and all three pass the DRC and LVS of
+``signoff run signoff/primitives_sky130.toml``. The unit test
+``test_row_abab_breaks_the_diffusion`` counts four diffusion islands in the
+ABAB row. ``diff_pair`` itself comes in a later issue and draws through the
+same walk.
+
+The cases and the rules that the parts must follow when built are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 29 18 10 38
+
+   * - Case
+     - Case in brief
+     - Applies to
+     - Status
+     - Rule for the part when built
+   * - 1
+     - At power-up from all nodes at 0 V, C_BAT carries the rise of M5's
+       gate onto M9's gate, which lands well below M11's level and leaves
+       M9 and M10 nearly off. Only the pseudo-resistor pulls the gate back,
+       with a time constant far longer than any testbench at ss_cold. Every
+       testbench starts from an operating point with the gate already at
+       M11's level, so no row sees it.
+     - Quasi-floating gates and power-up path of the OTA, on both kits.
+       The architecture plan, sections 4.2 and 5.
+     - Not built yet.
+     - A supply-ramp testbench starts from all nodes at 0 V, with gmin well
+       below the pseudo-resistor's conductance. A power-up path brings each
+       quasi-floating gate to M11's level within a bounded time. The ramp
+       is a binding row of the project's own configuration at every corner.
+   * - 2
+     - The SG13G2 window assumes each follower's bulk at its source, so M3
+       and M4 need wells on two different FVF nodes. The planned quad
+       breaks the diffusion between source nets but not the n-well, so
+       tying both bulks to source joins the FVF nodes. Moving only the
+       followers to wells of their own loses the quad and leaves body bias
+       on M1 and M2. The pair current then drops and follows the input
+       level, and ``pair_current`` has no lower limit to see it.
+     - Split-source form of ``diff_pair`` and the OTA's input quad, M1 to
+       M4. The architecture plan, sections 3.3, 4.1 and 4.2.
+     - Not built yet.
+     - Each input device shares one n-well with the follower on its source
+       net, and that well is tied to that source. The wells of the two nets
+       are interleaved as ABBA, with one centroid group for each well.
+   * - 3
+     - In the common-source form, ABAB puts a B finger between two A
+       fingers on shared diffusion. The diffusion between the second and
+       third fingers serves both devices. Made a drain, it joins the two
+       drains, and made a source, it leaves that B finger without a drain.
+       The layout is DRC clean and LVS runs only on an ABBA pair, so the
+       signed-off library could return a shorted pair.
+     - Common-source form of ``diff_pair`` with pattern ABAB, and the LVS
+       cells of the primitive configurations. The architecture plan,
+       sections 3.3 and 7.
+     - Already handled in the drawer.
+     - The ABAB pair breaks the diffusion between unlike drains or draws
+       two fingers per letter. LVS runs on one cell of every supported
+       pattern and form on each kit.

@@ -1,0 +1,9 @@
+# ----------------------------------------------------------------------------
+# __init__.py  public names of the onager library
+# ----------------------------------------------------------------------------
+
+from .cell import Cell
+from .kit import Kit, OnagerError
+from .primitives import guard_ring, mirror, transistors
+
+__all__ = ["Cell", "Kit", "OnagerError", "guard_ring", "mirror", "transistors"]

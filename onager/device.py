@@ -1,0 +1,374 @@
+# ----------------------------------------------------------------------------
+# device.py  finger rows, contacts, straps and Metal2 buses
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .cell import Instance
+from .kit import OnagerError
+
+
+@dataclass
+class Finger:
+    group: str
+    gate: str
+    source: str
+    drain: str | None = None
+    dummy: bool = False
+
+
+@dataclass
+class Strap:
+    net: str
+    x: int
+    channel: int
+
+
+@dataclass
+class Placed:
+    finger: Finger
+    drain: str
+    source: str
+    x: int
+    y: int
+
+
+@dataclass
+class Array:
+    """What the drawer leaves for the primitive."""
+
+    buses: dict = field(default_factory=dict)
+    placed: list = field(default_factory=list)
+    core: db.Box = None
+
+
+# ----------------------------------------------------------------------------
+# Argument checks
+# ----------------------------------------------------------------------------
+
+def check_size(kit, device, w, l):
+    for name, value, least in (("w", w, device.w_min), ("l", l, device.l_min)):
+        what = "finger width" if name == "w" else "gate length"
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise OnagerError(f"{name}: {value!r} is not a number; give the {what} in um, at least {least.value}")
+        if value < least.value - 1e-9:
+            raise OnagerError(f"{name}: {value} um is below the minimum {what} of {device.name}, "
+                              f"{least.value} um ({least.name}); give {name} >= {least.value}")
+        if not kit.on_grid(value):
+            raise OnagerError(f"{name}: {value} um is off the {kit.grid / 1000:g} um grid of {kit.name}; "
+                              f"give a multiple of {kit.grid / 1000:g}")
+
+
+# ----------------------------------------------------------------------------
+# Diffusion walk
+# ----------------------------------------------------------------------------
+
+def walk(fingers):
+    """Give each finger its left and right diffusion nets, breaking the diffusion where one side can't serve both.
+
+    A dummy with no drain takes its neighbour's net on the inner side and its source on the outer side.
+    Returns islands, each a list of (finger, left net, right net).
+    """
+    islands, island, left = [], [], None
+    for index, finger in enumerate(fingers):
+        if finger.dummy and finger.drain is None:
+            if left is None:
+                following = fingers[index + 1] if index + 1 < len(fingers) else finger
+                left, right = finger.source, following.source
+            else:
+                # A closing dummy beside a drain would leak into it: turn the island round where that helps
+                turned = orient([item[0] for item in island], island[0][0].drain) if island else None
+                if left != finger.source and not island[0][0].dummy and turned and turned[-1][2] == finger.source:
+                    island = turned
+                    left = finger.source
+                right = finger.source
+            island.append((finger, left, right))
+            left = right
+            continue
+
+        if left is None or left not in (finger.source, finger.drain):
+            if island:
+                islands.append(island)
+            island, left = [], finger.source
+        right = finger.drain if left == finger.source else finger.source
+        island.append((finger, left, right))
+        left = right
+    if island:
+        islands.append(island)
+    return islands
+
+
+def orient(fingers, left):
+    """The fingers of one island from a given first net, or None where the diffusion would have to break."""
+    result = []
+    for finger in fingers:
+        if left not in (finger.source, finger.drain):
+            return None
+        right = finger.drain if left == finger.source else finger.source
+        result.append((finger, left, right))
+        left = right
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Row geometry
+# ----------------------------------------------------------------------------
+
+class Row:
+    """Sizes of one row: diffusion from y = 0 to y = w, gate heads above, all in nm."""
+
+    def __init__(self, kit, device, w, l):
+        k = kit
+        self.kit, self.device, self.w, self.l = kit, device, kit.nm(w), kit.nm(l)
+        contact = k.rule("contact.size")
+        self.contact = contact
+
+        self.pad_width = max(self.l, contact + 2 * k.rule("contact.poly_enclosure"))
+        self.pad_height = contact + 2 * k.rule("contact.poly_enclosure_end")
+        self.strap = k.rule("via1.size") + 2 * k.rule("via1.metal1_enclosure")
+        self.pitch = k.up(max(self.l + 2 * k.rule("contact.gate_space") + contact,
+                              self.pad_width + k.rule("poly.space"),
+                              contact + k.rule("local.space"),
+                              self.strap + k.rule("metal1.space")))
+        self.end = k.up(max(k.rule("active.extension"),
+                            k.rule("contact.gate_space") + contact + k.rule("contact.active_enclosure_end")))
+        self.inset = k.rule("contact.gate_space") + contact // 2
+
+        # Contacts along a diffusion column
+        enclosure = k.rule("contact.active_enclosure_end")
+        self.contacts = self.spread(enclosure, self.w - enclosure, contact, k.rule("contact.space"))
+        self.local_end = k.rule("local.contact_enclosure_end") if k.has("local") else 0
+        self.span = (self.contacts[0] - contact // 2 - self.local_end, self.contacts[-1] + contact // 2 + self.local_end)
+        self.cut = k.rule("local_cut.size") if k.has("local_cut") else 0
+        self.cuts = self.spread(*self.span, self.cut, k.rule("local_cut.space")) if self.cut else []
+        top = (self.cuts[-1] + self.cut // 2) if self.cuts else self.contacts[-1] + contact // 2
+        self.strap_top = top + k.rule("metal1.cut_enclosure_end")
+
+        # Gate head centre, clear of every diffusion column shape
+        half = contact // 2
+        self.head = k.up(max(self.w + k.rule("contact.poly_active_space") + half,
+                             self.w + k.rule("active.implant_enclosure") + k.rule("contact.poly_implant_p_space") + half,
+                             self.span[1] + k.rule("local.space") + half + self.local_end if k.has("local") else 0,
+                             self.strap_top + k.rule("metal1.space") + half + k.rule("metal1.cut_enclosure_end")))
+        self.head_cut = self.cut // 2 if self.cut else half
+        self.head_metal = self.head_cut + k.rule("metal1.cut_enclosure_end")
+
+        # Extent of everything but straps, from the diffusion edges
+        vt = k.rule("vt_low.gate_enclosure") if device.vt else 0
+        self.below = max(k.rule("poly.endcap"), k.rule("active.implant_enclosure"), vt, -self.span[0])
+        around = half + k.rule("poly_cut.contact_enclosure") if k.has("poly_cut") else 0
+        self.above = max(self.head + self.pad_height // 2, self.head + half + self.local_end, self.head + around,
+                         self.head + self.head_metal) - self.w
+
+    def spread(self, low, high, size, space):
+        """Centres of as many cuts as fit between low and high, centred on the grid."""
+        count = max(1, (high - low + space) // (size + space))
+        used = count * size + (count - 1) * space
+        start = self.kit.snap(low + (high - low - used) // 2)
+        return [start + size // 2 + index * (size + space) for index in range(count)]
+
+    def plan(self, islands):
+        """Gate centres and diffusion columns of each island, from x = 0."""
+        x, plans = 0, []
+        for position, island in enumerate(islands):
+            if position:
+                x += self.kit.rule("active.space")
+            start = x
+            x += self.end
+            gates = []
+            for index in range(len(island)):
+                if index:
+                    x += self.pitch - self.l
+                gates.append(x + self.l // 2)
+                x += self.l
+            x += self.end
+            columns = [start + self.end - self.inset]
+            columns += [self.kit.snap((gates[i] + gates[i + 1]) // 2) for i in range(len(gates) - 1)]
+            columns += [x - self.end + self.inset]
+            plans.append((start, x, gates, columns))
+        return plans, x
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+def draw_row(cell, row, islands, origin, flipped, width):
+    """Draw one row. Flipped rows are turned by 180 degrees, heads down, in the same box.
+
+    Returns (diffusion straps, gate straps, placed fingers). Each strap names its channel side:
+    0 below the row and 1 above it.
+    """
+    k, w, l = cell.kit, row.w, row.l
+    half = row.contact // 2
+    x0, y0 = origin
+    trans = db.Trans(db.Trans.R180, x0 + width, y0 + w) if flipped else db.Trans(x0, y0)
+    straps, heads, placed = [], [], []
+    local_half = half + row.local_end
+
+    def put(layer, left, bottom, right, top):
+        box = db.Box(left, bottom, right, top).transformed(trans)
+        cell.box(layer, box.left, box.bottom, box.right, box.top)
+
+    def side(up):
+        return int(up) ^ int(flipped)
+
+    plans, used = row.plan(islands)
+    shift = k.snap((width - used) // 2)
+    for island, (start, end, gates, columns) in zip(islands, plans):
+        start, end = start + shift, end + shift
+        gates = [x + shift for x in gates]
+        columns = [x + shift for x in columns]
+        put("active", start, 0, end, w)
+        nets = [island[0][1]] + [right for _, _, right in island]
+
+        # Dummies at the island's ends tie their gate to the outer column in the local layer
+        ties = {}
+        if island[0][0].dummy:
+            ties[0] = 0
+        if island[-1][0].dummy and len(island) > 1:
+            ties[len(island) - 1] = len(columns) - 1
+
+        for index, (x, net) in enumerate(zip(columns, nets)):
+            for y in row.contacts:
+                put("contact", x - half, y - half, x + half, y + half)
+            top = row.span[1]
+            if index in ties.values():
+                top = row.head + local_half
+            if k.has("local"):
+                put("local", x - half, row.span[0], x + half, top)
+                for y in row.cuts:
+                    put("local_cut", x - row.cut // 2, y - row.cut // 2, x + row.cut // 2, y + row.cut // 2)
+            put("metal1", x - row.strap // 2, -row.below, x + row.strap // 2, row.strap_top)
+            straps.append(Strap(net, (trans * db.Point(x, 0)).x, side(False)))
+
+        for index, ((finger, left, right), x) in enumerate(zip(island, gates)):
+            put("poly", x - l // 2, -k.rule("poly.endcap"), x - l // 2 + l, row.head)
+            pad = row.pad_width // 2
+            put("poly", x - pad, row.head - row.pad_height // 2, x - pad + row.pad_width, row.head + row.pad_height // 2)
+            put("contact", x - half, row.head - half, x + half, row.head + half)
+            if index in ties:
+                outer = columns[ties[index]]
+                put("local", min(x, outer) - half, row.head - local_half, max(x, outer) + half, row.head + local_half)
+            else:
+                if k.has("local"):
+                    put("local", x - half, row.head - local_half, x + half, row.head + local_half)
+                    put("local_cut", x - row.cut // 2, row.head - row.cut // 2, x + row.cut // 2, row.head + row.cut // 2)
+                put("metal1", x - row.strap // 2, row.head - row.head_metal, x + row.strap // 2, w + row.above)
+                heads.append(Strap(finger.gate, (trans * db.Point(x, 0)).x, side(True)))
+            drain, source = (right, left) if left == finger.source else (left, right)
+            centre = trans * db.Point(x, w // 2)
+            placed.append(Placed(finger, drain, source, centre.x, centre.y))
+
+        if k.has("poly_cut"):
+            around = half + k.rule("poly_cut.contact_enclosure")
+            put("poly_cut", gates[0] - around, row.head - around, gates[-1] + around, row.head + around)
+
+    # Implant and threshold marker over the whole row
+    left = min(plan[0] for plan in plans) + shift
+    right = max(plan[1] for plan in plans) + shift
+    enclosure = k.rule("active.implant_enclosure")
+    put(f"implant_{row.device.type}", left - enclosure, -enclosure, right + enclosure, w + enclosure)
+    if row.device.vt:
+        around = k.rule(f"{row.device.vt}.gate_enclosure")
+        put(row.device.vt, left - around, -around, right + around, w + around)
+    return straps, heads, placed
+
+
+def draw_array(cell, device, w, l, rows, flips):
+    """Rows of fingers stacked upward, each with a bus channel below and above, joined at the left side.
+
+    Buses are horizontal Metal2, one per net and channel. A net with buses in more than one channel gets a
+    Metal1 side column at the left that joins them.
+    """
+    k = cell.kit
+    row = Row(k, device, w, l)
+    walked = [walk(fingers) for fingers in rows]
+    width = max(row.plan(islands)[1] for islands in walked)
+
+    bus = k.rule("via1.size") + 2 * k.rule("metal2.via1_enclosure")
+    bus_pitch = bus + k.rule("metal2.space")
+    reach = k.rule("via1.size") // 2 + k.rule("via1.metal1_enclosure_end")
+    separation = max(k.rule("implant.space"), k.rule("poly.space"), k.rule("metal1.space"),
+                     k.rule(f"{device.vt}.space") if device.vt else 0)
+
+    # Nets of each channel, found with a dry run of the strap sides
+    def channel_nets(islands, flipped):
+        nets = [[], []]
+        for island in islands:
+            nets[int(flipped)] += [island[0][1]] + [right for _, _, right in island]
+            nets[1 - int(flipped)] += [finger.gate for finger, _, _ in island if not (finger.dummy and (
+                finger is island[0][0] or finger is island[-1][0]))]
+        return [list(dict.fromkeys(side)) for side in nets]
+
+    array = Array()
+    y, channels = 0, []
+    for index, (islands, flipped) in enumerate(zip(walked, flips)):
+        below, above = channel_nets(islands, flipped)
+        lowest = y
+        if index:
+            y += k.rule("metal1.space")
+        buses_below = {net: y + reach + position * bus_pitch for position, net in enumerate(reversed(below))}
+        if below:
+            y += reach * 2 + (len(below) - 1) * bus_pitch
+        edge = row.above if flipped else row.below
+        y = max(y, lowest + separation) if not below else y
+        origin_y = y + edge
+        y = origin_y + row.w + (row.below if flipped else row.above)
+        buses_above = {net: y + reach + position * bus_pitch for position, net in enumerate(above)}
+        if above:
+            y += reach * 2 + (len(above) - 1) * bus_pitch
+        channels.append((buses_below, buses_above))
+        straps, heads, placed = draw_row(cell, row, islands, (0, origin_y), flipped, width)
+        array.placed += placed
+        for strap in straps + heads:
+            target = (buses_below, buses_above)[strap.channel][strap.net]
+            if strap.channel:
+                edge = origin_y + row.w + (row.below if flipped else row.above)
+                cell.box("metal1", strap.x - row.strap // 2, edge, strap.x + row.strap // 2, target + reach)
+            else:
+                edge = origin_y - (row.above if flipped else row.below)
+                cell.box("metal1", strap.x - row.strap // 2, target - reach, strap.x + row.strap // 2, edge)
+            cut = k.rule("via1.size") // 2
+            cell.box("via1", strap.x - cut, target - cut, strap.x + cut, target + cut)
+
+    # Side columns join the buses of one net
+    placed_buses = {}
+    for below, above in channels:
+        for net, centre in list(below.items()) + list(above.items()):
+            placed_buses.setdefault(net, []).append(centre)
+    metal = cell.bbox("metal1")
+    column_pitch = row.strap + k.rule("metal1.space")
+    joined = [net for net, centres in placed_buses.items() if len(centres) > 1]
+    column_x = {net: metal.left - k.rule("metal1.space") - row.strap // 2 - position * column_pitch
+                for position, net in enumerate(joined)}
+    cut = k.rule("via1.size") // 2
+    for net, x in column_x.items():
+        centres = placed_buses[net]
+        cell.box("metal1", x - row.strap // 2, min(centres) - reach, x + row.strap // 2, max(centres) + reach)
+        for centre in centres:
+            cell.box("via1", x - cut, centre - cut, x + cut, centre + cut)
+
+    left = min(list(column_x.values()) + [metal.left + row.strap // 2]) - cut - k.rule("metal2.via1_enclosure_end")
+    right = metal.right - row.strap // 2 + cut + k.rule("metal2.via1_enclosure_end")
+    for net, centres in placed_buses.items():
+        array.buses[net] = [cell.box("metal2", left, centre - bus // 2, right, centre + bus // 2) for centre in centres]
+    array.core = cell.bbox()
+    return array
+
+
+def instances(array, kit, device, w, l, body):
+    """Subcircuit instances: every finger that is not a dummy shorted on itself."""
+    result = []
+    counts = {}
+    for item in array.placed:
+        finger = item.finger
+        if finger.dummy and item.drain == item.source == finger.gate:
+            continue
+        name = finger.group if not finger.dummy else "dummy"
+        counts[name] = counts.get(name, 0) + 1
+        result.append(Instance(f"{name}_{counts[name]}", item.drain, finger.gate, item.source, body,
+                               device.model, w, l))
+    return result

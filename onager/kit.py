@@ -1,0 +1,112 @@
+# ----------------------------------------------------------------------------
+# kit.py  process kit tables: layers, rules, devices
+# ----------------------------------------------------------------------------
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT_FOLDER = Path(__file__).parent / "kits"
+
+
+class OnagerError(ValueError):
+    """A bad argument, named with the values it may take."""
+
+
+def known_kits():
+    return sorted(path.stem for path in KIT_FOLDER.glob("*.toml"))
+
+
+@dataclass(frozen=True)
+class Rule:
+    value: float
+    name: str
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    type: str
+    model: str
+    w_min: Rule
+    l_min: Rule
+    vt: str | None
+
+
+class Kit:
+    """One kit table. Lengths inside the drawer are whole nanometres."""
+
+    def __init__(self, name):
+        if not isinstance(name, str) or name not in known_kits():
+            raise OnagerError(f"kit: unknown kit {name!r}; give one of the known kits, {', '.join(known_kits())}")
+        with open(KIT_FOLDER / f"{name}.toml", "rb") as file:
+            table = tomllib.load(file)
+
+        self.name = name
+        self.title = table["title"]
+        self.supply = table["supply"]
+        self.grid = round(table["grid"] * 1000)
+        self.stack = table.get("stack", {})
+        self.layers = {layer: {purpose: tuple(pair) for purpose, pair in entry.items()}
+                       for layer, entry in table["layers"].items()}
+        self.rules = {f"{group}.{key}": Rule(value, rule_name)
+                      for group, entries in table["rules"].items()
+                      for key, (value, rule_name) in entries.items()}
+        self.devices = {device: Device(device, entry["type"], table["spice"].format(device=device),
+                                       Rule(*entry["w_min"]), Rule(*entry["l_min"]), entry.get("vt"))
+                        for device, entry in table["devices"].items()}
+
+    def __repr__(self):
+        return f"Kit({self.name!r})"
+
+    # ------------------------------------------------------------------------
+    # Rules
+    # ------------------------------------------------------------------------
+
+    def rule(self, key):
+        """A rule's value in nm, on the grid (rounded up)."""
+        return self.up(round(self.rules[key].value * 1000))
+
+    def rule_name(self, key):
+        return self.rules[key].name
+
+    def area(self, key):
+        """An area rule in nm2."""
+        return round(self.rules[key].value * 1e6)
+
+    # ------------------------------------------------------------------------
+    # Grid
+    # ------------------------------------------------------------------------
+
+    def up(self, nm):
+        return math.ceil(nm / self.grid - 1e-9) * self.grid
+
+    def down(self, nm):
+        return math.floor(nm / self.grid + 1e-9) * self.grid
+
+    def snap(self, nm):
+        return round(nm / self.grid) * self.grid
+
+    def on_grid(self, um):
+        steps = um * 1000 / self.grid
+        return abs(steps - round(steps)) < 1e-6
+
+    def nm(self, um):
+        return round(um * 1000)
+
+    # ------------------------------------------------------------------------
+    # Layers and devices
+    # ------------------------------------------------------------------------
+
+    def has(self, layer):
+        return layer in self.layers
+
+    def layer(self, layer, purpose="drawing"):
+        return self.layers[layer][purpose]
+
+    def device(self, name):
+        if name not in self.devices:
+            raise OnagerError(f"dev: {name!r} is not a device of kit {self.name}; "
+                              f"give one of {', '.join(sorted(self.devices))}")
+        return self.devices[name]

@@ -1,0 +1,285 @@
+# ----------------------------------------------------------------------------
+# primitives.py  transistor rows, mirror and guard ring
+# ----------------------------------------------------------------------------
+
+import re
+import string
+
+import klayout.db as db
+
+from .cell import Cell
+from .device import Finger, check_size, draw_array, instances
+from .kit import Kit, OnagerError
+from .pattern import centroid_order, parse_pattern, parse_ratio
+
+RINGS = {"n": "ptap", "p": "ntap"}
+RAILS = {"n": "vss", "p": "vdd"}
+
+
+# ----------------------------------------------------------------------------
+# Guard ring
+# ----------------------------------------------------------------------------
+
+def draw_ring(cell, box, kind, net):
+    """A closed contacted tap ring just outside box (nm). Returns its outer box and Metal1 sides."""
+    k = cell.kit
+    contact = k.rule("contact.size")
+    enclosure = k.rule("tap.contact_enclosure")
+    width = contact + 2 * enclosure
+    inner = db.Box(box)
+    outer = inner.enlarged(width, width)
+    sides = [db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+             db.Box(outer.left, inner.top, outer.right, outer.top),
+             db.Box(outer.left, inner.bottom, inner.left, inner.top),
+             db.Box(inner.right, inner.bottom, outer.right, inner.top)]
+
+    implant = "implant_p" if kind == "ptap" else "implant_n"
+    grow = k.rule("active.implant_enclosure")
+    for side in sides:
+        cell.box("tap", side.left, side.bottom, side.right, side.top)
+        cell.box(implant, side.left - grow, side.bottom - grow, side.right + grow, side.top + grow)
+        if k.has("local"):
+            cell.box("local", side.left, side.bottom, side.right, side.top)
+        cell.box("metal1", side.left, side.bottom, side.right, side.top)
+
+    def cuts(layer, size, space, margin):
+        half = size // 2
+        start = outer.left + margin
+        for y in (outer.bottom + width // 2, outer.top - width // 2):
+            for x in spread(k, start, outer.right - margin, size, space):
+                cell.box(layer, x - half, y - half, x + half, y + half)
+        for x in (outer.left + width // 2, outer.right - width // 2):
+            for y in spread(k, inner.bottom + space - margin, inner.top - space + margin, size, space):
+                cell.box(layer, x - half, y - half, x + half, y + half)
+
+    cuts("contact", contact, k.rule("contact.space"), enclosure)
+    if k.has("local_cut"):
+        cut = k.rule("local_cut.size")
+        cuts("local_cut", cut, k.rule("local_cut.space"), (width - cut) // 2)
+    cell.rings.append({"kind": kind, "net": net, "encloses": [],
+                       "box": [round(value / 1000, 3) for value in (outer.left, outer.bottom, outer.right, outer.top)],
+                       "hole": [round(value / 1000, 3) for value in (inner.left, inner.bottom, inner.right, inner.top)]})
+    return outer, sides
+
+
+def spread(kit, low, high, size, space):
+    count = max(1, (high - low + space) // (size + space))
+    used = count * size + (count - 1) * space
+    start = kit.snap(low + (high - low - used) // 2)
+    return [start + size // 2 + index * (size + space) for index in range(count)]
+
+
+def well(cell, box, kind):
+    """An n-well over box for ntap rings and p-type rows."""
+    k = cell.kit
+    grow = max(k.rule("nwell.tap_enclosure"), k.rule("nwell.active_enclosure"))
+    cell.box("nwell", box.left - grow, box.bottom - grow, box.right + grow, box.top + grow)
+
+
+def guard_ring(k, box, kind="ptap", net="vss", name=None):
+    """A closed contacted tap ring around box = (left, bottom, right, top) in um, as a cell of its own."""
+    if kind not in ("ptap", "ntap"):
+        raise OnagerError(f"kind: {kind!r} is not a ring kind; give ptap or ntap")
+    if not isinstance(net, str) or not re.fullmatch(r"[A-Za-z_][\w]*", net):
+        raise OnagerError(f"net: {net!r} is not a net name; give letters, digits and '_', starting with a letter")
+    try:
+        left, bottom, right, top = (float(value) for value in box)
+    except (TypeError, ValueError):
+        raise OnagerError(f"box: {box!r} is not a box; give (left, bottom, right, top) in um") from None
+    if not (right > left and top > bottom) or not all(k.on_grid(value) for value in (left, bottom, right, top)):
+        raise OnagerError(f"box: {box!r} must have right > left and top > bottom, each a multiple of "
+                          f"{k.grid / 1000:g} um")
+
+    cell = Cell(k, name or f"guard_ring_{kind}_{net}")
+    inner = db.Box(*(k.nm(value) for value in (left, bottom, right, top)))
+    outer, sides = draw_ring(cell, inner, kind, net)
+    if kind == "ntap":
+        well(cell, outer, kind)
+    cell.ports = [net]
+    cell.pin(net, net, "metal1", sides[0])
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# Shared assembly
+# ----------------------------------------------------------------------------
+
+def clearance(cell):
+    """The box that a ring must leave free around what the cell holds."""
+    k = cell.kit
+    spaces = {"active": k.rule("active.space"), "poly": k.rule("poly.tap_space"), "metal1": k.rule("metal1.space"),
+              "implant_n": 0, "implant_p": 0, "vt_low": 0}
+    if k.has("local"):
+        spaces["local"] = k.rule("local.space")
+    box = db.Box()
+    for layer, space in spaces.items():
+        if k.has(layer) and not cell.bbox(layer).empty():
+            box += cell.bbox(layer).enlarged(space, space)
+    return db.Box(k.down(box.left), k.down(box.bottom), k.up(box.right), k.up(box.top))
+
+
+def assemble(cell, device, w, l, rows, flips, ports, body, ring):
+    """Draw the rows, the ring or tap strip, the body ties and the pins of a primitive."""
+    k = cell.kit
+    array = draw_array(cell, device, w, l, rows, flips)
+    kind = ring or RINGS[device.type]
+    inner = clearance(cell)
+    cut = k.rule("via1.size") // 2
+    reach = cut + k.rule("metal2.via1_enclosure_end")
+
+    if ring:
+        outer, sides = draw_ring(cell, inner, kind, body)
+        for bus in array.buses.get(body, []):
+            left, right = sides[2].center().x, sides[3].center().x
+            cell.box("metal2", left - reach, bus.bottom, right + reach, bus.top)
+            for x in (left, right):
+                y = bus.center().y
+                cell.box("via1", x - cut, y - cut, x + cut, y + cut)
+        label = sides[0]
+    else:
+        # Without a ring the rows still need a body tie: a tap strip below, joined at the right
+        half = cut + k.rule("via1.metal1_enclosure")
+        x = inner.right + half
+        outer = tap_strip(cell, db.Box(inner.left, inner.bottom, x + half, inner.bottom), kind)
+        if body in array.buses:
+            bus = min(array.buses[body], key=lambda box: box.bottom)
+            y = bus.center().y
+            cell.box("metal2", bus.left, bus.bottom, x + reach, bus.top)
+            cell.box("metal1", x - half, outer.top - half, x + half, y + cut + k.rule("via1.metal1_enclosure_end"))
+            cell.box("via1", x - cut, y - cut, x + cut, y + cut)
+        label = outer
+    if device.type == "p":
+        well(cell, outer + array.core, "ntap")
+
+    for port in ports:
+        if port in array.buses:
+            cell.pin(port, port, "metal2", array.buses[port][0])
+    if body not in array.buses:
+        cell.pin(body, body, "metal1", label)
+    cell.instances = instances(array, k, device, w, l, body)
+    return array
+
+
+def tap_strip(cell, inner, kind):
+    """A straight contacted tap just below inner's bottom edge."""
+    k = cell.kit
+    contact = k.rule("contact.size")
+    enclosure = k.rule("tap.contact_enclosure")
+    width = contact + 2 * enclosure
+    side = db.Box(inner.left, inner.bottom - width, inner.right, inner.bottom)
+    implant = "implant_p" if kind == "ptap" else "implant_n"
+    grow = k.rule("active.implant_enclosure")
+    cell.box("tap", side.left, side.bottom, side.right, side.top)
+    cell.box(implant, side.left - grow, side.bottom - grow, side.right + grow, side.top + grow)
+    if k.has("local"):
+        cell.box("local", side.left, side.bottom, side.right, side.top)
+    cell.box("metal1", side.left, side.bottom, side.right, side.top)
+    y = side.center().y
+    for x in spread(k, side.left + enclosure, side.right - enclosure, contact, k.rule("contact.space")):
+        cell.box("contact", x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2)
+    if k.has("local_cut"):
+        cut = k.rule("local_cut.size")
+        margin = (width - cut) // 2
+        for x in spread(k, side.left + margin, side.right - margin, cut, k.rule("local_cut.space")):
+            cell.box("local_cut", x - cut // 2, y - cut // 2, x + cut // 2, y + cut // 2)
+    return side
+
+
+def check_ring(device, ring):
+    allowed = (RINGS[device.type], None)
+    if ring not in allowed:
+        raise OnagerError(f"ring: {ring!r} can't be the body ring of {device.name}; give {RINGS[device.type]} or None")
+
+
+def size_name(value):
+    return f"{value:g}".replace(".", "p")
+
+
+# ----------------------------------------------------------------------------
+# Transistor row
+# ----------------------------------------------------------------------------
+
+def transistors(k, dev, w, l, pattern, nets, dummies=1, ring=None, name=None):
+    """One row of fingers that share diffusion; the pattern gives each gate slot a device letter.
+
+    nets maps each letter to (drain, gate, source). Dummies close both ends with their gate on the
+    source of their neighbour.
+    """
+    device = k.device(dev)
+    check_size(k, device, w, l)
+    check_ring(device, ring)
+    letters = sorted(nets)
+    rows = parse_pattern(pattern, letters)
+    if len(rows) != 1:
+        raise OnagerError(f"pattern: {pattern!r} has {len(rows)} rows; a transistor row takes one, such as ABBA")
+    check_dummies(dummies)
+    body = RAILS[device.type]
+
+    sequence = [Finger(letter, nets[letter][1], nets[letter][2], nets[letter][0]) for letter in rows[0]]
+    fingers = end_dummies(sequence, dummies)
+    cell = Cell(k, name or f"row_{dev}_{rows[0] and ''.join(rows[0]).lower()}_w{size_name(w)}_l{size_name(l)}")
+    ports = list(dict.fromkeys(net for letter in letters for net in nets[letter])) + [body]
+    cell.ports = list(dict.fromkeys(ports))
+    assemble(cell, device, w, l, [fingers], [False], cell.ports, body, ring)
+    cell.groups = [group(device, letter, nets[letter], rows[0].count(letter), w, l) for letter in letters]
+    cell.centroids = []
+    cell.dummies = dummies
+    if ring:
+        cell.rings[-1]["encloses"] = letters
+    return cell
+
+
+def end_dummies(sequence, dummies):
+    lead = [Finger("dummy", sequence[0].source, sequence[0].source, dummy=True) for _ in range(dummies)]
+    tail = [Finger("dummy", sequence[-1].source, sequence[-1].source, dummy=True) for _ in range(dummies)]
+    return lead + sequence + tail
+
+
+def check_dummies(dummies):
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or not 0 <= dummies <= 4:
+        raise OnagerError(f"dummies: {dummies!r} is not a dummy count; give a whole number from 0 to 4")
+
+
+def group(device, name, nets, fingers, w, l):
+    drain, gate, source = nets
+    return {"name": name, "device": device.name, "fingers": fingers, "w": w, "l": l,
+            "drain": drain, "gate": gate, "source": source}
+
+
+# ----------------------------------------------------------------------------
+# Current mirror
+# ----------------------------------------------------------------------------
+
+def mirror(k, dev, ratio="1:4:4", l=1.0, w=1.0, fingers=1, rows=2, dummies=1, ring="ptap", name=None):
+    """A current mirror in common-centroid order: the reference takes ratio[0] units, each output the rest.
+
+    Each unit is `fingers` fingers of width w in each row. Rows = 2 draws the second row turned by 180 degrees,
+    so that every device shares the array's centre in x and y for any ratio.
+    """
+    device = k.device(dev)
+    counts = parse_ratio(ratio)
+    check_size(k, device, w, l)
+    check_ring(device, ring)
+    check_dummies(dummies)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise OnagerError(f"fingers: {fingers!r} is not a finger count; give a whole number of at least 1")
+    if rows not in (1, 2):
+        raise OnagerError(f"rows: {rows!r} is not a row count; give 1 or 2")
+    if len(counts) > len(string.ascii_uppercase):
+        raise OnagerError(f"ratio: {ratio!r} has too many outputs; give at most 26 numbers")
+
+    rail = RAILS[device.type]
+    names = ["ref"] + [f"out{index}" for index in range(1, len(counts))]
+    nets = {name: (name, "ref", rail) for name in names}
+    sequence = [Finger(names[unit], "ref", rail, names[unit]) for unit in centroid_order(counts) for _ in range(fingers)]
+    row = end_dummies(sequence, dummies)
+
+    cell = Cell(k, name or f"mirror_{dev}_{'_'.join(map(str, counts))}_w{size_name(w)}_l{size_name(l)}_f{fingers}")
+    cell.ports = names + [rail]
+    assemble(cell, device, w, l, [row] * rows, [False, True][:rows], cell.ports, rail, ring)
+    cell.groups = [group(device, name, nets[name], count * fingers * rows, w, l) for name, count in zip(names, counts)]
+    cell.centroids = [names]
+    cell.dummies = dummies
+    if ring:
+        cell.rings[-1]["encloses"] = names
+    return cell

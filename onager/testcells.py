@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# testcells.py  fixed list of primitive test cells per kit
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+from .kit import Kit, OnagerError, known_kits
+from .primitives import mirror, transistors
+
+# Sizes that sign-off judges: (cell, device, ratio, w um, l um, fingers per unit, ring)
+CELLS = {
+    "sky130": [
+        ("mirror_n_w2_f2", "nfet_01v8",     "1:4:4", 2.0, 1.0, 2, "ptap"),
+        ("mirror_n_w1_f1", "nfet_01v8",     "1:4:4", 1.0, 1.0, 1, "ptap"),
+        ("mirror_n_w4_f3", "nfet_01v8",     "1:4:4", 4.0, 1.0, 3, "ptap"),
+        ("mirror_p_w2_f2", "pfet_01v8_lvt", "1:2:2", 2.0, 0.5, 2, "ntap"),
+        ("mirror_p_w1_f1", "pfet_01v8_lvt", "1:2:2", 1.0, 0.5, 1, "ntap"),
+        ("mirror_p_w4_f3", "pfet_01v8_lvt", "1:2:2", 4.0, 0.5, 3, "ntap"),
+        ("mirror_n_min",   "nfet_01v8",     "1:2",   0.42, 0.15, 1, "ptap"),
+        ("mirror_p_min",   "pfet_01v8_lvt", "1:2",   0.42, 0.35, 1, None),
+    ],
+}
+
+# Rows of two devices on one source: (cell, device, pattern, w um, l um, ring)
+ROWS = {
+    "sky130": [
+        ("row_n_abba", "nfet_01v8",     "ABBA", 1.0, 0.5, "ptap"),
+        ("row_n_abab", "nfet_01v8",     "ABAB", 1.0, 0.5, "ptap"),
+        ("row_p_abab", "pfet_01v8_lvt", "ABAB", 1.0, 0.5, None),
+    ],
+}
+PAIR_NETS = {"A": ("da", "ga", "s"), "B": ("db", "gb", "s")}
+
+
+def build(kit_name, folder):
+    kit = Kit(kit_name)
+    if kit_name not in CELLS:
+        raise OnagerError(f"kit: {kit_name} has no test cells yet; kits with test cells are {', '.join(CELLS)}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, device, ratio, w, l, fingers, ring in CELLS[kit_name]:
+        cell = mirror(kit, device, ratio=ratio, w=w, l=l, fingers=fingers, ring=ring, name=name)
+        cell.write(folder / name)
+        report(cell, device, ratio, w, l)
+    for name, device, pattern, w, l, ring in ROWS.get(kit_name, []):
+        cell = transistors(kit, device, w, l, pattern, PAIR_NETS, ring=ring, name=name)
+        cell.write(folder / name)
+        report(cell, device, pattern, w, l)
+
+
+def report(cell, device, arrangement, w, l):
+    box = cell.top.bbox()
+    print(f"{cell.name:16} {device:14} {arrangement:6} w={w:<5g} l={l:<5g} {box.width() / 1000:6.2f} x {box.height() / 1000:5.2f} um")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m onager.testcells")
+    parser.add_argument("--kit", required=True, help=f"one of {', '.join(known_kits())}")
+    parser.add_argument("-o", "--out", required=True, help="output folder")
+    options = parser.parse_args(argv)
+    try:
+        build(options.kit, options.out)
+    except OnagerError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,64 @@
+<!-- ---------------------------------------------------------------------
+  README.md  onager analog layout primitives
+---------------------------------------------------------------------- -->
+
+# onager
+
+onager is a Python library of kit-aware analog layout primitives drawn with
+klayout.db. One Python call gives the same matched structure on SKY130
+(sky130A) and, in a later release, on IHP SG13G2. Each primitive returns a
+cell that holds its layout, a SPICE subcircuit with the kit's device names,
+its pins and its matching intent. The library also carries the ngspice
+testbenches of its test cells and, later, the class AB folded-cascode OTA
+that it was built to draw.
+
+## 1 Set-up
+
+On a fresh machine with the open PDKs under `$PDK_ROOT`, two commands build
+the test cells of the default kit and pass the tests.
+
+```sh
+make cells KIT=sky130
+make test
+```
+
+The first of them makes a Python environment in `build/venv` with the
+package and pytest. The cells land in `build/sky130/cells/` as `.gds`,
+`.spice` and `.json` files.
+
+## 2 Use
+
+The calls below draw a mirror with a guard ring and write its three views.
+
+```python
+from onager import Kit, mirror
+
+k = Kit("sky130")
+m = mirror(k, dev="nfet_01v8", ratio="1:4:4", l=1.0, w=2.0, fingers=2, ring="ptap")
+m.write("build/mirror")        # mirror.gds, mirror.spice, mirror.json
+```
+
+| Name | Result |
+|---|---|
+| `Kit(name)` | the kit table of `onager/kits/NAME.toml`, with layers, rules and devices |
+| `mirror(k, dev, ratio, l, w, fingers, rows, dummies, ring)` | a common-centroid current mirror |
+| `guard_ring(k, box, kind, net)` | a closed contacted `ptap` or `ntap` ring around a box in um |
+| `transistors(k, dev, w, l, pattern, nets, dummies, ring)` | one row of fingers on shared diffusion |
+
+A bad argument raises `OnagerError` with one line that names the argument
+and the values it may take, before any file is written.
+
+## 3 Sign-off
+
+The project needs the machine's `signoff` command, which runs the kit's DRC
+decks, Magic extraction with netgen LVS, and the testbenches at every locked
+corner on the extracted netlists. Only a last line of `SIGNOFF PASS` means
+signed off; `SIGNOFF OPEN` leaves rows of `signoff/pending` unmet.
+
+```sh
+make signoff KIT=sky130        # signoff run signoff/primitives_sky130.toml
+```
+
+`.ci/run` installs what it uses, runs `make test`, builds the cells, runs
+`signoff run` on every configuration in `signoff/` and prints
+`signoff/pending`.
