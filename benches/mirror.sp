@@ -34,6 +34,20 @@ Ec2 hc2 0 rc 0 1
 Vc2 hc2 oc2 0
 
 * ----------------------------------------------------------------------------
+* Minimum-size mirrors, 1:2
+* ----------------------------------------------------------------------------
+
+Xng rg og1 0 mirror_n_min
+Ig  vdd rg {iref}
+Eg1 hg1 0 rg 0 1
+Vg1 hg1 og1 0
+
+Xph rh oh1 vdd mirror_p_min
+Ih  rh 0 {iref}
+Eh1 hh1 0 rh 0 1
+Vh1 oh1 hh1 0
+
+* ----------------------------------------------------------------------------
 * PMOS mirrors, 1:2:2
 * ----------------------------------------------------------------------------
 
@@ -67,7 +81,7 @@ foreach output va1 va2 vb1 vb2 vc1 vc2
   let error = 100 * (i($output) / (4 * iref) - 1)
   echo "ratio_error_pct = $&error"
 end
-foreach output vd1 vd2 ve1 ve2 vf1 vf2
+foreach output vd1 vd2 ve1 ve2 vf1 vf2 vg1 vh1
   let error = 100 * (i($output) / (2 * iref) - 1)
   echo "ratio_error_pct = $&error"
 end
