@@ -48,6 +48,20 @@ Eh1 hh1 0 rh 0 1
 Vh1 oh1 hh1 0
 
 * ----------------------------------------------------------------------------
+* Mirrors of odd grid sizes, 1:3 and 2:3
+* ----------------------------------------------------------------------------
+
+Xni ri oi1 0 mirror_n_odd
+Ii  vdd ri {iref}
+Ei1 hi1 0 ri 0 1
+Vi1 hi1 oi1 0
+
+Xpj rj oj1 vdd mirror_p_odd
+Ij  rj 0 {iref}
+Ej1 hj1 0 rj 0 1
+Vj1 oj1 hj1 0
+
+* ----------------------------------------------------------------------------
 * PMOS mirrors, 1:2:2
 * ----------------------------------------------------------------------------
 
@@ -85,5 +99,9 @@ foreach output vd1 vd2 ve1 ve2 vf1 vf2 vg1 vh1
   let error = 100 * (i($output) / (2 * iref) - 1)
   echo "ratio_error_pct = $&error"
 end
+let error = 100 * (i(vi1) / (3 * iref) - 1)
+echo "ratio_error_pct = $&error"
+let error = 100 * (i(vj1) / (1.5 * iref) - 1)
+echo "ratio_error_pct = $&error"
 .endc
 .end

@@ -67,7 +67,8 @@ class Cell:
 
     def pin(self, name, net, layer, box):
         self.box(layer, box.left, box.bottom, box.right, box.top, "pin")
-        text = db.Text(name, db.Trans(box.center()))
+        centre = box.center()
+        text = db.Text(name, db.Trans(self.kit.snap(centre.x), self.kit.snap(centre.y)))
         self.top.shapes(self.index(layer, "label")).insert(text)
         self.pins.append({"name": name, "net": net, "layer": layer,
                           "box": [round(value / 1000, 3) for value in (box.left, box.bottom, box.right, box.top)]})

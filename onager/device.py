@@ -17,6 +17,7 @@ class Finger:
     source: str
     drain: str | None = None
     dummy: bool = False
+    start: bool = False
 
 
 @dataclass
@@ -69,6 +70,7 @@ def walk(fingers):
     """Give each finger its left and right diffusion nets, breaking the diffusion where one side can't serve both.
 
     A dummy with no drain takes its neighbour's net on the inner side and its source on the outer side.
+    A finger marked start begins an island of its own unless only dummies precede it there.
     Returns islands, each a list of (finger, left net, right net).
     """
     islands, island, left = [], [], None
@@ -88,7 +90,8 @@ def walk(fingers):
             left = right
             continue
 
-        if left is None or left not in (finger.source, finger.drain):
+        fresh = finger.start and not all(item[0].dummy for item in island)
+        if fresh or left is None or left not in (finger.source, finger.drain):
             if island:
                 islands.append(island)
             island, left = [], finger.source
@@ -125,7 +128,8 @@ class Row:
         contact = k.rule("contact.size")
         self.contact = contact
 
-        self.pad_width = max(self.l, contact + 2 * k.rule("contact.poly_enclosure"))
+        self.pad = contact + 2 * k.rule("contact.poly_enclosure")
+        self.pad_width = max(self.l, self.pad + k.grid)
         self.pad_height = contact + 2 * k.rule("contact.poly_enclosure_end")
         self.strap = k.rule("via1.size") + 2 * k.rule("via1.metal1_enclosure")
         self.pitch = k.up(max(self.l + 2 * k.rule("contact.gate_space") + contact,
@@ -170,7 +174,7 @@ class Row:
         return [start + size // 2 + index * (size + space) for index in range(count)]
 
     def plan(self, islands):
-        """Gate centres and diffusion columns of each island, from x = 0."""
+        """Gate left edges and diffusion column centres of each island, from x = 0."""
         x, plans = 0, []
         for position, island in enumerate(islands):
             if position:
@@ -181,11 +185,11 @@ class Row:
             for index in range(len(island)):
                 if index:
                     x += self.pitch - self.l
-                gates.append(x + self.l // 2)
+                gates.append(x)
                 x += self.l
             x += self.end
             columns = [start + self.end - self.inset]
-            columns += [self.kit.snap((gates[i] + gates[i + 1]) // 2) for i in range(len(gates) - 1)]
+            columns += [self.kit.snap((gates[i] + gates[i + 1] + self.l) // 2) for i in range(len(gates) - 1)]
             columns += [x - self.end + self.inset]
             plans.append((start, x, gates, columns))
         return plans, x
@@ -244,10 +248,13 @@ def draw_row(cell, row, islands, origin, flipped, width):
             put("metal1", x - row.strap // 2, -row.below, x + row.strap // 2, row.strap_top)
             straps.append(Strap(net, (trans * db.Point(x, 0)).x, side(False)))
 
-        for index, ((finger, left, right), x) in enumerate(zip(island, gates)):
-            put("poly", x - l // 2, -k.rule("poly.endcap"), x - l // 2 + l, row.head)
-            pad = row.pad_width // 2
-            put("poly", x - pad, row.head - row.pad_height // 2, x - pad + row.pad_width, row.head + row.pad_height // 2)
+        for index, ((finger, left, right), edge) in enumerate(zip(island, gates)):
+            # A gate of an odd number of grid steps has its head centred on the nearest grid point
+            x = k.snap(edge + l // 2)
+            pad = row.pad // 2
+            put("poly", edge, -k.rule("poly.endcap"), edge + l, row.head)
+            put("poly", min(edge, x - pad), row.head - row.pad_height // 2, max(edge + l, x + pad),
+                row.head + row.pad_height // 2)
             put("contact", x - half, row.head - half, x + half, row.head + half)
             if index in ties:
                 outer = columns[ties[index]]
@@ -264,7 +271,8 @@ def draw_row(cell, row, islands, origin, flipped, width):
 
         if k.has("poly_cut"):
             around = half + k.rule("poly_cut.contact_enclosure")
-            put("poly_cut", gates[0] - around, row.head - around, gates[-1] + around, row.head + around)
+            first, last = k.snap(gates[0] + l // 2), k.snap(gates[-1] + l // 2)
+            put("poly_cut", first - around, row.head - around, last + around, row.head + around)
 
     # Implant and threshold marker over the whole row
     left = min(plan[0] for plan in plans) + shift

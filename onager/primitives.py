@@ -271,7 +271,10 @@ def mirror(k, dev, ratio="1:4:4", l=1.0, w=1.0, fingers=1, rows=2, dummies=1, ri
     rail = RAILS[device.type]
     names = ["ref"] + [f"out{index}" for index in range(1, len(counts))]
     nets = {name: (name, "ref", rail) for name in names}
-    sequence = [Finger(names[unit], "ref", rail, names[unit]) for unit in centroid_order(counts) for _ in range(fingers)]
+    # Units of an odd finger count end on a drain, so each gets diffusion of its own. Every unit then has the same
+    # source contacts, and the contact resistance that the extraction adds is the same for each.
+    sequence = [Finger(names[unit], "ref", rail, names[unit], start=fingers % 2 == 1 and index == 0)
+                for unit in centroid_order(counts) for index in range(fingers)]
     row = end_dummies(sequence, dummies)
 
     cell = Cell(k, name or f"mirror_{dev}_{'_'.join(map(str, counts))}_w{size_name(w)}_l{size_name(l)}_f{fingers}")

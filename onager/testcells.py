@@ -20,6 +20,8 @@ CELLS = {
         ("mirror_p_w4_f3", "pfet_01v8_lvt", "1:2:2", 4.0, 0.5, 3, "ntap"),
         ("mirror_n_min",   "nfet_01v8",     "1:2",   0.42, 0.15, 1, "ptap"),
         ("mirror_p_min",   "pfet_01v8_lvt", "1:2",   0.42, 0.35, 1, None),
+        ("mirror_n_odd",   "nfet_01v8",     "1:3",   0.635, 0.155, 2, "ptap"),
+        ("mirror_p_odd",   "pfet_01v8_lvt", "2:3",   0.755, 0.505, 1, "ntap"),
     ],
 }
 

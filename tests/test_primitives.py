@@ -207,3 +207,14 @@ def test_bad_guard_ring_argument(sky130, change, argument):
     arguments = dict(box=(0, 0, 2, 2), kind="ptap", net="vss") | change
     with pytest.raises(OnagerError, match=rf"^{argument}: "):
         guard_ring(sky130, **arguments)
+
+
+@pytest.mark.parametrize("w", [0.42, 0.425, 1.005, 3.0])
+@pytest.mark.parametrize("l", [0.15, 0.155, 0.345, 0.505, 2.005])
+def test_odd_sizes_stay_on_the_grid(sky130, w, l):
+    cell = mirror(sky130, "nfet_01v8", ratio="1:2", w=w, l=l, fingers=2)
+    assert len(gates(cell)) == 2 * (3 * 2 + 2)
+    for layer in cell.layout.layer_indexes():
+        for shape in cell.top.shapes(layer).each():
+            box = shape.bbox()
+            assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top))
