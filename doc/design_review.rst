@@ -14,11 +14,20 @@ architecture plan, R1 to R8. Each row gives the failing case in brief, its
 severity, the fix that the plan took, and the test or run that covers it. The
 rows keep the review's order, which is by severity.
 
-The repository so far builds the SKY130 kit table, the transistor drawer,
-``mirror`` and ``guard_ring``, together with the mirror testbench. No OTA
-schematic, no ``diff_pair`` and no SG13G2 kit exist yet. R1 to R7 concern the
-OTA and R8 concerns ``diff_pair``, so no finding is covered yet. Each covering
-entry reads "open, issue to come" and names the run that is planned for it.
+The repository builds the SKY130 kit table, the transistor drawer,
+``mirror`` and ``guard_ring`` with the mirror testbench, and the OTA
+schematic on SKY130 with its testbenches and ``sizing.py``. No OTA layout, no
+``diff_pair`` and no SG13G2 kit exist yet. R1 and R4 to R7 are covered on
+the SKY130 schematic by the runs named in their rows, and their SG13G2 half
+is open. R2 and R3 wait for the fault runs on both schematics, and R8 for
+``diff_pair``. An open entry reads "open, issue to come" and names the run
+that is planned for it.
+
+The runs named below are the sign-off run ``signoff run
+signoff/ota_sky130.toml`` on the schematic netlist, at seven corners and
+40 mismatch samples where a row asks for them, and the sizing run
+``python3 blocks/ota/sizing.py`` at seven corners. The OTA study,
+``doc/ota_sky130_study.rst``, holds their tables.
 
 The findings and their covering runs are listed below.
 
@@ -42,9 +51,12 @@ The findings and their covering runs are listed below.
        5 mV at ss_cold, through a replica-biased gate or a small M9 gate
        area. The binding row ``qfg_bias`` keeps the gate within 10 mV of
        M11's gate at every corner and sample.
-     - Open, issue to come. Planned run is the quiescent testbench
-       ``qfg_error_mv`` at seven corners and 40 samples, on the schematic
-       first.
+     - SKY130 schematic, sign-off run. The quiescent testbench reads
+       ``qfg_error_mv`` on each side at seven corners and 40 samples, at
+       most 0.018 mV against ±10 mV (rows ``qfg_bias`` and
+       ``qfg_bias_mc``). The mismatch run ``make mc KIT=sky130 N=300``
+       reads at most 0.113 mV. MR1 and MR2 are minimum-size ``pfet_01v8``
+       with bulk on g11. SG13G2 open, issue to come.
    * - R2
      - high
      - Wider followers cannot change the supply current, because each
@@ -82,9 +94,13 @@ The findings and their covering runs are listed below.
        ``pair_current`` bounds it. The step end points are written in the
        deck. Thick-oxide shunts, a level shift to M5's gate and bulk-tied
        followers are the named remedies.
-     - Open, issue to come. Planned runs are the window table from
-       ``sizing.py`` at seven corners and the step testbench on the
-       schematic at ss_cold and ff_hot on both kits.
+     - SKY130 schematic. The sizing run tabulates both bounds at seven
+       corners from the equations and from a DC sweep, and the swept
+       common window is 0.103 V to 0.790 V. M5 and M6 are
+       ``pfet_01v8_hvt``. The step deck holds 0.28 V to 0.78 V, and the
+       sign-off run reads 4.66 uA to 5.47 uA in M1 and M2 at both ends
+       at every corner, against 7 uA (row ``pair_current``). SG13G2 open,
+       issue to come.
    * - R5
      - high
      - The slew budget assumed the full overdrive of M6. M6 always keeps
@@ -96,8 +112,11 @@ The findings and their covering runs are listed below.
        are closed together at ss_cold and 125 °C, through a larger n,
        strong-inversion shunts with bulk-tied followers, or IB = 6 uA
        within the current budget.
-     - Open, issue to come. Planned run is the release-swing prediction of
-       ``sizing.py`` against the step testbench at seven corners.
+     - SKY130 schematic. The sizing run gives a release swing of 215 mV to
+       305 mV and a slew of 5.7 V/us to 5.9 V/us from it, against 10% to
+       90% readings of 5.1 V/us to 6.3 V/us in the step testbench at
+       seven corners. The rising slew is at least 5.10 V/us at ss_cold.
+       SG13G2 open, issue to come.
    * - R6
      - medium
      - The 10% to 90% reading on a 0.4 V step is capped by the GBW. At
@@ -107,8 +126,12 @@ The findings and their covering runs are listed below.
        of at least 4.5 MHz and a true slew of at least 6 V/us. ``sizing.py``
        predicts the reading from GBW, phase margin and slew. The 10% to 90%
        measurement stays.
-     - Open, issue to come. Planned run is the reading predicted by
-       ``sizing.py`` against the step testbench at one point, within 10%.
+     - SKY130 schematic. The sizing run's two-pole model predicts a
+       rising reading of 5.2 V/us to 5.5 V/us. It is within 5% of the
+       step testbench at tt, tt_cold, ss_cold and ff_cold and within 12%
+       at the hot corners. The GBW is at least
+       5.27 MHz. The true slew of 5.7 V/us to 5.9 V/us misses the aim of
+       6 V/us. SG13G2 open, issue to come.
    * - R7
      - medium
      - Below the pseudo-resistor's corner C_BAT is open and the DC gain
@@ -119,8 +142,11 @@ The findings and their covering runs are listed below.
      - ``dc_gain_db`` is read at 1 uHz at every corner. The SG13G2 output
        stacks are sized for an R_out of at least 7 MΩ at ff_hot, about
        4/2 um, and the folding-node pole is checked again afterwards.
-     - Open, issue to come. Planned run is the loop testbench at 1 uHz on
-       the schematic at seven corners.
+     - SKY130 schematic, sign-off run. The loop testbench reads 62.8 dB at
+       ff_hot and more elsewhere at 1 uHz. On the schematic the default
+       gmin of 1e-12 S across the junctions of the gate node sets the
+       corner at the cold corners, about 0.2 Hz, since the device's own
+       conductance there is far lower. SG13G2 open, issue to come.
    * - R8
      - medium
      - ``diff_pair`` could not draw the OTA's input devices. M1 and M2 have
@@ -138,11 +164,25 @@ The findings and their covering runs are listed below.
 ============================
 
 The second review of the plan, filed as issue 8, raised three cases from the
-plan and the specification alone. Cases 1 and 2 have not been simulated,
-because the OTA, its power-up path and the split-source form of ``diff_pair``
-do not exist yet. Their rules go into the description of the part, and each
-is listed in ``signoff/pending`` under the configuration or library item that
-it belongs to. Case 1 belongs to the OTA configurations and case 2 to
+plan and the specification alone.
+
+Case 1 holds on the SKY130 schematic and is fixed there. A supply-ramp
+testbench, ``powerup``, starts from all nodes at 0 V with gmin at 1e-18 S.
+Without a power-up path the sign-off run read −247 mV between a
+quasi-floating gate and g11 at ss_cold, with 8 of 14 readings outside
+±10 mV. The schematic now carries a power-up hold that joins each
+quasi-floating gate to g11 while the supply rises and lets go once it
+settles. The project's own rows ``powerup_qfg`` and ``powerup_release``
+bind it at seven corners, and ``powerup_release_mc`` at 40 samples. The
+sign-off run reads at most 0.067 mV of error and a release 1.49 ms to
+4.17 ms after the ramp starts. The SG13G2 schematic comes later and its
+``powerup_qfg`` row is listed in ``signoff/pending``.
+
+Case 2 is not built yet, because the split-source form of ``diff_pair``
+and the SG13G2 schematic do not exist. The SKY130 schematic keeps the bulk
+of M1 to M4 at vdd, so its wells are not split. The row ``pair_current``
+now has a lower limit of 2.5 uA, so that a pair current that drops with
+body bias is seen. The case is listed in ``signoff/pending`` under
 ``diff_pair``.
 
 Case 3 holds for the plan, and the transistor drawer already handles it. The
@@ -176,7 +216,7 @@ below.
        M11's level, so no row sees it.
      - Quasi-floating gates and power-up path of the OTA, on both kits.
        The architecture plan, sections 4.2 and 5.
-     - Not built yet.
+     - Fixed on SKY130, SG13G2 to come.
      - A supply-ramp testbench starts from all nodes at 0 V, with gmin well
        below the pseudo-resistor's conductance. A power-up path brings each
        quasi-floating gate to M11's level within a bounded time. The ramp

@@ -17,7 +17,7 @@ hold. Every figure below is simulated on the schematic netlist that
 ``make ota KIT=sky130`` writes. Nothing here is extracted, because no layout
 exists yet.
 
-Three kinds of run made the figures, and each table names its run.
+Four kinds of run made the figures, and each table names its run.
 
 .. list-table::
    :header-rows: 1
@@ -31,6 +31,9 @@ Three kinds of run made the figures, and each table names its run.
    * - sizing
      - ``python3 blocks/ota/sizing.py``, which runs ``signoff sim`` on the
        benches ``operating``, ``loop`` and ``step`` at the seven corners
+   * - mismatch
+     - ``make mc KIT=sky130 N=300``, the offset and quiescent testbenches
+       with 300 samples
    * - variant
      - ``signoff sim`` with a configuration that points at a copy of the
        netlist with one change, named in the text
@@ -387,10 +390,12 @@ acts above the pseudo-resistor's corner and below the poles of the FVF
 nodes, and the loop gain bends between them. Equation (5) reads four times
 the measured slew, because its β ratio is a strong-inversion estimate while
 M9 sits near weak inversion with a V_DSsat of 64 mV at tt. The release-swing
-form of finding R5 lands within 12% of the measured readings. The two-pole
-model of finding R6 predicts the rising reading within 5% at every corner.
-It is symmetric, while the circuit falls faster than it rises at the cold
-and typical corners. The C_L bound stays under 10 pF, the 2× margin on
+form of finding R5 lands within 16% of the measured readings, the widest
+gap being the falling edge at ff_hot. The two-pole model of finding R6
+predicts the rising reading within 5% at tt, tt_cold, ss_cold and ff_cold,
+and within 12% at the three hot corners, where the circuit rises faster
+than the model. The model is symmetric, while the circuit falls faster
+than it rises at the cold and typical corners. The C_L bound stays under 10 pF, the 2× margin on
 20 pF, with C_b = 0 on the schematic. The extracted layout brings the
 bottom plate of C_BAT and narrows that margin.
 
@@ -452,7 +457,45 @@ sigma would take about four times the gate area in all of them. The input
 devices at L = 1 um cut the phase margin to 54.1° at tt_cold in a loop run
 of the last variant, below the binding 55°, so no variant was taken.
 
-8 Sizing path
+8 Mismatch over 300 samples
+===========================
+
+The mismatch run ``make mc KIT=sky130 N=300`` runs ``signoff sim`` on the
+offset testbench at tt and on the quiescent testbench at the seven corners,
+each with 300 samples. Its figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 22 16
+
+   * - Figure
+     - Range
+     - Sigma
+     - Unit
+   * - offset at tt
+     - −15.0 to 21.5
+     - 6.51
+     - mV
+   * - offset, mean ± 3 sigma
+     - −19.0 to 20.1
+     - 
+     - mV
+   * - supply current, seven corners
+     - 29.6 to 42.5
+     - 1.4 to 1.95
+     - uA
+   * - QFG error, seven corners
+     - −0.00002 to 0.113
+     - 
+     - mV
+
+The supply current stays under 60 uA in all 2100 samples, at most
+42.5 uA at ff_cold, and the QFG error stays within 0.113 mV of g11, the
+largest at tt. The offset sigma of 6.51 mV over 300 samples is larger
+than the 5.5 mV of the 40-sample run in section 7, and the stretch row
+stays missed.
+
+9 Sizing path
 =============
 
 The sizes came from exploration runs of ngspice on a hand netlist with the
@@ -482,8 +525,8 @@ small boost, since the release swing of a 2/1 shunt is under 100 mV. The
 ``hvt`` shunts lowered the floor of the window by about the threshold
 difference, which let the step sit low enough for the ss_cold ceiling.
 
-9 Not run
-=========
+10 Not run
+==========
 
 No layout, extraction, DRC or LVS exists for the OTA, so the area row and
 every row on the extracted netlist are open. The sf and fs corners are not

@@ -48,7 +48,27 @@ m.write("build/mirror")        # mirror.gds, mirror.spice, mirror.json
 A bad argument raises `OnagerError` with one line that names the argument
 and the values it may take, before any file is written.
 
-## 3 Sign-off
+## 3 OTA
+
+The class AB folded-cascode OTA lives in `blocks/ota/`. On SKY130 it exists
+as an xschem schematic with its on-chip bias, and its layout comes later.
+The commands below build its netlist, run the mismatch study and print the
+sizing equations beside simulation.
+
+```sh
+make ota KIT=sky130            # build/sky130/ota/ota_classab.spice from the schematic
+make mc KIT=sky130 N=300       # offset and quiescent testbenches over N samples
+python3 blocks/ota/sizing.py   # equations and input window at seven corners
+```
+
+The testbenches are plain ngspice decks in `benches/`, and
+`signoff/ota_sky130.toml` runs them at every locked corner. The committed
+netlist `blocks/ota/sky130/ota_classab.spice` is written by xschem through
+`make ota-view`, and sign-off checks that it matches a fresh build.
+`doc/ota_sky130_study.rst` reports the schematic's figures and the runs
+that made them.
+
+## 4 Sign-off
 
 The project needs the machine's `signoff` command, which runs the kit's DRC
 decks, Magic extraction with netgen LVS, and the testbenches at every locked
@@ -56,9 +76,10 @@ corner on the extracted netlists. Only a last line of `SIGNOFF PASS` means
 signed off; `SIGNOFF OPEN` leaves rows of `signoff/pending` unmet.
 
 ```sh
-make signoff KIT=sky130        # signoff run signoff/primitives_sky130.toml
+make signoff KIT=sky130                # signoff run signoff/primitives_sky130.toml
+signoff run signoff/ota_sky130.toml    # after make ota KIT=sky130
 ```
 
-`.ci/run` installs what it uses, runs `make test`, builds the cells, runs
-`signoff run` on every configuration in `signoff/` and prints
-`signoff/pending`.
+`.ci/run` installs what it uses, runs `make test`, builds the cells and the
+OTA netlist, runs `signoff run` on every configuration in `signoff/` and
+prints `signoff/pending`.
