@@ -12,6 +12,10 @@ SUFFIX_sky130     = sky130
 SUFFIX_ihp-sg13g2 = sg13g2
 SUFFIX            = $(SUFFIX_$(KIT))
 
+ifeq ($(SUFFIX),)
+$(error KIT=$(KIT) is not a known kit; give sky130 or ihp-sg13g2)
+endif
+
 .PHONY: cells test signoff clean
 
 # ----------------------------------------------------------------------------
@@ -43,8 +47,8 @@ clean:
 # OTA netlist from the xschem schematic
 # ----------------------------------------------------------------------------
 
-OTA_DIR     = blocks/ota/$(KIT)
-OTA_BUILD   = $(BUILD)/$(KIT)/ota
+OTA_DIR     = blocks/ota/$(SUFFIX)
+OTA_BUILD   = $(BUILD)/$(SUFFIX)/ota
 OTA_NETLIST = $(OTA_BUILD)/ota_classab.spice
 OTA_PORTS   = .subckt ota_classab vdd vss inp inn out ibias
 

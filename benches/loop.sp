@@ -6,7 +6,7 @@
 * corner at every corner, so that C_BAT is open at every corner alike.
 * ----------------------------------------------------------------------------
 
-.param vcm = 0.55
+* vcm from the kit's levels file, benches/KIT/levels.sp
 
 Vdd   vdd  0     {vdd}
 Ibias vdd  ibias 5u

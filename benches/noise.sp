@@ -5,7 +5,7 @@
 * sweep puts 1 MHz on the grid, since meas does not read a noise plot.
 * ----------------------------------------------------------------------------
 
-.param vcm = 0.55
+* vcm from the kit's levels file, benches/KIT/levels.sp
 
 Vdd   vdd  0     {vdd}
 Ibias vdd  ibias 5u

@@ -3,7 +3,7 @@
 * The offset is read as out minus inp at the middle of the step window.
 * ----------------------------------------------------------------------------
 
-.param vcm = 0.55
+* vcm from the kit's levels file, benches/KIT/levels.sp
 
 Vdd   vdd  0     {vdd}
 Ibias vdd  ibias 5u

@@ -7,13 +7,14 @@
 * on each quasi-floating gate would tie it to M11's level and hide an error.
 * ----------------------------------------------------------------------------
 
-.param vcm = 0.55
+* vcm from the kit's levels file, benches/KIT/levels.sp
 .option gmin = 1e-18
 
 Vdd   vdd  0     pwl(0 0 1m {vdd})
 Ibias vdd  ibias 5u
 Vin   inp  0     pwl(0 0 1m {vcm})
 Cload out  0     20p
+Vhalf half 0     {vdd / 2}
 
 Xdut vdd 0 inp out out ibias ota_classab
 
@@ -30,7 +31,7 @@ let qfg_error_mv = (qfg10_end - g11_end) / 1e-3
 print qfg_error_mv
 
 * Release of the hold, where its switch gate passes half the supply
-meas tran t_release when v(xdut.por) = 0.9 rise = 1
+meas tran t_release when v(xdut.por) = v(half) rise = 1
 let release_ms = t_release / 1e-3
 print release_ms
 .endc

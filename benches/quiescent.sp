@@ -4,7 +4,7 @@
 * Vdd counts it. Each quasi-floating gate is read against the gate of M11.
 * ----------------------------------------------------------------------------
 
-.param vcm = 0.55
+* vcm from the kit's levels file, benches/KIT/levels.sp
 
 Vdd   vdd  0     {vdd}
 Ibias vdd  ibias 5u

@@ -6,7 +6,7 @@
 * in the numerator and denominator alike.
 * ----------------------------------------------------------------------------
 
-.param vcm = 0.55
+* vcm from the kit's levels file, benches/KIT/levels.sp
 
 Vdd   vdd  0     {vdd} ac 0
 Vss   vss  0     0     ac 0

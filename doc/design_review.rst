@@ -16,18 +16,18 @@ rows keep the review's order, which is by severity.
 
 The repository builds the SKY130 kit table, the transistor drawer,
 ``mirror`` and ``guard_ring`` with the mirror testbench, and the OTA
-schematic on SKY130 with its testbenches and ``sizing.py``. No OTA layout, no
-``diff_pair`` and no SG13G2 kit exist yet. R1 and R4 to R7 are covered on
-the SKY130 schematic by the runs named in their rows, and their SG13G2 half
-is open. R2 and R3 wait for the fault runs on both schematics, and R8 for
-``diff_pair``. An open entry reads "open, issue to come" and names the run
-that is planned for it.
+schematic on both kits with its testbenches and ``sizing.py``. No OTA
+layout, no ``diff_pair`` and no SG13G2 kit table exist yet. R1 to R7 are
+covered on both schematics by the runs named in their rows, and R8 waits
+for ``diff_pair``. An open entry reads "open, issue to come" and names the
+run that is planned for it.
 
-The runs named below are the sign-off run ``signoff run
-signoff/ota_sky130.toml`` on the schematic netlist, at seven corners and
-40 mismatch samples where a row asks for them, and the sizing run
-``python3 blocks/ota/sizing.py`` at seven corners. The OTA study,
-``doc/ota_sky130_study.rst``, holds their tables.
+The runs named below are the sign-off runs ``signoff run
+signoff/ota_sky130.toml`` and ``signoff run signoff/ota_sg13g2.toml`` on the
+schematic netlists, at seven corners and 40 mismatch samples where a row asks
+for them, and the sizing runs ``python3 blocks/ota/sizing.py --kit KIT`` at
+seven corners. The OTA studies, ``doc/ota_sky130_study.rst`` and
+``doc/ota_sg13g2_study.rst``, hold their tables.
 
 The findings and their covering runs are listed below.
 
@@ -56,7 +56,11 @@ The findings and their covering runs are listed below.
        most 0.018 mV against ±10 mV (rows ``qfg_bias`` and
        ``qfg_bias_mc``). The mismatch run ``make mc KIT=sky130 N=300``
        reads at most 0.113 mV. MR1 and MR2 are minimum-size ``pfet_01v8``
-       with bulk on g11. SG13G2 open, issue to come.
+       with bulk on g11. SG13G2 schematic, sign-off run. M9, M10 and M11 are
+       thick-oxide ``sg13_hv_nmos``, which removes the tunnelling current,
+       and MR1 and MR2 take their gate from a replica biased by a nA sink.
+       The error is at most 0.0037 mV over seven corners and 40 samples.
+       With the plain pseudo-resistor it was −199 mV at ss_cold.
    * - R2
      - high
      - Wider followers cannot change the supply current, because each
@@ -99,8 +103,11 @@ The findings and their covering runs are listed below.
        common window is 0.103 V to 0.790 V. M5 and M6 are
        ``pfet_01v8_hvt``. The step deck holds 0.28 V to 0.78 V, and the
        sign-off run reads 4.66 uA to 5.47 uA in M1 and M2 at both ends
-       at every corner, against 7 uA (row ``pair_current``). SG13G2 open,
-       issue to come.
+       at every corner, against 7 uA (row ``pair_current``). SG13G2
+       schematic. The sizing run tabulates both bounds, the deck holds
+       0.2 V to 0.6 V, and the sign-off run reads 4.14 uA to 5.63 uA in M1
+       and M2. The common window is narrower than the 0.4 V step, and the
+       falling slew misses at tt_hot and ff_hot (R5).
    * - R5
      - high
      - The slew budget assumed the full overdrive of M6. M6 always keeps
@@ -116,7 +123,10 @@ The findings and their covering runs are listed below.
        305 mV and a slew of 5.7 V/us to 5.9 V/us from it, against 10% to
        90% readings of 5.1 V/us to 6.3 V/us in the step testbench at
        seven corners. The rising slew is at least 5.10 V/us at ss_cold.
-       SG13G2 open, issue to come.
+       SG13G2 schematic, sign-off run. The rising slew is 4.61 V/us to
+       4.85 V/us. The falling slew is 2.99 V/us at ff_hot and 3.81 V/us at
+       tt_hot, below 4 V/us, and listed in ``signoff/pending`` with the
+       attempts of the SG13G2 study.
    * - R6
      - medium
      - The 10% to 90% reading on a 0.4 V step is capped by the GBW. At
@@ -131,7 +141,8 @@ The findings and their covering runs are listed below.
        step testbench at tt, tt_cold, ss_cold and ff_cold and within 12%
        at the hot corners. The GBW is at least
        5.27 MHz. The true slew of 5.7 V/us to 5.9 V/us misses the aim of
-       6 V/us. SG13G2 open, issue to come.
+       6 V/us. SG13G2 schematic, the GBW is at least 6.68 MHz and the
+       prediction is compared in the SG13G2 study.
    * - R7
      - medium
      - Below the pseudo-resistor's corner C_BAT is open and the DC gain
@@ -146,7 +157,12 @@ The findings and their covering runs are listed below.
        ff_hot and more elsewhere at 1 uHz. On the schematic the default
        gmin of 1e-12 S across the junctions of the gate node sets the
        corner at the cold corners, about 0.2 Hz, since the device's own
-       conductance there is far lower. SG13G2 open, issue to come.
+       conductance there is far lower. SG13G2 schematic, sign-off run. The
+       thin-oxide NMOS of the kit reaches a gm/gds of only 20 to 40 at the
+       0.2 V that each device of the output stack gets, so the folding
+       sources and cascodes are ``sg13_hv_nmos``. The DC gain is 60.3 dB at
+       ss_hot and 60.4 dB to 66.0 dB elsewhere, and the phase margin is at
+       least 55.9°.
    * - R8
      - medium
      - ``diff_pair`` could not draw the OTA's input devices. M1 and M2 have
@@ -175,15 +191,18 @@ quasi-floating gate to g11 while the supply rises and lets go once it
 settles. The project's own rows ``powerup_qfg`` and ``powerup_release``
 bind it at seven corners, and ``powerup_release_mc`` at 40 samples. The
 sign-off run reads at most 0.067 mV of error and a release 1.49 ms to
-4.17 ms after the ramp starts. The SG13G2 schematic comes later and its
-``powerup_qfg`` row is listed in ``signoff/pending``.
+4.17 ms after the ramp starts. The SG13G2 schematic carries the same hold
+with a timer of its own, and its sign-off run reads at most 0.0012 mV of
+error and a release 1.29 ms to 4.06 ms after the ramp starts.
 
-Case 2 is not built yet, because the split-source form of ``diff_pair``
-and the SG13G2 schematic do not exist. The SKY130 schematic keeps the bulk
-of M1 to M4 at vdd, so its wells are not split. The row ``pair_current``
-now has a lower limit of 2.5 uA, so that a pair current that drops with
-body bias is seen. The case is listed in ``signoff/pending`` under
-``diff_pair``.
+Case 2 is not built yet in layout, because the split-source form of
+``diff_pair`` does not exist. The SG13G2 schematic follows its rule. M1 and
+M4 have their bulk on s4 and M2 and M3 on s3, so each input device shares a
+well with the follower on its source net. The SKY130 schematic keeps the
+bulk of M1 to M4 at vdd, so its wells are not split. The row
+``pair_current`` now has a lower limit of 2.5 uA, so that a pair current
+that drops with body bias is seen. The case is listed in
+``signoff/pending`` under ``diff_pair``.
 
 Case 3 holds for the plan, and the transistor drawer already handles it. The
 drawer gives each finger its source and drain sides in turn and breaks the
@@ -216,7 +235,7 @@ below.
        M11's level, so no row sees it.
      - Quasi-floating gates and power-up path of the OTA, on both kits.
        The architecture plan, sections 4.2 and 5.
-     - Fixed on SKY130, SG13G2 to come.
+     - Fixed on both kits.
      - A supply-ramp testbench starts from all nodes at 0 V, with gmin well
        below the pseudo-resistor's conductance. A power-up path brings each
        quasi-floating gate to M11's level within a bounded time. The ramp
@@ -249,3 +268,177 @@ below.
      - The ABAB pair breaks the diffusion between unlike drains or draws
        two fingers per letter. LVS runs on one cell of every supported
        pattern and form on each kit.
+
+3 Planted faults on the schematics
+==================================
+
+Findings R2 and R3 doubt the mechanism of two planted faults, so each fault
+was simulated on a copy of the schematic netlist before its ``[[fault]]``
+entry is written. Each copy carries one change inside ``ota_classab``, and
+``signoff run signoff/ota_KIT.toml --only spec`` judged every row at every
+corner on it. The changes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Fault
+     - Change to the copy of the netlist
+     - Intent
+   * - ``cbat_short``
+     - A 1 Ω resistor across each C_BAT, qfg9 to g6 and qfg10 to g5
+     - α = 1 at every frequency
+   * - ``qfg_tied``
+     - A 1 Ω resistor from each quasi-floating gate to g11
+     - α = 0, the gate held at M11's level
+   * - ``fvf_widened``
+     - M3 and M4 four times wider at the same finger width
+     - the pair carries IB/n instead of IB
+
+3.1 SKY130
+----------
+
+The rows that flip on the SKY130 schematic are listed below, with the worst
+figure of the copy and its corner. A row flips when the copy misses a limit
+that the unchanged netlist meets. Every binding row not named holds at all
+seven corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Row
+     - ``cbat_short``
+     - ``qfg_tied``
+     - ``fvf_widened``
+   * - ``dc_gain``
+     - flips, 22.5 dB at ff_hot, −11 dB to −41 dB at every corner
+     - holds, moves less than 1e-5 dB
+     - flips at tt_hot, ss_hot and ff_hot only, 57.6 dB at ff_hot
+   * - ``gbw``
+     - flips, 14 Hz to 41 kHz
+     - flips, 0.68 MHz to 1.00 MHz, 7.1 to 8.1 times lower
+     - holds, 3.37 MHz at ss_hot
+   * - ``slew_rise``, ``slew_fall``
+     - no value, the output never reaches 90 % of the step and every step
+       run is voided
+     - flip, 0.455 V/us to 0.501 V/us at every corner
+     - flip, 2.00 V/us to 3.50 V/us rising and 1.96 V/us to 2.23 V/us
+       falling
+   * - ``supply_current``, ``supply_current_mc``
+     - hold, the current falls to 15.6 uA to 24.2 uA
+     - hold, unchanged
+     - hold, moves by less than 0.1 uA
+   * - ``qfg_bias``, ``qfg_bias_mc``, ``powerup_qfg``
+     - flip, −70.6 mV to −255 mV
+     - hold, 0 mV by construction
+     - hold
+   * - ``pair_current``, ``branch_current``
+     - no value, as for the slew rows
+     - hold
+     - ``pair_current`` flips, 1.27 uA to 2.47 uA in all 28 readings
+
+The finding R3 holds in part. With the plates joined, M9's gate sits on g6
+at V_DD − V_SG6 and M10's on g5, 70.6 mV (ff_hot) to 242 mV (ss_cold) below
+M11's gate. M9 and M10 then carry 0.01 uA to 3.4 uA instead of about
+10 uA, the folding branch is off, and the buffer loses its loop gain. The
+boost grows only as a ratio at the hot corners, 13 to 20 times the rest
+current, and its peak of 29 uA to 68 uA is below the 108 uA to 126 uA of the
+unchanged circuit. The supply current falls rather than rising, so
+``spec:supply_current`` does not flip on SKY130. The slew rows fail only
+through voided runs, so the rows that ``cbat_short`` flips with a value are
+``qfg_bias`` and ``dc_gain``.
+
+``qfg_tied`` behaves as the plan expects. The slew falls to 91 % to 100 %
+of 2 IB/C_L = 0.5 V/us, and the GBW falls by the factor 1 + α gm9/gm6 of
+the operating point within 10 %. The bias rows cannot see it.
+
+Finding R2 holds. Widening M3 and M4 leaves the supply current at
+2 IB/n + 4 IB, within 0.1 uA, so ``spec:supply_current`` stays uncaught
+and its entry goes on the pending list as uncaught once the fault is planted with the layout. The pair current
+falls below the 2.5 uA floor of ``pair_current`` at every reading, and the
+slew rows miss by half.
+
+3.2 SG13G2
+----------
+
+The rows that flip on the SG13G2 schematic are listed below in the same
+form. A step or loop run whose measure finds nothing is voided by
+``signoff``, and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Row
+     - ``cbat_short``
+     - ``qfg_tied``
+     - ``fvf_widened``
+   * - ``dc_gain``
+     - flips, 37.0 dB to 61.8 dB, the ss_cold run voided
+     - holds, unchanged
+     - flips at every corner, 51.4 dB to 56.3 dB
+   * - ``gbw``
+     - flips, 93 Hz to 565 kHz
+     - flips, 0.70 MHz to 1.11 MHz
+     - holds, 3.60 MHz at ff_hot
+   * - ``phase_margin``
+     - holds where measured
+     - holds
+     - holds, 73.6° at least
+   * - ``slew_rise``, ``slew_fall``
+     - flip, 0 V/us at five corners and 1.10 V/us and 0.71 V/us at
+       ff_hot, the ss_cold run voided
+     - flip, 0.55 V/us to 0.62 V/us at every corner
+     - flip, 1.67 V/us to 3.71 V/us rising and 1.28 V/us to 1.66 V/us
+       falling
+   * - ``supply_current``, ``supply_current_mc``
+     - hold, the current falls to 15.2 uA to 29.1 uA
+     - hold, unchanged
+     - hold, moves by less than 0.1 uA
+   * - ``qfg_bias``, ``qfg_bias_mc``, ``powerup_qfg``
+     - flip, −67 mV to −754 mV
+     - hold, 0 mV by construction
+     - hold
+   * - ``pair_current``
+     - flips, below 0.1 uA at the cold corners and tt, 1.9 uA at tt_hot
+     - holds
+     - flips, 1.07 uA to 3.55 uA, 26 of 28 readings outside
+
+The finding R3 does not hold on the SG13G2 schematic as built. M9 and M10
+are thick-oxide devices here, whose threshold is above the FVF level that
+the short puts on their gates. With the plates joined they starve rather
+than drawing 80 uA to 220 uA, the supply current falls to 15.2 uA to
+29.1 uA, and ``spec:supply_current`` does not flip. The row that
+``cbat_short`` flips with a value at every corner is ``qfg_bias``, and
+``gbw`` flips at the six corners whose loop run gives a value. ``qfg_tied`` takes the slew to 0.55 V/us to 0.62 V/us, near
+2 IB/C_L, where IB is 6 uA on SG13G2, and the GBW down by the boost factor.
+``fvf_widened`` leaves the supply current within 0.1 uA, as R2 predicts,
+and flips ``pair_current``, ``dc_gain`` and both slew rows.
+
+3.3 Entries for the layout
+--------------------------
+
+On both kits the rows that each fault flips with a value are listed
+below, at every corner unless the text above names a voided run. They are the candidates for the ``[[fault]]`` entries
+that come with the layout. ``spec:supply_current`` is flipped by none of
+the three faults on either kit, so the brief's ``spec:supply_current``
+entries of ``cbat_short`` and ``fvf_widened`` stay uncaught, and each goes
+on the pending list with this table once the faults are planted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Fault
+     - SKY130
+     - SG13G2
+   * - ``cbat_short``
+     - ``qfg_bias``, ``dc_gain``, ``gbw``
+     - ``qfg_bias``, ``gbw``
+   * - ``qfg_tied``
+     - ``slew_rise``, ``slew_fall``, ``gbw``
+     - ``slew_rise``, ``slew_fall``, ``gbw``
+   * - ``fvf_widened``
+     - ``pair_current``, ``slew_rise``, ``slew_fall``
+     - ``pair_current``, ``slew_rise``, ``slew_fall``, ``dc_gain``

@@ -215,7 +215,7 @@ def test_failed_simulation_fails_and_drops_the_old_output(tmp_path, monkeypatch,
         return subprocess.CompletedProcess(command, 1, "operating tt: ngspice: ERROR: fatal error in ngspice\n", "")
 
     monkeypatch.setattr(sizing.subprocess, "run", run)
-    monkeypatch.setattr(sizing, "OUTPUT", tmp_path)
+    monkeypatch.setattr(sizing, "OUTPUT", str(tmp_path))
     (tmp_path / "tt_operating.txt").write_text("m1_gm = 1e-4\n")
 
     assert sizing.main(["--corners", "tt"]) == 1
@@ -223,3 +223,54 @@ def test_failed_simulation_fails_and_drops_the_old_output(tmp_path, monkeypatch,
     assert message == ("sizing: signoff sim operating at tt exited with 1: "
                        "operating tt: ngspice: ERROR: fatal error in ngspice")
     assert not (tmp_path / "tt_operating.txt").exists()
+
+
+def test_unknown_kit_fails(capsys):
+    message = failure(["--kit", "nokit", "--corners", "tt"], capsys)
+    assert message == "sizing: unknown kit 'nokit'; give one of sky130, ihp-sg13g2\n"
+
+
+def test_step_size_of_the_slew_rows():
+    assert sizing.slew_step("sky130") == 0.5
+    assert sizing.slew_step("sg13g2") == 0.4
+
+
+def test_limits_without_a_slew_row_fail(tmp_path, monkeypatch):
+    (tmp_path / "ota_nokit.limits.toml").write_text('[[spec]]\nname = "gbw"\nat = {cload = "20p"}\n')
+    monkeypatch.setattr(sizing, "LIMITS", str(tmp_path / "ota_{suffix}.limits.toml"))
+    with pytest.raises(sizing.SizingError, match="no slew_rise row with a vstep"):
+        sizing.slew_step("nokit")
+
+
+def fake_signoff(tmp_path, monkeypatch, code, output, log=True):
+    """signoff sim that prints OUTPUT, exits with CODE and may leave a run log."""
+    def run(command, **options):
+        if log:
+            folder = Path(command[command.index("--out") + 1]) / "spec" / command[3] / "tt"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "run.log").write_text("gbw_mhz = 5.0\n")
+        return subprocess.CompletedProcess(command, code, output, "")
+
+    monkeypatch.setattr(sizing.subprocess, "run", run)
+    return tmp_path / "tt_loop.txt"
+
+
+def test_run_with_a_missed_row_is_kept(tmp_path, monkeypatch):
+    target = fake_signoff(tmp_path, monkeypatch, 1,
+                          "row gbw, missed on the schematic: 2.5 MHz (at least 3) at tt\n")
+    sizing.simulate("sky130", "tt", "loop", tmp_path)
+    assert target.read_text() == "gbw_mhz = 5.0\n"
+
+
+def test_missed_row_beside_a_voided_run_fails(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, 1,
+                 "row gbw, missed on the schematic: 2.5 MHz (at least 3) at tt\n"
+                 "row phase_margin: 1 of 7 runs gave no value\n")
+    with pytest.raises(sizing.SizingError, match="gave no value"):
+        sizing.simulate("sky130", "tt", "loop", tmp_path)
+
+
+def test_exit_without_a_missed_row_fails(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, 1, "something else went wrong\n")
+    with pytest.raises(sizing.SizingError, match="exited with 1: something else went wrong"):
+        sizing.simulate("sky130", "tt", "loop", tmp_path)

@@ -13,9 +13,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parents[2]
-CONFIG  = "signoff/ota_sky130.toml"
-LIMITS  = ROOT / "signoff/ota_sky130.limits.toml"
-OUTPUT  = ROOT / "build/sky130/ota/sizing"
+KITS    = {"sky130": "sky130", "ihp-sg13g2": "sg13g2"}
+CONFIG  = "signoff/ota_{suffix}.toml"
+LIMITS  = "signoff/ota_{suffix}.limits.toml"
+OUTPUT  = str(ROOT / "build/{suffix}/ota/sizing")
 BENCHES = ("operating", "loop", "step")
 
 # Conditions of the benches and their rows
@@ -51,6 +52,8 @@ class SizingError(ValueError):
 # ----------------------------------------------------------------------------
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+MISSED_ROW  = re.compile(r"^row \w+, missed on the schematic: [-+0-9.eE]+ ")
+FAULT_WORDS = re.compile(r"ERROR|no value|void|crash|time-out|timed out", re.IGNORECASE)
 NUMBER      = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
@@ -93,28 +96,53 @@ def read_corner(folder, corner):
 # Simulation
 # ----------------------------------------------------------------------------
 
-def known_corners():
-    with open(LIMITS, "rb") as file:
-        return {corner["name"]: corner for corner in tomllib.load(file)["corner"]}
+def kit_suffix(kit):
+    if kit not in KITS:
+        raise SizingError(f"unknown kit {kit!r}; give one of {', '.join(KITS)}")
+    return KITS[kit]
 
 
-def simulate(corner, bench, folder):
+def limits(suffix):
+    with open(ROOT / LIMITS.format(suffix=suffix), "rb") as file:
+        return tomllib.load(file)
+
+
+def known_corners(suffix):
+    return {corner["name"]: corner for corner in limits(suffix)["corner"]}
+
+
+def slew_step(suffix):
+    """Step size of the slew rows, so that the step bench runs once."""
+    for row in limits(suffix).get("spec", []):
+        if row.get("name") == "slew_rise" and "vstep" in row.get("at", {}):
+            return row["at"]["vstep"]
+    raise SizingError(f"{LIMITS.format(suffix=suffix)}: no slew_rise row with a vstep")
+
+
+def simulate(suffix, corner, bench, folder):
     """Run one bench at one corner and keep its log as CORNER_BENCH.txt."""
     target = output_path(folder, corner, bench)
     target.unlink(missing_ok=True)
     scratch = Path(folder).resolve() / "signoff"
-    command = ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", corner, "--out", str(scratch)]
+    config = CONFIG.format(suffix=suffix)
+    command = ["signoff", "sim", config, bench, "--schematic", "--corner", corner, "--out", str(scratch)]
+    if bench == "step":
+        command += ["--at", f"vstep={slew_step(suffix)}"]
 
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except FileNotFoundError:
         raise SizingError("signoff is not on PATH") from None
 
+    # signoff sim exits with 1 when a row misses its limit. Such a run is a
+    # result and is kept; any other cause of a non-zero exit is a failure.
     if result.returncode != 0:
         lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
-        causes = [line for line in lines if (line.startswith("row ") and "missed" in line) or "ERROR" in line]
-        cause = "; ".join(causes or lines[-1:]) or "no output"
-        raise SizingError(f"signoff sim {bench} at {corner} exited with {result.returncode}: {cause}")
+        misses = [line for line in lines if MISSED_ROW.match(line)]
+        faults = [line for line in lines if FAULT_WORDS.search(line)]
+        if result.returncode != 1 or not misses or faults:
+            cause = "; ".join(faults or misses or lines[-1:]) or "no output"
+            raise SizingError(f"signoff sim {bench} at {corner} exited with {result.returncode}: {cause}")
 
     # signoff sim prints a shortened list of figures, so the full output is
     # taken from the run's ngspice log.
@@ -412,13 +440,15 @@ def window_table(corners):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="sizing.py",
                                      description="OTA sizing equations beside the schematic's simulations")
+    parser.add_argument("--kit", default="sky130", help=f"one of {', '.join(KITS)} (default: sky130)")
     parser.add_argument("--corners", help="corners with commas between them (default: all seven)")
     parser.add_argument("--from", dest="source", type=Path,
                         help="read CORNER_BENCH.txt from this folder instead of simulating")
     options = parser.parse_args(arguments)
 
     try:
-        known = known_corners()
+        suffix = kit_suffix(options.kit)
+        known = known_corners(suffix)
         names = list(known) if options.corners is None else options.corners.split(",")
         unknown = [name for name in names if name not in known]
         if unknown:
@@ -426,12 +456,12 @@ def main(arguments=None):
 
         folder = options.source
         if folder is None:
-            folder = OUTPUT
+            folder = Path(OUTPUT.format(suffix=suffix))
             folder.mkdir(parents=True, exist_ok=True)
             for name in names:
                 for bench in BENCHES:
                     print(f"sizing: {bench} at {name}", file=sys.stderr, flush=True)
-                    simulate(name, bench, folder)
+                    simulate(suffix, name, bench, folder)
 
         corners = [evaluate(name, read_corner(folder, name), known[name]["temp"], known[name]["vdd"])
                    for name in names]

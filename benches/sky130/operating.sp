@@ -6,7 +6,7 @@
 * M5 and M3 of the inp side leave saturation.
 * ----------------------------------------------------------------------------
 
-.param vcm = 0.55
+* vcm from benches/sky130/levels.sp
 
 Vdd   vdd  0     {vdd}
 Ibias vdd  ibias 5u

@@ -1,0 +1,669 @@
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* ota_classab.sch  class AB folded-cascode OTA, SG13G2
+* ----------------------------------------------------------------------------
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ota_classab  class AB folded-cascode OTA, SG13G2} -300 -1120 0 0 0.6 0.6 {}
+T {bias generators} -60 -800 0 0 0.4 0.4 {}
+T {FVF input stage} 1140 -800 0 0 0.4 0.4 {}
+T {folding and output stage} 2400 -800 0 0 0.4 0.4 {}
+T {batteries and pseudo-resistors} 2510 290 0 0 0.4 0.4 {}
+T {power-up hold} 600 340 0 0 0.4 0.4 {}
+N -100 -60 0 -60 {lab=vss}
+N -60 -240 0 -240 {lab=ibias}
+N 0 -240 0 -200 {lab=ibias}
+N 0 -200 0 -160 {lab=ibias}
+N 0 -200 70 -200 {lab=ibias}
+N 0 -130 0 -100 {lab=vss}
+N 0 -100 0 -60 {lab=vss}
+N 0 -60 200 -60 {lab=vss}
+N 40 -130 70 -130 {lab=ibias}
+N 70 -200 70 -130 {lab=ibias}
+N 70 -130 160 -130 {lab=ibias}
+N 100 -700 200 -700 {lab=vdd}
+N 200 -700 200 -650 {lab=vdd}
+N 200 -700 440 -700 {lab=vdd}
+N 200 -650 200 -620 {lab=vdd}
+N 200 -590 200 -560 {lab=vbp}
+N 200 -560 200 -375 {lab=vbp}
+N 200 -560 270 -560 {lab=vbp}
+N 200 -375 200 -160 {lab=vbp}
+N 200 -130 200 -100 {lab=vss}
+N 200 -100 200 -60 {lab=vss}
+N 200 -60 440 -60 {lab=vss}
+N 240 -620 270 -620 {lab=vbp}
+N 270 -620 270 -560 {lab=vbp}
+N 270 -620 400 -620 {lab=vbp}
+N 440 -700 440 -650 {lab=vdd}
+N 440 -700 680 -700 {lab=vdd}
+N 440 -650 440 -620 {lab=vdd}
+N 440 -590 440 -375 {lab=vcn}
+N 440 -375 440 -200 {lab=vcn}
+N 440 -200 440 -160 {lab=vcn}
+N 440 -200 510 -200 {lab=vcn}
+N 440 -130 440 -100 {lab=vss}
+N 440 -100 440 -60 {lab=vss}
+N 440 -60 680 -60 {lab=vss}
+N 480 -130 510 -130 {lab=vcn}
+N 510 -200 510 -130 {lab=vcn}
+N 640 160 640 210 {lab=vpr}
+N 640 240 640 270 {lab=vss}
+N 640 270 640 300 {lab=vss}
+N 640 300 840 300 {lab=vss}
+N 680 -700 680 -650 {lab=vdd}
+N 680 -700 920 -700 {lab=vdd}
+N 680 -650 680 -620 {lab=vdd}
+N 680 -590 680 -560 {lab=vcp}
+N 680 -560 680 -375 {lab=vcp}
+N 680 -560 750 -560 {lab=vcp}
+N 680 -375 680 -160 {lab=vcp}
+N 680 -130 680 -100 {lab=vss}
+N 680 -100 680 -60 {lab=vss}
+N 680 -60 920 -60 {lab=vss}
+N 720 -620 750 -620 {lab=vcp}
+N 740 20 840 20 {lab=vdd}
+N 750 -620 750 -560 {lab=vcp}
+N 820 -280 920 -280 {lab=vss}
+N 840 20 840 50 {lab=vdd}
+N 840 20 1080 20 {lab=vdd}
+N 840 50 840 80 {lab=vdd}
+N 840 110 840 160 {lab=dt1}
+N 840 160 840 210 {lab=dt1}
+N 840 160 910 160 {lab=dt1}
+N 840 240 840 270 {lab=vss}
+N 840 270 840 300 {lab=vss}
+N 840 300 1080 300 {lab=vss}
+N 880 240 910 240 {lab=dt1}
+N 910 160 910 240 {lab=dt1}
+N 910 240 1040 240 {lab=dt1}
+N 920 -700 920 -650 {lab=vdd}
+N 920 -700 1260 -700 {lab=vdd}
+N 920 -650 920 -620 {lab=vdd}
+N 920 -590 920 -450 {lab=g11}
+N 920 -450 920 -310 {lab=g11}
+N 920 -450 1050 -450 {lab=g11}
+N 920 -250 920 -205 {lab=d11}
+N 920 -205 920 -160 {lab=d11}
+N 920 -130 920 -100 {lab=vss}
+N 920 -100 920 -60 {lab=vss}
+N 920 -60 1260 -60 {lab=vss}
+N 960 -130 1050 -130 {lab=g11}
+N 1050 -450 1050 -130 {lab=g11}
+N 1080 20 1080 50 {lab=vdd}
+N 1080 20 1320 20 {lab=vdd}
+N 1080 50 1080 80 {lab=vdd}
+N 1080 110 1080 160 {lab=dt2}
+N 1080 160 1080 210 {lab=dt2}
+N 1080 160 1150 160 {lab=dt2}
+N 1080 240 1080 270 {lab=vss}
+N 1080 270 1080 300 {lab=vss}
+N 1080 300 1320 300 {lab=vss}
+N 1120 80 1150 80 {lab=dt2}
+N 1150 80 1150 160 {lab=dt2}
+N 1150 80 1280 80 {lab=dt2}
+N 1160 -620 1160 -300 {lab=g5}
+N 1160 -620 1220 -620 {lab=g5}
+N 1160 -300 1260 -300 {lab=g5}
+N 1260 -700 1260 -650 {lab=vdd}
+N 1260 -700 2060 -700 {lab=vdd}
+N 1260 -650 1260 -620 {lab=vdd}
+N 1260 -590 1260 -545 {lab=s3}
+N 1260 -545 1260 -500 {lab=s3}
+N 1260 -545 1500 -545 {lab=s3}
+N 1260 -470 1360 -470 {lab=s3}
+N 1260 -440 1260 -300 {lab=g5}
+N 1260 -300 1260 -160 {lab=g5}
+N 1260 -130 1260 -100 {lab=vss}
+N 1260 -100 1260 -60 {lab=vss}
+N 1260 -60 2060 -60 {lab=vss}
+N 1320 20 1320 50 {lab=vdd}
+N 1320 20 1540 20 {lab=vdd}
+N 1320 50 1320 80 {lab=vdd}
+N 1320 110 1320 160 {lab=hold}
+N 1320 160 1320 210 {lab=hold}
+N 1320 160 1395 160 {lab=hold}
+N 1320 270 1320 300 {lab=vss}
+N 1320 300 1540 300 {lab=vss}
+N 1395 160 1470 160 {lab=hold}
+N 1470 80 1470 160 {lab=hold}
+N 1470 80 1500 80 {lab=hold}
+N 1470 160 1470 240 {lab=hold}
+N 1470 240 1500 240 {lab=hold}
+N 1500 -545 1500 -500 {lab=s3}
+N 1500 -470 1600 -470 {lab=s3}
+N 1500 -440 1500 -400 {lab=f2}
+N 1540 20 1540 50 {lab=vdd}
+N 1540 20 1780 20 {lab=vdd}
+N 1540 50 1540 80 {lab=vdd}
+N 1540 110 1540 160 {lab=holdb}
+N 1540 160 1540 210 {lab=holdb}
+N 1540 160 1625 160 {lab=holdb}
+N 1540 240 1540 270 {lab=vss}
+N 1540 270 1540 300 {lab=vss}
+N 1540 300 1780 300 {lab=vss}
+N 1625 160 1710 160 {lab=holdb}
+N 1710 80 1710 160 {lab=holdb}
+N 1710 80 1740 80 {lab=holdb}
+N 1710 160 1710 240 {lab=holdb}
+N 1710 240 1740 240 {lab=holdb}
+N 1720 -470 1820 -470 {lab=s4}
+N 1780 20 1780 50 {lab=vdd}
+N 1780 50 1780 80 {lab=vdd}
+N 1780 110 1780 160 {lab=por}
+N 1780 160 1780 210 {lab=por}
+N 1780 160 1865 160 {lab=por}
+N 1780 240 1780 270 {lab=vss}
+N 1780 270 1780 300 {lab=vss}
+N 1820 -545 1820 -500 {lab=s4}
+N 1820 -545 2060 -545 {lab=s4}
+N 1820 -440 1820 -400 {lab=f1}
+N 1865 160 1950 160 {lab=por}
+N 1950 80 1950 160 {lab=por}
+N 1950 80 1980 80 {lab=por}
+N 1950 80 1980 80 {lab=por}
+N 1950 160 1950 240 {lab=por}
+N 1950 240 1980 240 {lab=por}
+N 1950 240 1980 240 {lab=por}
+N 1960 -470 2060 -470 {lab=s4}
+N 2020 20 2020 50 {lab=g11}
+N 2020 50 2020 80 {lab=g11}
+N 2020 110 2020 130 {lab=qfg9}
+N 2020 190 2020 210 {lab=g11}
+N 2020 210 2020 240 {lab=g11}
+N 2020 270 2020 300 {lab=qfg10}
+N 2060 -700 2060 -650 {lab=vdd}
+N 2060 -700 2520 -700 {lab=vdd}
+N 2060 -650 2060 -620 {lab=vdd}
+N 2060 -590 2060 -545 {lab=s4}
+N 2060 -545 2060 -500 {lab=s4}
+N 2060 -440 2060 -300 {lab=g6}
+N 2060 -300 2060 -160 {lab=g6}
+N 2060 -300 2160 -300 {lab=g6}
+N 2060 -130 2060 -100 {lab=vss}
+N 2060 -100 2060 -60 {lab=vss}
+N 2100 -620 2160 -620 {lab=g6}
+N 2160 -620 2160 -300 {lab=g6}
+N 2340 -20 2340 10 {lab=g11}
+N 2340 10 2340 40 {lab=g11}
+N 2340 70 2340 100 {lab=qfg9}
+N 2340 100 2440 100 {lab=qfg9}
+N 2380 40 2400 40 {lab=vpr}
+N 2420 -470 2520 -470 {lab=vdd}
+N 2420 -280 2520 -280 {lab=vss}
+N 2440 -130 2440 40 {lab=qfg9}
+N 2440 -130 2480 -130 {lab=qfg9}
+N 2440 40 2440 100 {lab=qfg9}
+N 2440 100 2440 130 {lab=qfg9}
+N 2440 190 2440 220 {lab=g6}
+N 2520 -700 2520 -650 {lab=vdd}
+N 2520 -700 2800 -700 {lab=vdd}
+N 2520 -650 2520 -620 {lab=vdd}
+N 2520 -590 2520 -545 {lab=d7}
+N 2520 -545 2520 -500 {lab=d7}
+N 2520 -440 2520 -375 {lab=g7}
+N 2520 -375 2520 -310 {lab=g7}
+N 2520 -250 2520 -205 {lab=f1}
+N 2520 -205 2520 -160 {lab=f1}
+N 2520 -130 2520 -100 {lab=vss}
+N 2520 -100 2520 -60 {lab=vss}
+N 2520 -60 2660 -60 {lab=vss}
+N 2560 -620 2660 -620 {lab=g7}
+N 2560 -470 2660 -470 {lab=vcp}
+N 2560 -280 2660 -280 {lab=vcn}
+N 2660 -620 2760 -620 {lab=g7}
+N 2660 -470 2760 -470 {lab=vcp}
+N 2660 -280 2760 -280 {lab=vcn}
+N 2600 40 2600 100 {lab=vpr}
+N 2600 40 2620 40 {lab=vpr}
+N 2600 100 2660 100 {lab=vpr}
+N 2660 -60 2800 -60 {lab=vss}
+N 2660 -20 2660 10 {lab=g11}
+N 2660 10 2660 40 {lab=g11}
+N 2660 70 2660 100 {lab=vpr}
+N 2800 -700 2800 -650 {lab=vdd}
+N 2800 -650 2800 -620 {lab=vdd}
+N 2800 -590 2800 -545 {lab=d8}
+N 2800 -545 2800 -500 {lab=d8}
+N 2800 -470 2900 -470 {lab=vdd}
+N 2800 -440 2800 -375 {lab=out}
+N 2800 -375 2800 -310 {lab=out}
+N 2800 -375 3040 -375 {lab=out}
+N 2800 -280 2900 -280 {lab=vss}
+N 2800 -250 2800 -205 {lab=f2}
+N 2800 -205 2800 -160 {lab=f2}
+N 2800 -130 2800 -100 {lab=vss}
+N 2800 -100 2800 -60 {lab=vss}
+N 2840 -130 2880 -130 {lab=qfg10}
+N 2880 -130 2880 40 {lab=qfg10}
+N 2880 40 2880 100 {lab=qfg10}
+N 2880 100 2880 130 {lab=qfg10}
+N 2880 100 2980 100 {lab=qfg10}
+N 2880 190 2880 220 {lab=g5}
+N 2920 40 2940 40 {lab=vpr}
+N 2980 -20 2980 10 {lab=g11}
+N 2980 10 2980 40 {lab=g11}
+N 2980 70 2980 100 {lab=qfg10}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -130 0 1 {name=MB1
+l=2u
+w=3.33u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -130 0 0 {name=MB2
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -620 0 1 {name=MBP
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -620 0 0 {name=MPN
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 -130 0 1 {name=MBN
+l=1.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -620 0 1 {name=MBPC
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -130 0 1 {name=MNP
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 -620 0 1 {name=MP11
+l=2u
+w=4u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 -280 0 1 {name=M11C
+l=1u
+w=128u
+ng=16
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 -130 0 1 {name=M11
+l=0.5u
+w=24u
+ng=3
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {ipin.sym} -60 -240 0 0 {name=p6 lab=ibias sim_pinnumber=6}
+C {lab_pin.sym} 200 -375 0 1 {name=l1 lab=vbp}
+C {lab_pin.sym} 440 -375 0 1 {name=l2 lab=vcn}
+C {lab_pin.sym} 680 -375 0 1 {name=l3 lab=vcp}
+C {lab_pin.sym} 720 -130 0 1 {name=l4 lab=ibias}
+C {lab_pin.sym} 960 -620 0 1 {name=l5 lab=vbp}
+C {lab_pin.sym} 960 -280 0 1 {name=l6 lab=vcn}
+C {lab_pin.sym} 1050 -450 0 1 {name=l7 lab=g11}
+C {lab_pin.sym} 920 -205 0 0 {name=l8 lab=d11}
+C {lab_pin.sym} 820 -280 0 0 {name=l9 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -620 0 0 {name=M5
+l=1u
+w=5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -470 0 0 {name=M3
+l=0.5u
+w=3.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -130 0 0 {name=MF3
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -470 0 0 {name=M2
+l=0.5u
+w=10u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -470 0 1 {name=M1
+l=0.5u
+w=10u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 -620 0 1 {name=M6
+l=1u
+w=5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -470 0 1 {name=M4
+l=0.5u
+w=3.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -130 0 1 {name=MF4
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 -545 0 0 {name=l10 lab=s3}
+C {lab_pin.sym} 1160 -300 0 0 {name=l11 lab=g5}
+C {lab_pin.sym} 1220 -470 0 0 {name=l12 lab=inp}
+C {lab_pin.sym} 1220 -130 0 0 {name=l13 lab=ibias}
+C {lab_pin.sym} 1360 -470 0 1 {name=l14 lab=s3}
+C {lab_pin.sym} 2060 -545 0 1 {name=l15 lab=s4}
+C {lab_pin.sym} 2160 -300 0 1 {name=l16 lab=g6}
+C {lab_pin.sym} 2100 -470 0 1 {name=l17 lab=inn}
+C {lab_pin.sym} 2100 -130 0 1 {name=l18 lab=ibias}
+C {lab_pin.sym} 1960 -470 0 0 {name=l19 lab=s4}
+C {lab_pin.sym} 1460 -470 0 0 {name=l20 lab=inn}
+C {lab_pin.sym} 1860 -470 0 1 {name=l21 lab=inp}
+C {lab_pin.sym} 1600 -470 0 1 {name=l22 lab=s3}
+C {lab_pin.sym} 1720 -470 0 0 {name=l23 lab=s4}
+C {lab_pin.sym} 1500 -400 0 0 {name=l24 lab=f2}
+C {lab_pin.sym} 1820 -400 0 1 {name=l25 lab=f1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 -620 0 1 {name=M7
+l=0.5u
+w=12u
+ng=12
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 -470 0 1 {name=M7C
+l=0.5u
+w=16u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2540 -280 0 1 {name=M9C
+l=1u
+w=256u
+ng=32
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -130 0 0 {name=M9
+l=0.5u
+w=48u
+ng=6
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2780 -620 0 0 {name=M8
+l=0.5u
+w=12u
+ng=12
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2780 -470 0 0 {name=M8C
+l=0.5u
+w=16u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2780 -280 0 0 {name=M10C
+l=1u
+w=256u
+ng=32
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2820 -130 0 1 {name=M10
+l=0.5u
+w=48u
+ng=6
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 -545 0 0 {name=l26 lab=d7}
+C {lab_pin.sym} 2520 -375 0 0 {name=l27 lab=g7}
+C {lab_pin.sym} 2520 -205 0 0 {name=l28 lab=f1}
+C {lab_pin.sym} 2800 -545 0 1 {name=l29 lab=d8}
+C {lab_pin.sym} 2800 -205 0 1 {name=l30 lab=f2}
+C {lab_wire.sym} 2660 -620 0 0 {name=l31 lab=g7}
+C {lab_wire.sym} 2660 -470 0 0 {name=l32 lab=vcp}
+C {lab_wire.sym} 2660 -280 0 0 {name=l33 lab=vcn}
+C {lab_pin.sym} 2420 -470 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} 2420 -280 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 2900 -470 0 1 {name=l36 lab=vdd}
+C {lab_pin.sym} 2900 -280 0 1 {name=l37 lab=vss}
+C {opin.sym} 3040 -375 0 0 {name=p5 lab=out sim_pinnumber=5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 40 0 1 {name=MR1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 40 0 0 {name=MR2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 2440 160 0 0 {name=CBAT1
+model=cap_cmim
+w=36u
+l=36u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 2880 160 0 0 {name=CBAT2
+model=cap_cmim
+w=36u
+l=36u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2340 -20 0 0 {name=l38 lab=g11}
+C {lab_pin.sym} 2440 40 0 1 {name=l39 lab=qfg9}
+C {lab_pin.sym} 2440 220 0 0 {name=l40 lab=g6}
+C {lab_pin.sym} 2980 -20 0 1 {name=l41 lab=g11}
+C {lab_pin.sym} 2400 40 0 1 {name=l57 lab=vpr}
+C {lab_pin.sym} 2920 40 0 0 {name=l58 lab=vpr}
+C {lab_pin.sym} 2880 40 0 0 {name=l42 lab=qfg10}
+C {lab_pin.sym} 2880 220 0 0 {name=l43 lab=g5}
+C {lab_pin.sym} 100 -700 0 0 {name=l44 lab=vdd}
+C {lab_pin.sym} -100 -60 0 0 {name=l45 lab=vss}
+C {lab_wire.sym} 2660 -60 0 0 {name=l46 lab=vss}
+C {iopin.sym} -300 -1000 0 0 {name=p1 lab=vdd sim_pinnumber=1}
+C {iopin.sym} -300 -960 0 0 {name=p2 lab=vss sim_pinnumber=2}
+C {ipin.sym} -300 -920 0 0 {name=p3 lab=inp sim_pinnumber=3}
+C {ipin.sym} -300 -880 0 0 {name=p4 lab=inn sim_pinnumber=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 240 0 0 {name=MNR
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 80 0 0 {name=MPT1
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 240 0 1 {name=MNT1
+l=10u
+w=3u
+ng=20
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 80 0 1 {name=MPX
+l=10u
+w=6u
+ng=20
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 240 0 0 {name=MNX
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 80 0 0 {name=MPY
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1320 240 0 0 {name=CPOR
+model=cap_cmim
+w=25u
+l=25u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 80 0 0 {name=MPI
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 240 0 0 {name=MNI
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 80 0 0 {name=MPI2
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 240 0 0 {name=MNI2
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 80 0 0 {name=MS1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 240 0 0 {name=MS2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 20 0 1 {name=l51 lab=g11}
+C {lab_pin.sym} 2020 130 0 1 {name=l52 lab=qfg9}
+C {lab_pin.sym} 2020 190 0 1 {name=l53 lab=g11}
+C {lab_pin.sym} 2020 300 0 1 {name=l54 lab=qfg10}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 40 0 0 {name=MRR
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2660 -20 0 1 {name=l59 lab=g11}
+C {lab_pin.sym} 2660 100 0 1 {name=l60 lab=vpr}
+C {lab_pin.sym} 740 20 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 640 300 0 0 {name=l56 lab=vss}
+C {lab_pin.sym} 600 240 0 0 {name=l61 lab=dt1}
+C {lab_pin.sym} 640 160 0 0 {name=l62 lab=vpr}
+C {lab_pin.sym} 800 80 0 0 {name=l47 lab=vbp}
+C {lab_pin.sym} 840 160 0 0 {name=l48 lab=dt1}
+C {lab_pin.sym} 1080 160 0 0 {name=l63 lab=dt2}
+C {lab_wire.sym} 1395 160 0 0 {name=l49 lab=hold}
+C {lab_wire.sym} 1625 160 0 0 {name=l64 lab=holdb}
+C {lab_wire.sym} 1865 160 0 0 {name=l50 lab=por}

@@ -50,23 +50,26 @@ and the values it may take, before any file is written.
 
 ## 3 OTA
 
-The class AB folded-cascode OTA lives in `blocks/ota/`. On SKY130 it exists
-as an xschem schematic with its on-chip bias, and its layout comes later.
-The commands below build its netlist, run the mismatch study and print the
-sizing equations beside simulation.
+The class AB folded-cascode OTA lives in `blocks/ota/`. On SKY130 and on
+SG13G2 it exists as an xschem schematic with its on-chip bias, and its
+layout comes later. The commands below build its netlist, run the mismatch
+study and print the sizing equations beside simulation, for either kit.
 
 ```sh
-make ota KIT=sky130            # build/sky130/ota/ota_classab.spice from the schematic
-make mc KIT=sky130 N=300       # offset and quiescent testbenches over N samples
-python3 blocks/ota/sizing.py   # equations and input window at seven corners
+make ota KIT=sky130                             # build/sky130/ota/ota_classab.spice
+make ota KIT=ihp-sg13g2                         # build/sg13g2/ota/ota_classab.spice
+make mc KIT=sky130 N=300                        # offset and quiescent testbenches, N samples
+python3 blocks/ota/sizing.py --kit ihp-sg13g2   # equations and input window, seven corners
 ```
 
-The testbenches are plain ngspice decks in `benches/`, and
-`signoff/ota_sky130.toml` runs them at every locked corner. The committed
-netlist `blocks/ota/sky130/ota_classab.spice` is written by xschem through
-`make ota-view`, and sign-off checks that it matches a fresh build.
-`doc/ota_sky130_study.rst` reports the schematic's figures and the runs
-that made them.
+The testbenches are plain ngspice decks in `benches/`, with the
+kit-specific ones and each kit's input level in `benches/sky130/` and
+`benches/sg13g2/`. `signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml`
+run them at every locked corner. The committed netlists
+`blocks/ota/KIT/ota_classab.spice` are written by xschem through
+`make ota-view`, and sign-off checks that each matches a fresh build.
+`doc/ota_sky130_study.rst` and `doc/ota_sg13g2_study.rst` report the
+schematics' figures and the runs that made them.
 
 ## 4 Sign-off
 
@@ -78,8 +81,9 @@ signed off; `SIGNOFF OPEN` leaves rows of `signoff/pending` unmet.
 ```sh
 make signoff KIT=sky130                # signoff run signoff/primitives_sky130.toml
 signoff run signoff/ota_sky130.toml    # after make ota KIT=sky130
+signoff run signoff/ota_sg13g2.toml    # after make ota KIT=ihp-sg13g2
 ```
 
 `.ci/run` installs what it uses, runs `make test`, builds the cells and the
-OTA netlist, runs `signoff run` on every configuration in `signoff/` and
+OTA netlists, runs `signoff run` on every configuration in `signoff/` and
 prints `signoff/pending`.
