@@ -141,8 +141,11 @@ The findings and their covering runs are listed below.
        step testbench at tt, tt_cold, ss_cold and ff_cold and within 12%
        at the hot corners. The GBW is at least
        5.27 MHz. The true slew of 5.7 V/us to 5.9 V/us misses the aim of
-       6 V/us. SG13G2 schematic, the GBW is at least 6.68 MHz and the
-       prediction is compared in the SG13G2 study.
+       6 V/us. SG13G2 schematic, sizing run. The model predicts 4.1 V/us
+       to 4.8 V/us, within 7% of the rising reading at tt and the cold
+       corners and within 11% at the hot corners. The GBW is at least
+       6.68 MHz, and the true slew of 4.4 V/us to 5.0 V/us misses the aim
+       of 6 V/us.
    * - R7
      - medium
      - Below the pseudo-resistor's corner C_BAT is open and the DC gain

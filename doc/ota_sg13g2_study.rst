@@ -144,7 +144,7 @@ the follower ratio n = W1/W3 is about 3.
      - 36
      - 36
      -
-     - batteries, 1.94 pF at tt
+     - batteries, 1.95 pF at tt
 
 Every finger is at most 10 um wide and every length at most 10 um, the
 limits that the kit's xschem checks give for both oxides.
@@ -291,7 +291,75 @@ corners of the typical and fast processes.
 4 Input window and step end points
 ==================================
 
-@@WINDOW@@
+The sizing run tabulates both FVF bounds at each corner. The ceiling is
+where M5 leaves saturation and the floor where M3 does, first from the
+operating point and the equations of the plan, then from a DC sweep of the
+buffer in the operating bench. With the bulk of M3 on its source, neither
+bound carries body effect. The stack floor is V_DS9,sat + V_DS9C,sat. The
+table below lists them in V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 16 20
+
+   * - Corner
+     - Ceiling, equation
+     - Ceiling, sweep
+     - Floor, equation
+     - Floor, sweep
+     - Stack floor
+   * - tt
+     - 0.580
+     - 0.579
+     - 0.007
+     - 0.034
+     - 0.222
+   * - tt_cold
+     - 0.579
+     - 0.578
+     - −0.083
+     - −0.022
+     - 0.178
+   * - tt_hot
+     - 0.598
+     - 0.597
+     - 0.175
+     - 0.176
+     - 0.288
+   * - ss_cold
+     - 0.535
+     - 0.534
+     - −0.183
+     - −0.077
+     - 0.179
+   * - ss_hot
+     - 0.551
+     - 0.550
+     - 0.074
+     - 0.091
+     - 0.288
+   * - ff_cold
+     - 0.625
+     - 0.624
+     - 0.019
+     - 0.036
+     - 0.178
+   * - ff_hot
+     - 0.647
+     - 0.647
+     - 0.277
+     - 0.273
+     - 0.287
+
+The common window is 0.273 V to 0.534 V by the sweep, 0.261 V wide, with
+the ceiling at ss_cold and the floor at ff_hot. The output stack floor
+reaches 0.288 V at the hot corners. Neither edge leaves room for the locked
+0.4 V step. The step deck writes 0.2 V to 0.6 V, which passes the ceiling
+by 0.07 V at ss_cold and the stack floor by 0.09 V at the hot corners. The
+rows that measure the harm at both ends of the step hold at every corner.
+M1 and M2 carry 4.14 uA to 5.63 uA against the 2.5 uA to 7 uA of
+``pair_current``, and M7 and M8 at least 2.72 uA against the 2.5 uA of
+``branch_current``, the least at the top of the step at ss_cold.
 
 The remedies of the architecture plan, section 4.2, were tried in turn on
 the exploration netlist, with the 0.2 V to 0.6 V step unless a row says
@@ -323,12 +391,10 @@ corners.
 
 The level shift lowers the floor set by M3, which is not the binding edge.
 The step's lower end is bound by the output stack at the hot corners, and
-its upper end by M6 leaving saturation at ss_cold, which a level shift at
-M5's gate cannot move. The window between those two edges is about 0.35 V
-by the runs above, less than the locked 0.4 V step. The step therefore
-runs 0.2 V to 0.6 V, which keeps M1 and M2 at 4.14 uA to 5.63 uA and M7
-and M8 at least 2.72 uA at both ends, and gives up falling slew at the hot
-corners, where the output nears the stack floor at the bottom of the step.
+its upper end by M5 and M6 leaving saturation at ss_cold, which a level
+shift at M5's gate cannot move. The step therefore runs 0.2 V to 0.6 V and
+gives up falling slew at the hot corners, where the output nears the stack
+floor at the bottom of the step.
 
 The falling slew was then pushed by a search over 57 sets of sizes on the
 exploration netlist, each run at all seven corners. The attempts that moved
@@ -397,7 +463,11 @@ pseudo-resistor still fails at the cold corners, where its own conductance
 at V_GS = 0 is so small that junction leakage sets the node. The replica
 fixes the conductance near I_rep / (n V_T) at every corner.
 
-@@CORNER@@
+The pseudo-resistor's conductance at the operating point, from the
+operating bench of the sizing run, is 5.8e-8 S at ss_hot to 1.9e-7 S at
+ff_hot. With C_BAT and the gate of M9 on the node, the high-pass corner is
+4.3 kHz at ss_hot and 16.9 kHz at ff_hot, 400 times below the GBW of
+6.74 MHz at ff_hot.
 
 6 DC gain and the output stack
 ==============================
@@ -460,7 +530,56 @@ on the falling edge.
 7 Equations against simulation
 ==============================
 
-@@EQUATIONS@@
+The sizing run prints the reference's equations beside the simulated
+figures at each corner. Its ranges over the seven corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Equation
+     - Simulated
+     - Unit
+   * - α = C_BAT / (C_BAT + C_gs9)
+     - 0.984 to 0.991
+     -
+     -
+   * - GBW from Gm = 2 gm1 (1 + α gm9/gm6)
+     - 8.7 to 14.1
+     - 6.7 to 10.5
+     - MHz
+   * - SR, equation (5)
+     - 17.9 to 22.2
+     - 3.0 to 4.9
+     - V/us
+   * - M6 release swing
+     - 133 to 193
+     -
+     - mV
+   * - SR from the release swing
+     - 4.4 to 5.0
+     - 3.0 to 4.9
+     - V/us
+   * - 10% to 90% reading from GBW, PM and SR
+     - 4.1 to 4.8
+     - 4.6 to 4.9 rising
+     - V/us
+   * - C_L bound, equation (3)
+     - 3.1 to 4.8
+     -
+     - pF
+
+Equation (2) reads about 1.3 times the simulated GBW, and equation (5)
+four to six times the measured slew, for the reasons given in the SKY130
+study. The release-swing form lands within 5% of the rising readings at
+every corner. It overstates the falling readings at the hot corners, by 10%
+at ss_hot, 18% at tt_hot and 53% at ff_hot, where the output stack rather
+than the boost limits the fall. The two-pole model predicts the rising
+reading within 7% at tt and the cold corners and within 11% at the hot
+corners, where the circuit rises faster than the model. The C_L bound stays
+under 10 pF with C_b = 0 on the schematic. The thick-oxide M9 has a small
+C_gs, so α is near 1 with the 36 um C_BAT.
 
 8 Power-up
 ==========
@@ -477,7 +596,38 @@ kit's 10 um limit. The unit-ratio chain of section 2 replaced it.
 9 Mismatch over 300 samples
 ===========================
 
-@@MC@@
+The mismatch run ``make mc KIT=ihp-sg13g2 N=300`` runs ``signoff sim`` on
+the offset testbench at tt and on the quiescent testbench at the seven
+corners, each with 300 samples. Its figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 22 16
+
+   * - Figure
+     - Range
+     - Sigma
+     - Unit
+   * - offset at tt
+     - −12.6 to 13.2
+     - 4.41
+     - mV
+   * - offset, mean ± 3 sigma
+     - −12.8 to 13.7
+     -
+     - mV
+   * - supply current, seven corners
+     - 38.8 to 53.4
+     - 1.38 to 2.49
+     - uA
+   * - QFG error, seven corners
+     - −0.00009 to 0.0037
+     -
+     - mV
+
+The supply current stays under 60 uA in all 2100 samples, at most 53.4 uA
+at ff_cold. The offset sigma of 4.41 mV is below the 6.51 mV of the SKY130
+schematic, and the stretch row of ±5 mV stays missed.
 
 10 Not run
 ==========

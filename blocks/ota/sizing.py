@@ -22,7 +22,9 @@ BENCHES = ("operating", "loop", "step")
 # Conditions of the benches and their rows
 LOAD        = 20e-12
 LOAD_MARGIN = 2
-BIAS        = 5e-6
+# Bias unit IB of each schematic, set by the width of MB1 against the
+# 5 uA at ibias
+BIAS        = {"sky130": 5e-6, "sg13g2": 6e-6}
 
 # The 0.5 um class AB OTA of "Enhanced Single-Stage Folded Cascode OTA
 # Suitable for Large Capacitive Loads", for comparison only
@@ -257,6 +259,7 @@ class Corner:
     name: str
     temp: float
     vdd: float
+    bias: float
     battery: float
     alpha: float
     gm_boost: float
@@ -282,7 +285,7 @@ class Corner:
     step_high: float
 
 
-def evaluate(name, figures, temp, vdd):
+def evaluate(name, figures, temp, vdd, bias=BIAS["sky130"]):
     operating, loop, step = figures["operating"], figures["loop"], figures["step"]
     gm1, gm5, gm6, gm9 = (operating[f"{device}_gm"] for device in ("m1", "m5", "m6", "m9"))
     i1, i6, i9 = (operating[f"{device}_id"] for device in ("m1", "m6", "m9"))
@@ -314,7 +317,7 @@ def evaluate(name, figures, temp, vdd):
                             operating["m3_vdsat"], operating["m5_vdsat"])
 
     return Corner(
-        name=name, temp=temp, vdd=vdd,
+        name=name, temp=temp, vdd=vdd, bias=bias,
         battery=operating["cbat1"],
         alpha=alpha,
         gm_boost=2 * (1 + alpha * gm9 / gm6),
@@ -323,7 +326,7 @@ def evaluate(name, figures, temp, vdd):
         gbw_simulated=gbw_simulated,
         phase_margin=phase_margin,
         slew_boost=slew_boost(alpha, beta6, beta9),
-        reference_slew=reference_slew(BIAS, LOAD, alpha, beta6, beta9),
+        reference_slew=reference_slew(bias, LOAD, alpha, beta6, beta9),
         release_swing=swing,
         peak_current=peak,
         release_slew=release_slew,
@@ -396,7 +399,7 @@ def corner_table(corner):
             for label, unit, scale, decimals, equation, simulated, value, note in rows]
 
     title = (f"Corner {corner.name} at {corner.temp:g} °C and VDD {corner.vdd:g} V, "
-             f"C_L {LOAD * 1e12:g} pF, IB {BIAS * 1e6:g} uA. "
+             f"C_L {LOAD * 1e12:g} pF, IB {corner.bias * 1e6:g} uA. "
              f"The reference column is the 0.5 um OTA at {REFERENCE_CONDITIONS}.")
     return title + "\n\n" + table([header, *body], "llrrrl")
 
@@ -463,7 +466,8 @@ def main(arguments=None):
                     print(f"sizing: {bench} at {name}", file=sys.stderr, flush=True)
                     simulate(suffix, name, bench, folder)
 
-        corners = [evaluate(name, read_corner(folder, name), known[name]["temp"], known[name]["vdd"])
+        corners = [evaluate(name, read_corner(folder, name), known[name]["temp"], known[name]["vdd"],
+                            BIAS[suffix])
                    for name in names]
     except SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)
