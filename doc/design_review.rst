@@ -70,8 +70,10 @@ The findings and their covering runs are listed below.
        is listed as a miss with its derivation. Further entries go to rows
        that the fault does move, such as GBW, once every corner confirms
        them.
-     - Open, issue to come. Planned run is ``fvf_widened`` on the schematic
-       on both kits, all rows, seven corners.
+     - Both schematics, variant runs of section 3, all rows at seven
+       corners. The supply current moves by less than 0.1 uA on either
+       kit. ``pair_current`` and both slew rows flip on both kits, and
+       ``dc_gain`` on SG13G2 and at the hot corners of SKY130.
    * - R3
      - high
      - Joining the plates of C_BAT makes α equal to 1 and raises M9's gate
@@ -82,8 +84,11 @@ The findings and their covering runs are listed below.
        ``spec:supply_current`` entry is added where it flips. The new fault
        ``qfg_tied`` sets α to 0 and shows the slew falling toward
        2 IB/C_L.
-     - Open, issue to come. Planned run is ``cbat_short`` and ``qfg_tied``
-       on the schematic on both kits, before their entries are written.
+     - Both schematics, variant runs of section 3. With the plates joined
+       the gates sit 67 mV to 754 mV below M11's, M9 and M10 starve and the
+       supply current falls on both kits. ``qfg_tied`` takes the slew to
+       0.45 V/us to 0.50 V/us on SKY130 and 0.55 V/us to 0.62 V/us on
+       SG13G2, near 2 IB/C_L.
    * - R4
      - high
      - The input window was worked at ss_cold only and left out M3's
