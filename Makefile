@@ -62,7 +62,7 @@ OTA_HEADER  = \
 
 ota: $(OTA_NETLIST)
 
-# The committed netlist is renewed by hand with this target, so that the
+# The committed netlist is renewed only through this target, so that the
 # rebuilt check of sign-off compares it with a fresh build.
 ota-view: $(OTA_NETLIST)
 	cp $< $(OTA_DIR)/ota_classab.spice

@@ -208,8 +208,8 @@ Case 2 is not built yet in layout, because the split-source form of
 M4 have their bulk on s4 and M2 and M3 on s3, so each input device shares a
 well with the follower on its source net. The SKY130 schematic keeps the
 bulk of M1 to M4 at vdd, so its wells are not split. The row
-``pair_current`` now has a lower limit of 2.5 uA, so that a pair current
-that drops with body bias is seen. The case is listed in
+``pair_current`` now has a lower limit of 0.5 IB, 2.5 uA on SKY130 and
+3 uA on SG13G2, so that a pair current that drops with body bias is seen. The case is listed in
 ``signoff/pending`` under ``diff_pair``.
 
 Case 3 holds for the plan, and the transistor drawer already handles it. The

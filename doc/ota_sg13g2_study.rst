@@ -218,7 +218,7 @@ tt_hot and ff_hot. The worst figure of each row is listed below.
      - mV
      - ff_hot, sample 38
    * - ``pair_current`` (own)
-     - 2.5 to 7
+     - 3 to 7
      - 4.14 to 5.63
      - uA
      - ss_cold, ff_hot
@@ -357,7 +357,7 @@ reaches 0.288 V at the hot corners. Neither edge leaves room for the locked
 0.4 V step. The step deck writes 0.2 V to 0.6 V, which passes the ceiling
 by 0.07 V at ss_cold and the stack floor by 0.09 V at the hot corners. The
 rows that measure the harm at both ends of the step hold at every corner.
-M1 and M2 carry 4.14 uA to 5.63 uA against the 2.5 uA to 7 uA of
+M1 and M2 carry 4.14 uA to 5.63 uA against the 3 uA to 7 uA of
 ``pair_current``, and M7 and M8 at least 2.72 uA against the 2.5 uA of
 ``branch_current``, the least at the top of the step at ss_cold.
 
