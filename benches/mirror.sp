@@ -86,6 +86,41 @@ Vf1 of1 hf1 0
 Ef2 hf2 0 rf 0 1
 Vf2 of2 hf2 0
 
+* ----------------------------------------------------------------------------
+* Wide mirrors with latch-up taps, 3:5
+* ----------------------------------------------------------------------------
+
+Xnk rk ok1 0 mirror_n_w10_open
+Ik  vdd rk {iref}
+Ek1 hk1 0 rk 0 1
+Vk1 hk1 ok1 0
+
+Xnl rl ol1 0 mirror_n_w14_ring
+Il  vdd rl {iref}
+El1 hl1 0 rl 0 1
+Vl1 hl1 ol1 0
+
+Xpm rm om1 vdd mirror_p_w10_open
+Im  rm 0 {iref}
+Em1 hm1 0 rm 0 1
+Vm1 om1 hm1 0
+
+Xpn rn on1 vdd mirror_p_w14_open
+In  rn 0 {iref}
+En1 hn1 0 rn 0 1
+Vn1 on1 hn1 0
+
+* ----------------------------------------------------------------------------
+* High-threshold PMOS mirror, 1:2:2
+* ----------------------------------------------------------------------------
+
+Xpo ro oo1 oo2 vdd mirror_p_hvt
+Io  ro 0 {iref}
+Eo1 ho1 0 ro 0 1
+Vo1 oo1 ho1 0
+Eo2 ho2 0 ro 0 1
+Vo2 oo2 ho2 0
+
 .control
 op
 
@@ -95,7 +130,7 @@ foreach output va1 va2 vb1 vb2 vc1 vc2
   let error = 100 * (i($output) / (4 * iref) - 1)
   echo "ratio_error_pct = $&error"
 end
-foreach output vd1 vd2 ve1 ve2 vf1 vf2 vg1 vh1
+foreach output vd1 vd2 ve1 ve2 vf1 vf2 vg1 vh1 vo1 vo2
   let error = 100 * (i($output) / (2 * iref) - 1)
   echo "ratio_error_pct = $&error"
 end
@@ -103,5 +138,9 @@ let error = 100 * (i(vi1) / (3 * iref) - 1)
 echo "ratio_error_pct = $&error"
 let error = 100 * (i(vj1) / (1.5 * iref) - 1)
 echo "ratio_error_pct = $&error"
+foreach output vk1 vl1 vm1 vn1
+  let error = 100 * (i($output) / (5 / 3 * iref) - 1)
+  echo "ratio_error_pct = $&error"
+end
 .endc
 .end

@@ -3,10 +3,15 @@
 # ----------------------------------------------------------------------------
 
 import json
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
+
+from .kit import OnagerError
+
+VIEWS = (".gds", ".spice", ".json")
 
 
 @dataclass
@@ -32,6 +37,7 @@ class Cell:
     centroids: list = field(default_factory=list)
     rings: list = field(default_factory=list)
     dummies: int = 0
+    dummy_fingers: list = field(default_factory=list)
 
     def __post_init__(self):
         self.layout = db.Layout()
@@ -42,6 +48,12 @@ class Cell:
     # ------------------------------------------------------------------------
     # Drawing, in nm
     # ------------------------------------------------------------------------
+
+    def clear(self):
+        """Remove every shape, pin and ring, for a fresh drawing of the same cell."""
+        self.top.clear_shapes()
+        self.pins.clear()
+        self.rings.clear()
 
     def index(self, layer, purpose="drawing"):
         key = (layer, purpose)
@@ -88,13 +100,42 @@ class Cell:
     def intent(self):
         return {"cell": self.name, "kit": self.kit.name, "ports": self.ports, "pins": self.pins,
                 "groups": self.groups, "centroids": self.centroids, "rings": self.rings,
-                "dummies": self.dummies}
+                "dummies": self.dummies, "dummy_fingers": self.dummy_fingers}
 
     def write(self, stem):
+        """Write STEM.gds, STEM.spice and STEM.json into an existing folder: all three, or none."""
+        if not isinstance(stem, (str, os.PathLike)) or not str(stem):
+            raise OnagerError(f"stem: {stem!r} is not a path; give a path such as build/mirror, in an existing folder")
         stem = Path(stem)
-        if not stem.parent.is_dir():
-            raise FileNotFoundError(f"output folder {stem.parent} does not exist")
-        self.layout.write(str(stem.parent / f"{stem.name}.gds"))
-        (stem.parent / f"{stem.name}.spice").write_text(self.spice())
-        (stem.parent / f"{stem.name}.json").write_text(json.dumps(self.intent(), indent=2) + "\n")
+        folder = stem.parent
+        if stem.name in ("", ".", ".."):
+            raise OnagerError(f"stem: {str(stem)!r} has no file name; give a path such as build/mirror")
+        if folder.exists() and not folder.is_dir():
+            raise OnagerError(f"stem: {folder} is a file, not a folder; give a path in an existing folder")
+        if not folder.is_dir():
+            raise OnagerError(f"stem: folder {folder} does not exist; give a path in an existing folder")
+        targets = [folder / f"{stem.name}{suffix}" for suffix in VIEWS]
+        for target in targets:
+            if target.is_dir():
+                raise OnagerError(f"stem: {target} is a folder; give a stem whose three views are files")
+
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        contents = [bytes(self.layout.write_bytes(options)), self.spice().encode(),
+                    (json.dumps(self.intent(), indent=2) + "\n").encode()]
+
+        # Each view goes to a scratch file first and is renamed only once all three are on disc
+        scratch = [folder / f".{target.name}.partial" for target in targets]
+        done = []
+        try:
+            for path, content in zip(scratch, contents):
+                path.write_bytes(content)
+            for path, target in zip(scratch, targets):
+                os.replace(path, target)
+                done.append(target)
+        except OSError as error:
+            for path in scratch + done:
+                path.unlink(missing_ok=True)
+            raise OnagerError(f"stem: {error.filename or stem} can't be written ({error.strerror}); "
+                              f"give a path in a writable folder") from None
         return stem

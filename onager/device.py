@@ -2,12 +2,17 @@
 # device.py  finger rows, contacts, straps and Metal2 buses
 # ----------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
 from .cell import Instance
 from .kit import OnagerError
+
+# Magic's deck grows each tap contact by 14.915 um in steps, short of the 15 um rule, so the drawer keeps
+# half a micron more to spare.
+LATCHUP_MARGIN = 500
 
 
 @dataclass
@@ -34,6 +39,7 @@ class Placed:
     source: str
     x: int
     y: int
+    instance: str | None = None
 
 
 @dataclass
@@ -42,6 +48,7 @@ class Array:
 
     buses: dict = field(default_factory=dict)
     placed: list = field(default_factory=list)
+    strips: list = field(default_factory=list)
     core: db.Box = None
 
 
@@ -50,13 +57,16 @@ class Array:
 # ----------------------------------------------------------------------------
 
 def check_size(kit, device, w, l):
-    for name, value, least in (("w", w, device.w_min), ("l", l, device.l_min)):
+    for name, value, least, most in (("w", w, device.w_min, device.w_max), ("l", l, device.l_min, device.l_max)):
         what = "finger width" if name == "w" else "gate length"
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise OnagerError(f"{name}: {value!r} is not a number; give the {what} in um, at least {least.value}")
         if value < least.value - 1e-9:
             raise OnagerError(f"{name}: {value} um is below the minimum {what} of {device.name}, "
                               f"{least.value} um ({least.name}); give {name} >= {least.value}")
+        if most and value > most.value + 1e-9:
+            raise OnagerError(f"{name}: {value} um is above the largest {what} of {device.name}, "
+                              f"{most.value:g} um ({most.name}); give {name} <= {most.value:g}")
         if not kit.on_grid(value):
             raise OnagerError(f"{name}: {value} um is off the {kit.grid / 1000:g} um grid of {kit.name}; "
                               f"give a multiple of {kit.grid / 1000:g}")
@@ -69,37 +79,51 @@ def check_size(kit, device, w, l):
 def walk(fingers):
     """Give each finger its left and right diffusion nets, breaking the diffusion where one side can't serve both.
 
-    A dummy with no drain takes its neighbour's net on the inner side and its source on the outer side.
-    A finger marked start begins an island of its own unless only dummies precede it there.
+    Dummies without a drain at the row's ends take their own source on the outer side and their neighbour's
+    net on the inner side. A finger marked start begins an island of its own. The matched fingers end with
+    their source outward at both ends of the row, so the end dummies load every device alike.
     Returns islands, each a list of (finger, left net, right net).
     """
-    islands, island, left = [], [], None
-    for index, finger in enumerate(fingers):
-        if finger.dummy and finger.drain is None:
-            if left is None:
-                following = fingers[index + 1] if index + 1 < len(fingers) else finger
-                left, right = finger.source, following.source
-            else:
-                # A closing dummy beside a drain would leak into it: turn the island round where that helps
-                turned = orient([item[0] for item in island], island[0][0].drain) if island else None
-                if left != finger.source and not island[0][0].dummy and turned and turned[-1][2] == finger.source:
-                    island = turned
-                    left = finger.source
-                right = finger.source
-            island.append((finger, left, right))
-            left = right
-            continue
+    def loose(finger):
+        return finger.dummy and finger.drain is None
 
-        fresh = finger.start and not all(item[0].dummy for item in island)
-        if fresh or left is None or left not in (finger.source, finger.drain):
+    lead = 0
+    while lead < len(fingers) and loose(fingers[lead]):
+        lead += 1
+    tail = len(fingers)
+    while tail > lead and loose(fingers[tail - 1]):
+        tail -= 1
+    core = fingers[lead:tail]
+    if not core:
+        return [[(finger, finger.source, finger.source) for finger in fingers]] if fingers else []
+
+    islands, island, left = [], [], None
+    for finger in core:
+        if finger.start or left is None or left not in (finger.source, finger.drain):
             if island:
                 islands.append(island)
             island, left = [], finger.source
         right = finger.drain if left == finger.source else finger.source
         island.append((finger, left, right))
         left = right
-    if island:
-        islands.append(island)
+    islands.append(island)
+
+    # Source outward at the right end: turn the last island where its left side allows, else split its last finger
+    last = islands[-1]
+    finger, _, right = last[-1]
+    if right != finger.source:
+        turned = orient([item[0] for item in last], last[0][0].drain) if len(islands) > 1 else None
+        if turned and turned[-1][2] == finger.source:
+            islands[-1] = turned
+        elif len(last) > 1:
+            islands[-1:] = [last[:-1], [(finger, finger.drain, finger.source)]]
+
+    # Each end dummy has its own source on the outer side
+    heads, tails = fingers[:lead], fingers[tail:]
+    inner = [finger.source for finger in heads[1:]] + [islands[0][0][1]]
+    outer = [islands[-1][-1][2]] + [finger.source for finger in tails[:-1]]
+    islands[0] = [(finger, finger.source, right) for finger, right in zip(heads, inner)] + islands[0]
+    islands[-1] = islands[-1] + [(finger, left, finger.source) for finger, left in zip(tails, outer)]
     return islands
 
 
@@ -160,7 +184,7 @@ class Row:
         self.head_metal = self.head_cut + k.rule("metal1.cut_enclosure_end")
 
         # Extent of everything but straps, from the diffusion edges
-        vt = k.rule("vt_low.gate_enclosure") if device.vt else 0
+        vt = k.rule(f"{device.vt}.gate_enclosure") if device.vt else 0
         self.below = max(k.rule("poly.endcap"), k.rule("active.implant_enclosure"), vt, -self.span[0])
         around = half + k.rule("poly_cut.contact_enclosure") if k.has("poly_cut") else 0
         self.above = max(self.head + self.pad_height // 2, self.head + half + self.local_end, self.head + around,
@@ -285,11 +309,12 @@ def draw_row(cell, row, islands, origin, flipped, width):
     return straps, heads, placed
 
 
-def draw_array(cell, device, w, l, rows, flips):
+def draw_array(cell, device, w, l, rows, flips, body=None, kind=None, strips=()):
     """Rows of fingers stacked upward, each with a bus channel below and above, joined at the left side.
 
     Buses are horizontal Metal2, one per net and channel. A net with buses in more than one channel gets a
-    Metal1 side column at the left that joins them.
+    Metal1 side column at the left that joins them. A row whose index is in strips gets a tap strip of kind
+    below its channel, joined to the body's side column.
     """
     k = cell.kit
     row = Row(k, device, w, l)
@@ -318,6 +343,11 @@ def draw_array(cell, device, w, l, rows, flips):
         lowest = y
         if index:
             y += k.rule("metal1.space")
+        if index in strips:
+            strip = tap_strip(cell, 0, y, width, kind)
+            array.strips.append(strip)
+            lowest = strip.top
+            y = strip.top + k.rule("metal1.space")
         buses_below = {net: y + reach + position * bus_pitch for position, net in enumerate(reversed(below))}
         if below:
             y += reach * 2 + (len(below) - 1) * bus_pitch
@@ -349,15 +379,22 @@ def draw_array(cell, device, w, l, rows, flips):
             placed_buses.setdefault(net, []).append(centre)
     metal = cell.bbox("metal1")
     column_pitch = row.strap + k.rule("metal1.space")
-    joined = [net for net, centres in placed_buses.items() if len(centres) > 1]
+    joined = [net for net, centres in placed_buses.items() if len(centres) > 1 or (net == body and array.strips)]
+
+    # The body's column is the innermost, so that the tap strips between rows reach it without a crossing
+    joined.sort(key=lambda net: net != body)
     column_x = {net: metal.left - k.rule("metal1.space") - row.strap // 2 - position * column_pitch
                 for position, net in enumerate(joined)}
     cut = k.rule("via1.size") // 2
     for net, x in column_x.items():
         centres = placed_buses[net]
-        cell.box("metal1", x - row.strap // 2, min(centres) - reach, x + row.strap // 2, max(centres) + reach)
+        ends = centres + ([strip.center().y for strip in array.strips] if net == body else [])
+        cell.box("metal1", x - row.strap // 2, min(ends) - reach, x + row.strap // 2, max(ends) + reach)
         for centre in centres:
             cell.box("via1", x - cut, centre - cut, x + cut, centre + cut)
+        if net == body:
+            for strip in array.strips:
+                cell.box("metal1", x - row.strap // 2, strip.bottom, strip.left, strip.top)
 
     left = min(list(column_x.values()) + [metal.left + row.strap // 2]) - cut - k.rule("metal2.via1_enclosure_end")
     right = metal.right - row.strap // 2 + cut + k.rule("metal2.via1_enclosure_end")
@@ -365,6 +402,51 @@ def draw_array(cell, device, w, l, rows, flips):
         array.buses[net] = [cell.box("metal2", left, centre - bus // 2, right, centre + bus // 2) for centre in centres]
     array.core = cell.bbox()
     return array
+
+
+# ----------------------------------------------------------------------------
+# Taps
+# ----------------------------------------------------------------------------
+
+def spread(kit, low, high, size, space):
+    """Centres of as many cuts as fit between low and high, centred on the grid."""
+    count = max(1, (high - low + space) // (size + space))
+    used = count * size + (count - 1) * space
+    start = kit.snap(low + (high - low - used) // 2)
+    return [start + size // 2 + index * (size + space) for index in range(count)]
+
+
+def tap_strip(cell, left, bottom, right, kind):
+    """A straight contacted tap from left to right with its lower edge at bottom, in nm. Returns its box."""
+    k = cell.kit
+    contact = k.rule("contact.size")
+    enclosure = k.rule("tap.contact_enclosure")
+    width = contact + 2 * enclosure
+    side = db.Box(left, bottom, right, bottom + width)
+    implant = "implant_p" if kind == "ptap" else "implant_n"
+    grow = k.rule("active.implant_enclosure")
+    cell.box("tap", side.left, side.bottom, side.right, side.top)
+    cell.box(implant, side.left - grow, side.bottom - grow, side.right + grow, side.top + grow)
+    if k.has("local"):
+        cell.box("local", side.left, side.bottom, side.right, side.top)
+    cell.box("metal1", side.left, side.bottom, side.right, side.top)
+    y = side.center().y
+    for x in spread(k, side.left + enclosure, side.right - enclosure, contact, k.rule("contact.space")):
+        cell.box("contact", x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2)
+    if k.has("local_cut"):
+        cut = k.rule("local_cut.size")
+        margin = (width - cut) // 2
+        for x in spread(k, side.left + margin, side.right - margin, cut, k.rule("local_cut.space")):
+            cell.box("local_cut", x - cut // 2, y - cut // 2, x + cut // 2, y + cut // 2)
+    return side
+
+
+def far_from_taps(cell, device):
+    """Device diffusion beyond the kit's latch-up distance from every tap contact, as a region."""
+    k = cell.kit
+    reach = k.rule(f"latchup.{device.type}_active") - LATCHUP_MARGIN
+    contacts = cell.region("contact") & cell.region("tap")
+    return cell.region("active") - contacts.sized(reach)
 
 
 def instances(array, kit, device, w, l, body):
@@ -377,6 +459,6 @@ def instances(array, kit, device, w, l, body):
             continue
         name = finger.group if not finger.dummy else "dummy"
         counts[name] = counts.get(name, 0) + 1
-        result.append(Instance(f"{name}_{counts[name]}", item.drain, finger.gate, item.source, body,
-                               device.model, w, l))
+        item.instance = f"{name}_{counts[name]}"
+        result.append(Instance(item.instance, item.drain, finger.gate, item.source, body, device.model, w, l))
     return result

@@ -32,6 +32,8 @@ class Device:
     w_min: Rule
     l_min: Rule
     vt: str | None
+    w_max: Rule | None = None
+    l_max: Rule | None = None
 
 
 class Kit:
@@ -54,7 +56,8 @@ class Kit:
                       for group, entries in table["rules"].items()
                       for key, (value, rule_name) in entries.items()}
         self.devices = {device: Device(device, entry["type"], table["spice"].format(device=device),
-                                       Rule(*entry["w_min"]), Rule(*entry["l_min"]), entry.get("vt"))
+                                       Rule(*entry["w_min"]), Rule(*entry["l_min"]), entry.get("vt"),
+                                       *(Rule(*entry[key]) if key in entry else None for key in ("w_max", "l_max")))
                         for device, entry in table["devices"].items()}
 
     def __repr__(self):

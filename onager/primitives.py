@@ -8,12 +8,22 @@ import string
 import klayout.db as db
 
 from .cell import Cell
-from .device import Finger, check_size, draw_array, instances
+from .device import Finger, check_size, draw_array, far_from_taps, instances, spread, tap_strip
 from .kit import Kit, OnagerError
 from .pattern import centroid_order, parse_pattern, parse_ratio
 
 RINGS = {"n": "ptap", "p": "ntap"}
 RAILS = {"n": "vss", "p": "vdd"}
+NAME = r"[A-Za-z_]\w*"
+
+
+def cell_name(name, default):
+    if name is None:
+        return default
+    if not isinstance(name, str) or not re.fullmatch(NAME, name):
+        raise OnagerError(f"name: {name!r} is not a cell name; give letters, digits and '_', starting with a "
+                          f"letter, or None for {default}")
+    return name
 
 
 # ----------------------------------------------------------------------------
@@ -62,13 +72,6 @@ def draw_ring(cell, box, kind, net):
     return outer, sides
 
 
-def spread(kit, low, high, size, space):
-    count = max(1, (high - low + space) // (size + space))
-    used = count * size + (count - 1) * space
-    start = kit.snap(low + (high - low - used) // 2)
-    return [start + size // 2 + index * (size + space) for index in range(count)]
-
-
 def well(cell, box, kind):
     """An n-well over box for ntap rings and p-type rows."""
     k = cell.kit
@@ -80,7 +83,7 @@ def guard_ring(k, box, kind="ptap", net="vss", name=None):
     """A closed contacted tap ring around box = (left, bottom, right, top) in um, as a cell of its own."""
     if kind not in ("ptap", "ntap"):
         raise OnagerError(f"kind: {kind!r} is not a ring kind; give ptap or ntap")
-    if not isinstance(net, str) or not re.fullmatch(r"[A-Za-z_][\w]*", net):
+    if not isinstance(net, str) or not re.fullmatch(NAME, net):
         raise OnagerError(f"net: {net!r} is not a net name; give letters, digits and '_', starting with a letter")
     try:
         left, bottom, right, top = (float(value) for value in box)
@@ -90,7 +93,7 @@ def guard_ring(k, box, kind="ptap", net="vss", name=None):
         raise OnagerError(f"box: {box!r} must have right > left and top > bottom, each a multiple of "
                           f"{k.grid / 1000:g} um")
 
-    cell = Cell(k, name or f"guard_ring_{kind}_{net}")
+    cell = Cell(k, cell_name(name, f"guard_ring_{kind}_{net}"))
     inner = db.Box(*(k.nm(value) for value in (left, bottom, right, top)))
     outer, sides = draw_ring(cell, inner, kind, net)
     if kind == "ntap":
@@ -107,8 +110,11 @@ def guard_ring(k, box, kind="ptap", net="vss", name=None):
 def clearance(cell):
     """The box that a ring must leave free around what the cell holds."""
     k = cell.kit
-    spaces = {"active": k.rule("active.space"), "poly": k.rule("poly.tap_space"), "metal1": k.rule("metal1.space"),
-              "implant_n": 0, "implant_p": 0, "vt_low": 0}
+    # A tap strip between the rows has the ring's implant, which must keep its own space from the ring's
+    implant = k.rule("implant.space") + 2 * k.rule("active.implant_enclosure")
+    spaces = {"active": k.rule("active.space"), "tap": max(k.rule("active.space"), implant),
+              "poly": k.rule("poly.tap_space"), "metal1": k.rule("metal1.space"),
+              "implant_n": 0, "implant_p": 0, "vt_low": 0, "vt_high": 0}
     if k.has("local"):
         spaces["local"] = k.rule("local.space")
     box = db.Box()
@@ -118,77 +124,123 @@ def clearance(cell):
     return db.Box(k.down(box.left), k.down(box.bottom), k.up(box.right), k.up(box.top))
 
 
-def assemble(cell, device, w, l, rows, flips, ports, body, ring):
-    """Draw the rows, the ring or tap strip, the body ties and the pins of a primitive."""
-    k = cell.kit
-    array = draw_array(cell, device, w, l, rows, flips)
-    kind = ring or RINGS[device.type]
-    inner = clearance(cell)
-    cut = k.rule("via1.size") // 2
-    reach = cut + k.rule("metal2.via1_enclosure_end")
-
+def tap_plans(ring, rows):
+    """Tap strips to try, fewest first: (below the rows, between the rows, above the rows)."""
     if ring:
-        outer, sides = draw_ring(cell, inner, kind, body)
-        for bus in array.buses.get(body, []):
-            left, right = sides[2].center().x, sides[3].center().x
-            cell.box("metal2", left - reach, bus.bottom, right + reach, bus.top)
-            for x in (left, right):
-                y = bus.center().y
-                cell.box("via1", x - cut, y - cut, x + cut, y + cut)
-        label = sides[0]
+        plans = [(False, False, False), (False, True, False)]
     else:
-        # Without a ring the rows still need a body tie: a tap strip below, joined at the right
-        half = cut + k.rule("via1.metal1_enclosure")
-        x = inner.right + half
-        outer = tap_strip(cell, db.Box(inner.left, inner.bottom, x + half, inner.bottom), kind)
-        if body in array.buses:
-            bus = min(array.buses[body], key=lambda box: box.bottom)
-            y = bus.center().y
-            cell.box("metal2", bus.left, bus.bottom, x + reach, bus.top)
-            cell.box("metal1", x - half, outer.top - half, x + half, y + cut + k.rule("via1.metal1_enclosure_end"))
-            cell.box("via1", x - cut, y - cut, x + cut, y + cut)
-        label = outer
+        plans = [(True, False, False), (True, False, True), (True, True, True)]
+    return [plan for plan in plans if rows > 1 or not plan[1]]
+
+
+def assemble(cell, device, w, l, rows, flips, ports, body, ring):
+    """Draw the rows, the ring or tap strips, the body ties and the pins of a primitive.
+
+    The tap strips grow, plan by plan, until every diffusion lies within the kit's latch-up distance of a tap.
+    """
+    k = cell.kit
+    kind = RINGS[device.type]
+    for below, between, above in tap_plans(ring, len(rows)):
+        cell.clear()
+        array = draw_array(cell, device, w, l, rows, flips, body, kind, strips=[1] if between else [])
+        outer, label = body_taps(cell, array, body, kind, ring, below, above)
+        far = far_from_taps(cell, device)
+        if far.is_empty():
+            break
+    else:
+        # The heads of a row sit up to 45 nm higher for widths whose contact columns fall unevenly, so the
+        # bound keeps 50 nm in hand and is rounded down to 0.1 um.
+        rule = k.rules[f"latchup.{device.type}_active"]
+        excess = max(polygon.bbox().height() for polygon in far.each())
+        widest = (k.nm(w) - excess - 50) // 100 / 10
+        raise OnagerError(f"w: {w} um puts diffusion of {device.name} more than {rule.value:g} um ({rule.name}) "
+                          f"from the taps above and below its row; give w <= {widest:g} and more fingers")
+
     if device.type == "p":
         well(cell, outer + array.core, "ntap")
-
     for port in ports:
         if port in array.buses:
             cell.pin(port, port, "metal2", array.buses[port][0])
     if body not in array.buses:
         cell.pin(body, body, "metal1", label)
     cell.instances = instances(array, k, device, w, l, body)
+    cell.dummy_fingers = [{"x": round(item.x / 1000, 3), "y": round(item.y / 1000, 3), "drain": item.drain,
+                           "gate": item.finger.gate, "source": item.source, "instance": item.instance}
+                          for item in array.placed if item.finger.dummy]
     return array
 
 
-def tap_strip(cell, inner, kind):
-    """A straight contacted tap just below inner's bottom edge."""
+def body_taps(cell, array, body, kind, ring, below, above):
+    """The ring, or the tap strips below and above the rows, tied to the body's buses. Returns (outer, label)."""
     k = cell.kit
-    contact = k.rule("contact.size")
-    enclosure = k.rule("tap.contact_enclosure")
-    width = contact + 2 * enclosure
-    side = db.Box(inner.left, inner.bottom - width, inner.right, inner.bottom)
-    implant = "implant_p" if kind == "ptap" else "implant_n"
-    grow = k.rule("active.implant_enclosure")
-    cell.box("tap", side.left, side.bottom, side.right, side.top)
-    cell.box(implant, side.left - grow, side.bottom - grow, side.right + grow, side.top + grow)
-    if k.has("local"):
-        cell.box("local", side.left, side.bottom, side.right, side.top)
-    cell.box("metal1", side.left, side.bottom, side.right, side.top)
-    y = side.center().y
-    for x in spread(k, side.left + enclosure, side.right - enclosure, contact, k.rule("contact.space")):
-        cell.box("contact", x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2)
-    if k.has("local_cut"):
-        cut = k.rule("local_cut.size")
-        margin = (width - cut) // 2
-        for x in spread(k, side.left + margin, side.right - margin, cut, k.rule("local_cut.space")):
-            cell.box("local_cut", x - cut // 2, y - cut // 2, x + cut // 2, y + cut // 2)
-    return side
+    inner = clearance(cell)
+    cut = k.rule("via1.size") // 2
+    reach = cut + k.rule("metal2.via1_enclosure_end")
+    buses = sorted(array.buses.get(body, []), key=lambda box: box.bottom)
+
+    if ring:
+        outer, sides = draw_ring(cell, inner, kind, body)
+        for bus in buses:
+            left, right = sides[2].center().x, sides[3].center().x
+            cell.box("metal2", left - reach, bus.bottom, right + reach, bus.top)
+            for x in (left, right):
+                y = bus.center().y
+                cell.box("via1", x - cut, y - cut, x + cut, y + cut)
+        return outer, sides[0]
+
+    # Strips joined at the right by one Metal1 column, with a via onto each body bus
+    half = cut + k.rule("via1.metal1_enclosure")
+    x = inner.right + half
+    width = k.rule("contact.size") + 2 * k.rule("tap.contact_enclosure")
+    strips = []
+    if below:
+        strips.append(tap_strip(cell, inner.left, inner.bottom - width, x + half, kind))
+    if above:
+        strips.append(tap_strip(cell, inner.left, inner.top, x + half, kind))
+    end = k.rule("via1.metal1_enclosure_end")
+    ends = [strip.center().y for strip in strips] + [bus.center().y for bus in buses]
+    bottom = min(ends) - (cut + end if not below else 0)
+    top = max(ends) + (cut + end if not above else 0)
+    cell.box("metal1", x - half, bottom, x + half, top)
+    for bus in buses:
+        y = bus.center().y
+        cell.box("metal2", bus.left, bus.bottom, x + reach, bus.top)
+        cell.box("via1", x - cut, y - cut, x + cut, y + cut)
+    outer = strips[0]
+    for strip in strips[1:]:
+        outer += strip
+    return outer, strips[0]
 
 
-def check_ring(device, ring):
-    allowed = (RINGS[device.type], None)
-    if ring not in allowed:
-        raise OnagerError(f"ring: {ring!r} can't be the body ring of {device.name}; give {RINGS[device.type]} or None")
+def mos_device(k, dev):
+    device = k.device(dev)
+    if device.type not in RINGS:
+        mos = ", ".join(sorted(name for name, entry in k.devices.items() if entry.type in RINGS))
+        raise OnagerError(f"dev: {dev!r} is not a MOS device of kit {k.name}; give one of {mos}")
+    return device
+
+
+def body_ring(device, ring):
+    """The ring kind that ring asks for: 'body' is the body ring of the device type."""
+    if ring == "body":
+        return RINGS[device.type]
+    if ring not in (RINGS[device.type], None):
+        raise OnagerError(f"ring: {ring!r} can't be the body ring of {device.name}; "
+                          f"give 'body', {RINGS[device.type]!r} or None")
+    return ring
+
+
+def check_nets(nets):
+    example = "such as {'A': ('da', 'ga', 's'), 'B': ('db', 'gb', 's')}"
+    if not isinstance(nets, dict) or not nets:
+        raise OnagerError(f"nets: {nets!r} is not a map of device letters; give a dict {example}")
+    for letter, value in nets.items():
+        if not (isinstance(letter, str) and len(letter) == 1 and letter in string.ascii_uppercase):
+            raise OnagerError(f"nets: {letter!r} is not a device letter; give capital letters A to Z, {example}")
+        if not (isinstance(value, (tuple, list)) and len(value) == 3
+                and all(isinstance(net, str) and re.fullmatch(NAME, net) for net in value)):
+            raise OnagerError(f"nets: {letter} maps to {value!r}; give each letter a (drain, gate, source) "
+                              f"tuple of three net names, {example}")
 
 
 def size_name(value):
@@ -205,9 +257,10 @@ def transistors(k, dev, w, l, pattern, nets, dummies=1, ring=None, name=None):
     nets maps each letter to (drain, gate, source). Dummies close both ends with their gate on the
     source of their neighbour.
     """
-    device = k.device(dev)
+    device = mos_device(k, dev)
     check_size(k, device, w, l)
-    check_ring(device, ring)
+    ring = body_ring(device, ring)
+    check_nets(nets)
     letters = sorted(nets)
     rows = parse_pattern(pattern, letters)
     if len(rows) != 1:
@@ -217,7 +270,7 @@ def transistors(k, dev, w, l, pattern, nets, dummies=1, ring=None, name=None):
 
     sequence = [Finger(letter, nets[letter][1], nets[letter][2], nets[letter][0]) for letter in rows[0]]
     fingers = end_dummies(sequence, dummies)
-    cell = Cell(k, name or f"row_{dev}_{rows[0] and ''.join(rows[0]).lower()}_w{size_name(w)}_l{size_name(l)}")
+    cell = Cell(k, cell_name(name, f"row_{dev}_{''.join(rows[0]).lower()}_w{size_name(w)}_l{size_name(l)}"))
     ports = list(dict.fromkeys(net for letter in letters for net in nets[letter])) + [body]
     cell.ports = list(dict.fromkeys(ports))
     assemble(cell, device, w, l, [fingers], [False], cell.ports, body, ring)
@@ -250,20 +303,20 @@ def group(device, name, nets, fingers, w, l):
 # Current mirror
 # ----------------------------------------------------------------------------
 
-def mirror(k, dev, ratio="1:4:4", l=1.0, w=1.0, fingers=1, rows=2, dummies=1, ring="ptap", name=None):
+def mirror(k, dev, ratio="1:4:4", l=1.0, w=1.0, fingers=1, rows=2, dummies=1, ring="body", name=None):
     """A current mirror in common-centroid order: the reference takes ratio[0] units, each output the rest.
 
     Each unit is `fingers` fingers of width w in each row. Rows = 2 draws the second row turned by 180 degrees,
     so that every device shares the array's centre in x and y for any ratio.
     """
-    device = k.device(dev)
+    device = mos_device(k, dev)
     counts = parse_ratio(ratio)
     check_size(k, device, w, l)
-    check_ring(device, ring)
+    ring = body_ring(device, ring)
     check_dummies(dummies)
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise OnagerError(f"fingers: {fingers!r} is not a finger count; give a whole number of at least 1")
-    if rows not in (1, 2):
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows not in (1, 2):
         raise OnagerError(f"rows: {rows!r} is not a row count; give 1 or 2")
     if len(counts) > len(string.ascii_uppercase):
         raise OnagerError(f"ratio: {ratio!r} has too many outputs; give at most 26 numbers")
@@ -277,7 +330,8 @@ def mirror(k, dev, ratio="1:4:4", l=1.0, w=1.0, fingers=1, rows=2, dummies=1, ri
                 for unit in centroid_order(counts) for index in range(fingers)]
     row = end_dummies(sequence, dummies)
 
-    cell = Cell(k, name or f"mirror_{dev}_{'_'.join(map(str, counts))}_w{size_name(w)}_l{size_name(l)}_f{fingers}")
+    default = f"mirror_{dev}_{'_'.join(map(str, counts))}_w{size_name(w)}_l{size_name(l)}_f{fingers}"
+    cell = Cell(k, cell_name(name, default))
     cell.ports = names + [rail]
     assemble(cell, device, w, l, [row] * rows, [False, True][:rows], cell.ports, rail, ring)
     cell.groups = [group(device, name, nets[name], count * fingers * rows, w, l) for name, count in zip(names, counts)]

@@ -22,15 +22,21 @@ CELLS = {
         ("mirror_p_min",   "pfet_01v8_lvt", "1:2",   0.42, 0.35, 1, None),
         ("mirror_n_odd",   "nfet_01v8",     "1:3",   0.635, 0.155, 2, "ptap"),
         ("mirror_p_odd",   "pfet_01v8_lvt", "2:3",   0.755, 0.505, 1, "ntap"),
+        ("mirror_n_w10_open",  "nfet_01v8", "3:5", 10.0, 1.0, 4, None),
+        ("mirror_p_w10_open",  "pfet_01v8", "3:5", 10.0, 1.0, 4, None),
+        ("mirror_n_w14_ring",  "nfet_01v8", "3:5", 14.0, 1.0, 4, "body"),
+        ("mirror_p_w14_open",  "pfet_01v8", "3:5", 14.0, 1.0, 4, None),
+        ("mirror_p_hvt",       "pfet_01v8_hvt", "1:2:2", 2.0, 0.5, 2, "body"),
     ],
 }
 
-# Rows of two devices on one source: (cell, device, pattern, w um, l um, ring)
+# Rows of two devices on one source: (cell, device, pattern, w um, l um, dummies per end, ring)
 ROWS = {
     "sky130": [
-        ("row_n_abba", "nfet_01v8",     "ABBA", 1.0, 0.5, "ptap"),
-        ("row_n_abab", "nfet_01v8",     "ABAB", 1.0, 0.5, "ptap"),
-        ("row_p_abab", "pfet_01v8_lvt", "ABAB", 1.0, 0.5, None),
+        ("row_n_abba",    "nfet_01v8",     "ABBA",     1.0, 0.5, 1, "ptap"),
+        ("row_n_abab",    "nfet_01v8",     "ABAB",     1.0, 0.5, 1, "ptap"),
+        ("row_p_abab",    "pfet_01v8_lvt", "ABAB",     1.0, 0.5, 1, None),
+        ("row_n_abba_d2", "nfet_01v8",     "ABBAABBA", 1.0, 0.5, 2, "body"),
     ],
 }
 PAIR_NETS = {"A": ("da", "ga", "s"), "B": ("db", "gb", "s")}
@@ -46,15 +52,16 @@ def build(kit_name, folder):
         cell = mirror(kit, device, ratio=ratio, w=w, l=l, fingers=fingers, ring=ring, name=name)
         cell.write(folder / name)
         report(cell, device, ratio, w, l)
-    for name, device, pattern, w, l, ring in ROWS.get(kit_name, []):
-        cell = transistors(kit, device, w, l, pattern, PAIR_NETS, ring=ring, name=name)
+    for name, device, pattern, w, l, dummies, ring in ROWS.get(kit_name, []):
+        cell = transistors(kit, device, w, l, pattern, PAIR_NETS, dummies=dummies, ring=ring, name=name)
         cell.write(folder / name)
         report(cell, device, pattern, w, l)
 
 
 def report(cell, device, arrangement, w, l):
     box = cell.top.bbox()
-    print(f"{cell.name:16} {device:14} {arrangement:6} w={w:<5g} l={l:<5g} {box.width() / 1000:6.2f} x {box.height() / 1000:5.2f} um")
+    print(f"{cell.name:18} {device:14} {arrangement:8} w={w:<5g} l={l:<5g} "
+          f"{box.width() / 1000:6.2f} x {box.height() / 1000:5.2f} um")
 
 
 def main(argv=None):

@@ -2,6 +2,8 @@
 # test_kit.py  kit tables, rule names and the grid
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 from onager import Kit, OnagerError
@@ -50,7 +52,66 @@ def test_devices_and_models(sky130):
     assert device.l_min.value == 0.35 and device.l_min.name == "poly.1b"
     assert device.vt == "vt_low"
 
+    device = sky130.device("pfet_01v8_hvt")
+    assert (device.type, device.vt, device.model) == ("p", "vt_high", "sky130_fd_pr__pfet_01v8_hvt")
+    assert sky130.layer("vt_high") == (78, 44)
+    assert sky130.rule("vt_high.gate_enclosure") == 180 and sky130.rule_name("vt_high.gate_enclosure") == "hvtp.3"
+    assert sky130.device("cap_mim_m3_1").type == "mim"
+
+
+def test_latchup_distances(sky130):
+    assert sky130.rule("latchup.n_active") == 15000 and sky130.rule_name("latchup.n_active") == "LU.2"
+    assert sky130.rule("latchup.p_active") == 15000 and sky130.rule_name("latchup.p_active") == "LU.3"
+
 
 def test_other_kits_device_is_refused(sky130):
     with pytest.raises(OnagerError, match=r"^dev: 'sg13_lv_nmos' is not a device of kit sky130; give one of "):
         sky130.device("sg13_lv_nmos")
+
+
+# ----------------------------------------------------------------------------
+# The OTA's devices
+# ----------------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parent.parent
+OTA_KITS = {"sky130": "sky130", "sg13g2": "ihp-sg13g2"}
+
+
+def models(netlist):
+    """Model names of the netlist's X lines: the last word before the first parameter."""
+    found = set()
+    for line in netlist.read_text().splitlines():
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        named = [index for index, word in enumerate(words) if "=" in word]
+        if not named or named[0] < 3:
+            raise AssertionError(f"{netlist.name}: no model name in {line!r}")
+        found.add(words[named[0] - 1])
+    return found
+
+
+@pytest.mark.parametrize("folder", [
+    "sky130",
+    pytest.param("sg13g2", marks=pytest.mark.xfail(strict=True, reason="the SG13G2 kit table is not written yet")),
+])
+def test_ota_devices_are_in_the_kit(folder):
+    kit = Kit(OTA_KITS[folder])
+    netlist = ROOT / "blocks" / "ota" / folder / "ota_classab.spice"
+    used = models(netlist)
+    assert used
+    known = {device.model for device in kit.devices.values()}
+    assert used <= known, f"{sorted(used - known)} of {netlist.name} are not in kit {kit.name}"
+
+
+def test_every_ota_folder_names_its_kit():
+    folders = {path.parent.name for path in (ROOT / "blocks" / "ota").glob("*/ota_classab.spice")}
+    assert folders == set(OTA_KITS)
+
+
+@pytest.mark.parametrize("line", ["XM1 d g s b", "XC1 a W=20 L=20"])
+def test_model_reader_refuses_a_line_without_a_model(tmp_path, line):
+    netlist = tmp_path / "bad.spice"
+    netlist.write_text(f"* bad\n{line}\n")
+    with pytest.raises(AssertionError, match="no model name"):
+        models(netlist)

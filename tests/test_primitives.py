@@ -8,7 +8,8 @@ import klayout.db as db
 import pytest
 
 from onager import OnagerError, guard_ring, mirror, transistors
-from onager.device import Finger, walk
+from onager.cell import Cell
+from onager.device import LATCHUP_MARGIN, Array, Finger, Placed, far_from_taps, instances, walk
 
 
 def gates(cell):
@@ -38,6 +39,19 @@ def test_walk_breaks_between_unlike_drains():
     for island in islands:
         for finger, left, right in island:
             assert {left, right} == {finger.source, finger.drain}
+
+
+def test_walk_puts_the_source_outward_at_both_ends():
+    # ABBAABBA on one source: the last A can't share the B's diffusion, so it starts on its drain
+    nets = {"A": ("da", "ga", "s"), "B": ("db", "gb", "s")}
+    dummy = [Finger("dummy", "s", "s", dummy=True)] * 2
+    row = dummy + [Finger(letter, nets[letter][1], "s", nets[letter][0]) for letter in "ABBAABBA"] + dummy
+    islands = walk(row)
+    sides = [item for island in islands for item in island]
+    assert [item[1:] for item in sides[:3]] == [("s", "s"), ("s", "s"), ("s", "da")]
+    assert [item[1:] for item in sides[-3:]] == [("da", "s"), ("s", "s"), ("s", "s")]
+    for finger, left, right in sides:
+        assert {left, right} == ({finger.source, finger.drain} if not finger.dummy else {"s"})
 
 
 def test_walk_turns_the_last_island_so_the_dummy_is_shorted():
@@ -119,6 +133,106 @@ def test_mirror_dummies_are_shorted_for_odd_fingers(sky130):
     assert len(gates(cell)) == 2 * (9 * 3 + 2)
 
 
+@pytest.mark.parametrize("pattern", ["ABBA", "ABAB", "ABBAABBA", "AABB"])
+@pytest.mark.parametrize("dummies", [1, 2])
+def test_row_end_dummies_load_both_devices_alike(sky130, pattern, dummies):
+    nets = {"A": ("da", "ga", "s"), "B": ("db", "gb", "s")}
+    cell = transistors(sky130, "nfet_01v8", 1.0, 0.5, pattern, nets, dummies=dummies, ring="body")
+    assert not [item for item in cell.instances if item.name.startswith("dummy")]
+    records = cell.intent()["dummy_fingers"]
+    assert len(records) == 2 * dummies
+    assert all(record["instance"] is None and record["drain"] == record["gate"] == record["source"] == "s"
+               for record in records)
+
+
+def test_a_dummy_on_a_drain_stays_a_device(sky130):
+    array = Array()
+    array.placed = [Placed(Finger("A", "g", "s", "d"), "d", "s", 0, 0),
+                    Placed(Finger("dummy", "s", "s", dummy=True), "d", "s", 500, 0),
+                    Placed(Finger("dummy", "s", "s", dummy=True), "s", "s", 1000, 0)]
+    device = sky130.device("nfet_01v8")
+    kept = instances(array, sky130, device, 1.0, 0.5, "vss")
+    assert [(item.name, item.drain, item.gate, item.source) for item in kept] == \
+        [("A_1", "d", "g", "s"), ("dummy_1", "d", "s", "s")]
+    assert [item.instance for item in array.placed] == ["A_1", "dummy_1", None]
+
+
+def test_intent_lists_every_dummy_finger(sky130):
+    cell = mirror(sky130, "nfet_01v8", ratio="1:2", w=1.0, l=0.5, fingers=2, dummies=2)
+    records = cell.intent()["dummy_fingers"]
+    assert len(records) == 2 * 2 * 2
+    assert {record["instance"] for record in records} == {None}
+    xs = sorted({record["x"] for record in records})
+    assert len(xs) == 4
+
+
+# ----------------------------------------------------------------------------
+# Latch-up taps
+# ----------------------------------------------------------------------------
+
+def test_far_from_taps_by_hand(sky130):
+    # One tap contact at the origin, 170 nm square; diffusion that reaches it ends 15 um less the margin away
+    reach = 15000 - LATCHUP_MARGIN
+    for offset, far in ((reach - 5, False), (reach + 5, True)):
+        cell = Cell(sky130, "probe")
+        cell.box("tap", -205, -205, 205, 205)
+        cell.box("contact", -85, -85, 85, 85)
+        cell.box("active", 85 + offset - 500, 0, 85 + offset, 500)
+        cell.box("active", 0, 85 + 100, 500, 85 + 600)
+        assert (not far_from_taps(cell, sky130.device("nfet_01v8")).is_empty()) == far
+
+
+def test_far_from_taps_sees_only_tap_contacts(sky130):
+    cell = Cell(sky130, "probe")
+    cell.box("active", 0, 0, 20000, 500)
+    cell.box("contact", 100, 100, 270, 270)
+    assert not far_from_taps(cell, sky130.device("nfet_01v8")).is_empty()
+
+
+@pytest.mark.parametrize("dev", ["nfet_01v8", "pfet_01v8"])
+@pytest.mark.parametrize("w, ring, strips", [(10.0, None, 2), (14.0, None, 3), (14.0, "body", 2), (2.0, None, 1)])
+def test_wide_mirror_reaches_a_tap_everywhere(sky130, dev, w, ring, strips):
+    cell = mirror(sky130, dev, ratio="3:5", w=w, l=1.0, fingers=4, rows=2, ring=ring)
+    assert far_from_taps(cell, sky130.device(dev)).is_empty()
+    assert cell.region("tap").merged().count() == strips
+
+
+def test_finger_too_wide_for_any_tap(sky130, tmp_path):
+    with pytest.raises(OnagerError) as error:
+        mirror(sky130, "nfet_01v8", ratio="1:2", w=40.0, l=0.5, ring=None).write(tmp_path / "wide")
+    message = str(error.value)
+    assert message.startswith("w: 40.0 um puts diffusion of nfet_01v8 more than 15 um (LU.2)")
+    assert list(tmp_path.iterdir()) == []
+    widest = float(message.split("w <= ")[1].split()[0])
+    for ring in (None, "body"):
+        for rows in (1, 2):
+            cell = mirror(sky130, "nfet_01v8", ratio="1:2", w=widest, l=0.5, rows=rows, ring=ring)
+            assert far_from_taps(cell, sky130.device("nfet_01v8")).is_empty()
+    with pytest.raises(OnagerError, match=r"^w: .* \(LU\.3\)"):
+        mirror(sky130, "pfet_01v8", ratio="1:2", w=round(widest + 0.3, 3), l=0.5, ring=None)
+
+
+# ----------------------------------------------------------------------------
+# Device defaults
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("dev, kind, net", [("nfet_01v8", "ptap", "vss"), ("pfet_01v8", "ntap", "vdd"),
+                                            ("pfet_01v8_hvt", "ntap", "vdd"), ("pfet_01v8_lvt", "ntap", "vdd")])
+def test_default_ring_is_the_body_ring(sky130, dev, kind, net):
+    cell = mirror(sky130, dev, w=1.0, l=0.5)
+    assert [(ring["kind"], ring["net"]) for ring in cell.rings] == [(kind, net)]
+
+
+def test_hvt_gates_lie_inside_the_threshold_layer(sky130):
+    cell = mirror(sky130, "pfet_01v8_hvt", ratio="1:2", w=1.0, l=0.5, fingers=2)
+    marker = cell.region("vt_high")
+    assert not marker.is_empty() and cell.region("vt_low").is_empty()
+    enclosure = sky130.rule("vt_high.gate_enclosure")
+    for gate in gates(cell):
+        assert marker.merged().covering(db.Region(gate.bbox().enlarged(enclosure, enclosure))).count() == 1
+    assert {item.model for item in cell.instances} == {"sky130_fd_pr__pfet_01v8_hvt"}
+
+
 # ----------------------------------------------------------------------------
 # Bad arguments: one line naming the argument, and no file
 # ----------------------------------------------------------------------------
@@ -135,7 +249,17 @@ BAD = [
     ("ring", dict(ring="ntap")),
     ("fingers", dict(fingers=0)),
     ("rows", dict(rows=3)),
+    ("rows", dict(rows=2.0)),
+    ("rows", dict(rows=True)),
     ("dummies", dict(dummies=-1)),
+    ("dev", dict(dev="cap_mim_m3_1")),
+    ("ring", dict(ring="nwell")),
+    ("w", dict(w=float("nan"))),
+    ("w", dict(w=float("inf"))),
+    ("l", dict(l=100.005)),
+    ("name", dict(name=3)),
+    ("name", dict(name="bad name")),
+    ("name", dict(name="")),
 ]
 
 
@@ -157,6 +281,12 @@ def test_pfet_lvt_length_limit(sky130):
     assert mirror(sky130, "pfet_01v8_lvt", ring="ntap", l=0.35, w=0.42).instances
 
 
+def test_length_just_at_and_above_the_largest_bin(sky130):
+    assert mirror(sky130, "nfet_01v8", ratio="1:1", w=0.42, l=100.0, rows=1).instances
+    with pytest.raises(OnagerError, match=r"^l: 100.005 um is above the largest gate length of nfet_01v8, 100 um"):
+        mirror(sky130, "nfet_01v8", ratio="1:1", w=0.42, l=100.005, rows=1)
+
+
 def test_width_just_at_and_below_minimum(sky130):
     assert mirror(sky130, "nfet_01v8", w=0.42, l=0.15).instances
     with pytest.raises(OnagerError, match=r"^w: 0.415 um is below"):
@@ -170,11 +300,72 @@ def test_pattern_letters_must_match_the_devices(sky130, tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
+@pytest.mark.parametrize("nets, said", [
+    ({"A": ("da", "ga"), "B": ("db", "gb", "s")}, "A maps to ('da', 'ga')"),
+    ({"A": ("da", "ga", "s"), "B": "db"}, "B maps to 'db'"),
+    ({"A": ("da", "ga", "s"), "B": ("db", "gb", "2s")}, "B maps to"),
+    ({"a": ("da", "ga", "s")}, "'a' is not a device letter"),
+    (["da", "ga", "s"], "is not a map of device letters"),
+    ({}, "is not a map of device letters"),
+])
+def test_bad_row_nets(sky130, tmp_path, nets, said):
+    with pytest.raises(OnagerError) as error:
+        transistors(sky130, "nfet_01v8", 1.0, 0.5, "ABBA", nets).write(tmp_path / "bad")
+    message = str(error.value)
+    assert message.startswith("nets: ") and said in message and "give" in message and "\n" not in message
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_write_into_missing_folder(sky130, tmp_path):
     cell = mirror(sky130, "nfet_01v8", w=1.0, l=1.0)
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(OnagerError, match=r"^stem: folder .*absent does not exist; give "):
         cell.write(tmp_path / "absent" / "mirror")
     assert list(tmp_path.iterdir()) == []
+
+
+def test_write_under_a_plain_file(sky130, tmp_path):
+    (tmp_path / "plain").write_text("")
+    cell = mirror(sky130, "nfet_01v8", w=1.0, l=1.0)
+    with pytest.raises(OnagerError, match=r"^stem: .*plain is a file, not a folder; give "):
+        cell.write(tmp_path / "plain" / "mirror")
+    assert [path.name for path in tmp_path.iterdir()] == ["plain"]
+
+
+@pytest.mark.parametrize("stem", [None, "", 3])
+def test_write_a_garbled_stem(sky130, tmp_path, stem):
+    cell = mirror(sky130, "nfet_01v8", w=1.0, l=1.0)
+    with pytest.raises(OnagerError, match=r"^stem: "):
+        cell.write(stem)
+
+
+def test_write_where_one_view_is_a_folder(sky130, tmp_path):
+    (tmp_path / "mirror.spice").mkdir()
+    cell = mirror(sky130, "nfet_01v8", w=1.0, l=1.0)
+    with pytest.raises(OnagerError, match=r"^stem: .*mirror.spice is a folder; give "):
+        cell.write(tmp_path / "mirror")
+    assert [path.name for path in tmp_path.iterdir()] == ["mirror.spice"]
+
+
+def test_write_all_views_or_none(sky130, tmp_path, monkeypatch):
+    import onager.cell
+
+    cell = mirror(sky130, "nfet_01v8", w=1.0, l=1.0)
+    replace, calls = onager.cell.os.replace, []
+
+    def failing(source, target):
+        calls.append(target)
+        if len(calls) == 2:
+            raise OSError(28, "No space left on device", str(target))
+        replace(source, target)
+
+    monkeypatch.setattr(onager.cell.os, "replace", failing)
+    with pytest.raises(OnagerError, match=r"^stem: .*mirror.spice can't be written \(No space left on device\)"):
+        cell.write(tmp_path / "mirror")
+    assert list(tmp_path.iterdir()) == []
+
+    monkeypatch.setattr(onager.cell.os, "replace", replace)
+    cell.write(tmp_path / "mirror")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["mirror.gds", "mirror.json", "mirror.spice"]
 
 
 # ----------------------------------------------------------------------------
@@ -202,7 +393,7 @@ def test_guard_ring_is_one_closed_loop(sky130):
 
 @pytest.mark.parametrize("change, argument", [(dict(kind="nwell"), "kind"), (dict(box=(0, 0, 1)), "box"),
                                               (dict(box=(1, 1, 0, 2)), "box"), (dict(box=(0, 0, 1.001, 1)), "box"),
-                                              (dict(net="1x"), "net")])
+                                              (dict(net="1x"), "net"), (dict(name="a-b"), "name")])
 def test_bad_guard_ring_argument(sky130, change, argument):
     arguments = dict(box=(0, 0, 2, 2), kind="ptap", net="vss") | change
     with pytest.raises(OnagerError, match=rf"^{argument}: "):

@@ -38,12 +38,26 @@ m = mirror(k, dev="nfet_01v8", ratio="1:4:4", l=1.0, w=2.0, fingers=2, ring="pta
 m.write("build/mirror")        # mirror.gds, mirror.spice, mirror.json
 ```
 
+The public names are listed in the table below, with their defaults where
+one applies.
+
 | Name | Result |
 |---|---|
 | `Kit(name)` | the kit table of `onager/kits/NAME.toml`, with layers, rules and devices |
-| `mirror(k, dev, ratio, l, w, fingers, rows, dummies, ring)` | a common-centroid current mirror |
-| `guard_ring(k, box, kind, net)` | a closed contacted `ptap` or `ntap` ring around a box in um |
-| `transistors(k, dev, w, l, pattern, nets, dummies, ring)` | one row of fingers on shared diffusion |
+| `mirror(k, dev, ratio="1:4:4", l=1.0, w=1.0, fingers=1, rows=2, dummies=1, ring="body")` | a common-centroid current mirror |
+| `guard_ring(k, box, kind="ptap", net="vss")` | a closed contacted `ptap` or `ntap` ring around a box in um |
+| `transistors(k, dev, w, l, pattern, nets, dummies=1, ring=None)` | one row of fingers on shared diffusion |
+| `cell.write(stem)` | `STEM.gds`, `STEM.spice` and `STEM.json` in an existing folder, all three or none |
+
+The `ring` argument takes `"body"`, the device's own body ring (`ptap`
+around NMOS and `ntap` around PMOS), the name of that ring, or `None` for
+no ring. Without a ring the drawer places tap strips below, above and,
+where needed, between the rows, so that every diffusion lies within the
+kit's latch-up distance of a tap (LU.2 and LU.3 on SKY130). A finger too
+wide for any such strip is refused with the widest that fits. The end
+dummies are shorted devices wherever the row allows, and `STEM.json`
+lists every dummy finger with the subcircuit instance that it stays as,
+if any.
 
 A bad argument raises `OnagerError` with one line that names the argument
 and the values it may take, before any file is written.
