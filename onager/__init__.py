@@ -4,6 +4,6 @@
 
 from .cell import Cell
 from .kit import Kit, OnagerError
-from .primitives import guard_ring, mirror, transistors
+from .primitives import diff_pair, guard_ring, mirror, transistors
 
-__all__ = ["Cell", "Kit", "OnagerError", "guard_ring", "mirror", "transistors"]
+__all__ = ["Cell", "Kit", "OnagerError", "diff_pair", "guard_ring", "mirror", "transistors"]

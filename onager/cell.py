@@ -38,6 +38,7 @@ class Cell:
     rings: list = field(default_factory=list)
     dummies: int = 0
     dummy_fingers: list = field(default_factory=list)
+    placed: list = field(default_factory=list)
 
     def __post_init__(self):
         self.layout = db.Layout()

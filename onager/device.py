@@ -183,6 +183,10 @@ class Row:
         self.head_cut = self.cut // 2 if self.cut else half
         self.head_metal = self.head_cut + k.rule("metal1.cut_enclosure_end")
 
+        # Well of a segment beyond the diffusion, at least the well's least width in all
+        grow = max(k.rule("nwell.tap_enclosure"), k.rule("nwell.active_enclosure"))
+        self.well_lift = max(grow, k.up((k.rule("nwell.width") - self.w) // 2))
+
         # Extent of everything but straps, from the diffusion edges
         vt = k.rule(f"{device.vt}.gate_enclosure") if device.vt else 0
         self.below = max(k.rule("poly.endcap"), k.rule("active.implant_enclosure"), vt, -self.span[0])
@@ -197,12 +201,32 @@ class Row:
         start = self.kit.snap(low + (high - low - used) // 2)
         return [start + size // 2 + index * (size + space) for index in range(count)]
 
-    def plan(self, islands):
-        """Gate left edges and diffusion column centres of each island, from x = 0."""
-        x, plans = 0, []
+    def plan(self, islands, wells=False):
+        """Gate left edges and diffusion column centres of each island, from x = 0.
+
+        With wells, each run of islands on one source net is a well segment with a tap column at both ends.
+        Returns (island plans, width, tap columns as (left, net), segments as (left, right, net)).
+        """
+        k = self.kit
+        tap_width = k.rule("contact.size") + 2 * k.rule("tap.contact_enclosure")
+        tap_gap = max(k.rule("active.space"), 2 * k.rule("active.implant_enclosure"))
+        well_gap = 2 * k.rule("nwell.tap_enclosure") + k.rule("nwell.space")
+        x, plans, taps, segments, previous = 0, [], [], [], None
         for position, island in enumerate(islands):
-            if position:
-                x += self.kit.rule("active.space")
+            net = island_source(island) if wells else None
+            if wells and (not position or net != previous):
+                if position:
+                    x += tap_gap
+                    taps.append((x, previous))
+                    x += tap_width
+                    segments[-1][1] = x
+                    x += well_gap
+                segments.append([x, None, net])
+                taps.append((x, net))
+                x += tap_width + tap_gap
+            elif position:
+                x += k.rule("active.space")
+            previous = net
             start = x
             x += self.end
             gates = []
@@ -216,15 +240,31 @@ class Row:
             columns += [self.kit.snap((gates[i] + gates[i + 1] + self.l) // 2) for i in range(len(gates) - 1)]
             columns += [x - self.end + self.inset]
             plans.append((start, x, gates, columns))
-        return plans, x
+        if wells and islands:
+            x += tap_gap
+            taps.append((x, previous))
+            x += tap_width
+            segments[-1][1] = x
+        return plans, x, taps, [tuple(segment) for segment in segments]
+
+
+def island_source(island):
+    """The source net of an island's devices: its first finger that is not a dummy, else its first finger."""
+    for finger, _, _ in island:
+        if not finger.dummy:
+            return finger.source
+    return island[0][0].source
 
 
 # ----------------------------------------------------------------------------
 # Drawing
 # ----------------------------------------------------------------------------
 
-def draw_row(cell, row, islands, origin, flipped, width):
+def draw_row(cell, row, islands, origin, flipped, width, wells=False):
     """Draw one row. Flipped rows are turned by 180 degrees, heads down, in the same box.
+
+    With wells, each segment of islands on one source net gets an n-well of its own with an ntap column at both
+    ends, strapped to that source like a diffusion column.
 
     Returns (diffusion straps, gate straps, placed fingers). Each strap names its channel side:
     0 below the row and 1 above it.
@@ -243,7 +283,7 @@ def draw_row(cell, row, islands, origin, flipped, width):
     def side(up):
         return int(up) ^ int(flipped)
 
-    plans, used = row.plan(islands)
+    plans, used, taps, segments = row.plan(islands, wells)
     shift = k.snap((width - used) // 2)
     for island, (start, end, gates, columns) in zip(islands, plans):
         start, end = start + shift, end + shift
@@ -298,18 +338,46 @@ def draw_row(cell, row, islands, origin, flipped, width):
             first, last = k.snap(gates[0] + l // 2), k.snap(gates[-1] + l // 2)
             put("poly_cut", first - around, row.head - around, last + around, row.head + around)
 
-    # Implant and threshold marker over the whole row
-    left = min(plan[0] for plan in plans) + shift
-    right = max(plan[1] for plan in plans) + shift
+    # Implant and threshold marker over the row, or over each well segment's islands
     enclosure = k.rule("active.implant_enclosure")
-    put(f"implant_{row.device.type}", left - enclosure, -enclosure, right + enclosure, w + enclosure)
-    if row.device.vt:
-        around = k.rule(f"{row.device.vt}.gate_enclosure")
-        put(row.device.vt, left - around, -around, right + around, w + around)
+    if wells:
+        spans = []
+        for left, right, _ in segments:
+            inside = [plan for plan in plans if left <= plan[0] and plan[1] <= right]
+            spans.append((min(plan[0] for plan in inside) + shift, max(plan[1] for plan in inside) + shift))
+    else:
+        spans = [(min(plan[0] for plan in plans) + shift, max(plan[1] for plan in plans) + shift)]
+    for left, right in spans:
+        put(f"implant_{row.device.type}", left - enclosure, -enclosure, right + enclosure, w + enclosure)
+        if row.device.vt:
+            around = k.rule(f"{row.device.vt}.gate_enclosure")
+            put(row.device.vt, left - around, -around, right + around, w + around)
+
+    # Well taps and wells
+    tap_width = k.rule("contact.size") + 2 * k.rule("tap.contact_enclosure")
+    tap_enclosure = k.rule("tap.contact_enclosure")
+    for left, net in taps:
+        left += shift
+        right = left + tap_width
+        x = left + tap_width // 2
+        put("tap", left, 0, right, w)
+        put("implant_n", left - enclosure, -enclosure, right + enclosure, w + enclosure)
+        for y in spread(k, tap_enclosure, w - tap_enclosure, row.contact, k.rule("contact.space")):
+            put("contact", x - half, y - half, x + half, y + half)
+        if k.has("local"):
+            put("local", left, min(0, row.span[0]), right, max(w, row.span[1]))
+            for y in row.cuts:
+                put("local_cut", x - row.cut // 2, y - row.cut // 2, x + row.cut // 2, y + row.cut // 2)
+        put("metal1", left, 0, right, w)
+        put("metal1", x - row.strap // 2, -row.below, x + row.strap // 2, row.strap_top)
+        straps.append(Strap(net, (trans * db.Point(x, 0)).x, side(False)))
+    grow = max(k.rule("nwell.tap_enclosure"), k.rule("nwell.active_enclosure"))
+    for left, right, net in segments:
+        put("nwell", left + shift - grow, -row.well_lift, right + shift + grow, w + row.well_lift)
     return straps, heads, placed
 
 
-def draw_array(cell, device, w, l, rows, flips, body=None, kind=None, strips=()):
+def draw_array(cell, device, w, l, rows, flips, body=None, kind=None, strips=(), wells=False):
     """Rows of fingers stacked upward, each with a bus channel below and above, joined at the left side.
 
     Buses are horizontal Metal2, one per net and channel. A net with buses in more than one channel gets a
@@ -319,7 +387,7 @@ def draw_array(cell, device, w, l, rows, flips, body=None, kind=None, strips=())
     k = cell.kit
     row = Row(k, device, w, l)
     walked = [walk(fingers) for fingers in rows]
-    width = max(row.plan(islands)[1] for islands in walked)
+    width = max(row.plan(islands, wells)[1] for islands in walked)
 
     bus = k.rule("via1.size") + 2 * k.rule("metal2.via1_enclosure")
     bus_pitch = bus + k.rule("metal2.space")
@@ -354,12 +422,16 @@ def draw_array(cell, device, w, l, rows, flips, body=None, kind=None, strips=())
         edge = row.above if flipped else row.below
         y = max(y, lowest + separation) if not below else y
         origin_y = y + edge
+        if wells and index:
+            # Wells of the rows below and above may sit on different source nets
+            origin_y = max(origin_y, top + 2 * row.well_lift + k.rule("nwell.space"))
+        top = origin_y + row.w
         y = origin_y + row.w + (row.below if flipped else row.above)
         buses_above = {net: y + reach + position * bus_pitch for position, net in enumerate(above)}
         if above:
             y += reach * 2 + (len(above) - 1) * bus_pitch
         channels.append((buses_below, buses_above))
-        straps, heads, placed = draw_row(cell, row, islands, (0, origin_y), flipped, width)
+        straps, heads, placed = draw_row(cell, row, islands, (0, origin_y), flipped, width, wells)
         array.placed += placed
         for strap in straps + heads:
             target = (buses_below, buses_above)[strap.channel][strap.net]
@@ -442,15 +514,27 @@ def tap_strip(cell, left, bottom, right, kind):
 
 
 def far_from_taps(cell, device):
-    """Device diffusion beyond the kit's latch-up distance from every tap contact, as a region."""
+    """Device diffusion beyond the kit's latch-up distance from every tap contact of the other type, as a region.
+
+    N diffusion lies outside the n-well and is tied by p taps; P diffusion lies in the n-well and is tied by n taps.
+    """
     k = cell.kit
     reach = k.rule(f"latchup.{device.type}_active") - LATCHUP_MARGIN
-    contacts = cell.region("contact") & cell.region("tap")
-    return cell.region("active") - contacts.sized(reach)
+    well = cell.region("nwell")
+    other = {"n": "p", "p": "n"}[device.type]
+    diffusion = cell.region("active") & cell.region(f"implant_{device.type}")
+    taps = cell.region("tap") & cell.region(f"implant_{other}")
+    if device.type == "n":
+        diffusion, taps = diffusion - well, taps - well
+    else:
+        diffusion, taps = diffusion & well, taps & well
+    taps -= cell.region("active") - cell.region("tap")
+    contacts = cell.region("contact") & taps
+    return diffusion - contacts.sized(reach)
 
 
 def instances(array, kit, device, w, l, body):
-    """Subcircuit instances: every finger that is not a dummy shorted on itself."""
+    """Subcircuit instances: every finger that is not a dummy shorted on itself. A body of None is each source."""
     result = []
     counts = {}
     for item in array.placed:
@@ -460,5 +544,6 @@ def instances(array, kit, device, w, l, body):
         name = finger.group if not finger.dummy else "dummy"
         counts[name] = counts.get(name, 0) + 1
         item.instance = f"{name}_{counts[name]}"
-        result.append(Instance(item.instance, item.drain, finger.gate, item.source, body, device.model, w, l))
+        result.append(Instance(item.instance, item.drain, finger.gate, item.source, body or item.source,
+                               device.model, w, l))
     return result

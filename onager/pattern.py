@@ -41,3 +41,26 @@ def parse_pattern(pattern, letters):
         raise OnagerError(f"pattern: {pattern!r} gives the devices unequal finger counts in a row; "
                           f"give each letter equally often in every row, such as ABBA")
     return rows
+
+
+# ----------------------------------------------------------------------------
+# Differential pair patterns
+# ----------------------------------------------------------------------------
+
+PAIR_PATTERNS = {"ABBA": ["ABBA"], "ABAB": ["ABAB"], "ABBA/BAAB": ["ABBA", "BAAB"]}
+
+
+def parse_pair_pattern(pattern):
+    """One of the pair patterns, as its list of rows."""
+    text = str(pattern).strip().upper().replace(" ", "") if isinstance(pattern, str) else None
+    if text not in PAIR_PATTERNS:
+        raise OnagerError(f"pattern: {pattern!r} is not a pair pattern; give {', '.join(PAIR_PATTERNS)}")
+    return PAIR_PATTERNS[text]
+
+
+def tile(row, count):
+    """The row's letters repeated until each of its two letters appears count times."""
+    letters = []
+    while len(letters) < 2 * count:
+        letters += list(row)
+    return letters[:2 * count]

@@ -10,7 +10,7 @@ import klayout.db as db
 from .cell import Cell
 from .device import Finger, check_size, draw_array, far_from_taps, instances, spread, tap_strip
 from .kit import Kit, OnagerError
-from .pattern import centroid_order, parse_pattern, parse_ratio
+from .pattern import centroid_order, parse_pair_pattern, parse_pattern, parse_ratio, tile
 
 RINGS = {"n": "ptap", "p": "ntap"}
 RAILS = {"n": "vss", "p": "vdd"}
@@ -113,8 +113,9 @@ def clearance(cell):
     # A tap strip between the rows has the ring's implant, which must keep its own space from the ring's
     implant = k.rule("implant.space") + 2 * k.rule("active.implant_enclosure")
     spaces = {"active": k.rule("active.space"), "tap": max(k.rule("active.space"), implant),
-              "poly": k.rule("poly.tap_space"), "metal1": k.rule("metal1.space"),
-              "implant_n": 0, "implant_p": 0, "vt_low": 0, "vt_high": 0}
+              "poly": k.rule("poly.tap_space"), "metal1": k.rule("metal1.space"), "implant_n": 0, "implant_p": 0,
+              "nwell": k.rule("nwell.p_tap_space")}
+    spaces |= {device.vt: 0 for device in k.devices.values() if device.vt}
     if k.has("local"):
         spaces["local"] = k.rule("local.space")
     box = db.Box()
@@ -133,17 +134,22 @@ def tap_plans(ring, rows):
     return [plan for plan in plans if rows > 1 or not plan[1]]
 
 
-def assemble(cell, device, w, l, rows, flips, ports, body, ring):
+def assemble(cell, device, w, l, rows, flips, ports, body, ring, wells=False):
     """Draw the rows, the ring or tap strips, the body ties and the pins of a primitive.
 
     The tap strips grow, plan by plan, until every diffusion lies within the kit's latch-up distance of a tap.
+    With wells, each source net's devices sit in an n-well of their own with its own taps, the body of each
+    device is its source, and the ring, if any, is a ptap ring on the substrate.
     """
     k = cell.kit
-    kind = RINGS[device.type]
-    for below, between, above in tap_plans(ring, len(rows)):
+    kind = "ptap" if wells else RINGS[device.type]
+    plans = [(False, False, False)] if wells else tap_plans(ring, len(rows))
+    for below, between, above in plans:
         cell.clear()
-        array = draw_array(cell, device, w, l, rows, flips, body, kind, strips=[1] if between else [])
+        array = draw_array(cell, device, w, l, rows, flips, body, kind, strips=[1] if between else [], wells=wells)
         outer, label = body_taps(cell, array, body, kind, ring, below, above)
+        if device.type == "p" and not wells:
+            well(cell, outer + array.core, "ntap")
         far = far_from_taps(cell, device)
         if far.is_empty():
             break
@@ -156,14 +162,13 @@ def assemble(cell, device, w, l, rows, flips, ports, body, ring):
         raise OnagerError(f"w: {w} um puts diffusion of {device.name} more than {rule.value:g} um ({rule.name}) "
                           f"from the taps above and below its row; give w <= {widest:g} and more fingers")
 
-    if device.type == "p":
-        well(cell, outer + array.core, "ntap")
     for port in ports:
         if port in array.buses:
             cell.pin(port, port, "metal2", array.buses[port][0])
-    if body not in array.buses:
+    if body not in array.buses and label is not None:
         cell.pin(body, body, "metal1", label)
-    cell.instances = instances(array, k, device, w, l, body)
+    cell.instances = instances(array, k, device, w, l, None if wells else body)
+    cell.placed = [(item.finger.group, item.x, item.y) for item in array.placed if not item.finger.dummy]
     cell.dummy_fingers = [{"x": round(item.x / 1000, 3), "y": round(item.y / 1000, 3), "drain": item.drain,
                            "gate": item.finger.gate, "source": item.source, "instance": item.instance}
                           for item in array.placed if item.finger.dummy]
@@ -187,6 +192,9 @@ def body_taps(cell, array, body, kind, ring, below, above):
                 y = bus.center().y
                 cell.box("via1", x - cut, y - cut, x + cut, y + cut)
         return outer, sides[0]
+
+    if not (below or above):
+        return array.core, None
 
     # Strips joined at the right by one Metal1 column, with a via onto each body bus
     half = cut + k.rule("via1.metal1_enclosure")
@@ -339,4 +347,96 @@ def mirror(k, dev, ratio="1:4:4", l=1.0, w=1.0, fingers=1, rows=2, dummies=1, ri
     cell.dummies = dummies
     if ring:
         cell.rings[-1]["encloses"] = names
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# Differential pair
+# ----------------------------------------------------------------------------
+
+def diff_pair(k, dev, w=1.0, l=0.5, fingers=2, pattern="ABBA", dummies=1, ring="body", split=False, followers=0,
+              bulk="rail", name=None):
+    """A differential pair A, B of `fingers` fingers each, interdigitated by pattern.
+
+    The common-source form puts both devices on source s and shares diffusion between neighbours. The split form
+    gives A the source sa and B the source sb, which breaks the diffusion between them. With followers, the split
+    form adds C (gate ga, source sb) and D (gate gb, source sa) of `followers` fingers each, the FVF followers of
+    the first reference, and draws the quad in two rows, the second turned by 180 degrees.
+
+    bulk = "source" ties each PMOS's bulk to its source: the common form sits in one n-well on s, and the split
+    form puts the devices of each source net in n-wells of their own, with a ptap ring on the substrate for ring
+    = "body" (second review, case 2).
+    """
+    device = mos_device(k, dev)
+    check_size(k, device, w, l)
+    if bulk not in ("rail", "source"):
+        raise OnagerError(f"bulk: {bulk!r} is not a bulk tie; give 'rail' or 'source'")
+    if bulk == "source" and device.type != "p":
+        raise OnagerError(f"bulk: 'source' needs a well of its own, which {device.name} in the substrate lacks; "
+                          f"give 'rail'")
+    wells = bulk == "source" and split
+    if wells:
+        if ring not in ("body", "ptap", None):
+            raise OnagerError(f"ring: {ring!r} can't surround wells on two source nets; give 'body', 'ptap' or None")
+        ring = "ptap" if ring else None
+    else:
+        ring = body_ring(device, ring)
+    check_dummies(dummies)
+    rows_pattern = parse_pair_pattern(pattern)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise OnagerError(f"fingers: {fingers!r} is not a finger count; give a whole number of at least 1")
+    if not isinstance(split, bool):
+        raise OnagerError(f"split: {split!r} is not a form; give True for split sources or False for one source")
+    if isinstance(followers, bool) or not isinstance(followers, int) or followers < 0:
+        raise OnagerError(f"followers: {followers!r} is not a finger count; give a whole number, 0 for none")
+    if followers and not split:
+        raise OnagerError(f"followers: {followers} needs the split-source form; give split=True or followers=0")
+
+    rows = 2 if followers or len(rows_pattern) == 2 else 1
+    text = "/".join(rows_pattern)
+    if fingers % rows:
+        raise OnagerError(f"fingers: {fingers} can't be shared by the {rows} rows of {text if not followers else 'a quad'}; "
+                          f"give an even number")
+    if rows == 1 and text == "ABBA" and fingers % 2:
+        raise OnagerError(f"fingers: {fingers} can't keep ABBA common-centroid in one row; give an even number, "
+                          f"or the pattern ABBA/BAAB")
+    if followers % rows:
+        raise OnagerError(f"followers: {followers} can't be shared by the two rows of a quad; give an even number")
+
+    rail = "vss" if wells else "s" if bulk == "source" else RAILS[device.type]
+    if split:
+        nets = {"A": ("da", "ga", "sa"), "B": ("db", "gb", "sb")}
+        if followers:
+            nets |= {"C": ("dc", "ga", "sb"), "D": ("dd", "gb", "sa")}
+    else:
+        nets = {"A": ("da", "ga", "s"), "B": ("db", "gb", "s")}
+
+    # The second row is drawn turned by 180 degrees. Given the first row's letters it puts every device's centroid
+    # on the centre; the cross-coupled pattern wants each slot of the second row to hold the other device.
+    first = tile(rows_pattern[0], fingers // rows)
+    pairs = [first, [{"A": "B", "B": "A"}[letter] for letter in reversed(first)] if len(rows_pattern) == 2 else first]
+    sequences = []
+    for letters in pairs[:rows]:
+        side = followers // rows
+        letters = ["C"] * side + letters + ["D"] * side
+        sequence = [Finger(letter, nets[letter][1], nets[letter][2], nets[letter][0]) for letter in letters]
+        sequences.append(end_dummies(sequence, dummies))
+
+    form = "split" if split else "common"
+    default = f"pair_{dev}_{form}_{text.replace('/', '_').lower()}_w{size_name(w)}_l{size_name(l)}_f{fingers}"
+    if followers:
+        default += f"_q{followers}"
+    cell = Cell(k, cell_name(name, default))
+    cell.ports = [nets[letter][0] for letter in nets] + ["ga", "gb"] + list(dict.fromkeys(
+        nets[letter][2] for letter in nets))
+    if rail not in cell.ports and (ring or not wells):
+        cell.ports.append(rail)
+    assemble(cell, device, w, l, sequences, [False, True][:rows], cell.ports, rail, ring, wells)
+    counts = {"A": fingers, "B": fingers, "C": followers, "D": followers}
+    cell.groups = [group(device, letter, nets[letter], counts[letter], w, l) for letter in nets]
+    common = rows == 2 or text == "ABBA"
+    cell.centroids = ([["A", "B"]] if common else []) + ([["C", "D"]] if followers else [])
+    cell.dummies = dummies
+    if ring:
+        cell.rings[-1]["encloses"] = list(nets)
     return cell

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from .kit import Kit, OnagerError, known_kits
-from .primitives import mirror, transistors
+from .primitives import diff_pair, mirror, transistors
 
 # Sizes that sign-off judges: (cell, device, ratio, w um, l um, fingers per unit, ring)
 CELLS = {
@@ -41,6 +41,21 @@ ROWS = {
 }
 PAIR_NETS = {"A": ("da", "ga", "s"), "B": ("db", "gb", "s")}
 
+# Differential pairs and the input quad: (cell, device, w um, l um, fingers, pattern, split, followers, bulk)
+PAIRS = {
+    "sky130": [
+        ("pair_p_abba",        "pfet_01v8_lvt", 2.0, 0.5, 8, "ABBA",      False, 0, "rail"),
+        ("pair_p_abab",        "pfet_01v8_lvt", 1.0, 0.5, 4, "ABAB",      False, 0, "rail"),
+        ("pair_p_cross",       "pfet_01v8_lvt", 1.0, 0.5, 8, "ABBA/BAAB", False, 0, "rail"),
+        ("pair_p_split_abba",  "pfet_01v8_lvt", 1.0, 0.5, 8, "ABBA",      True,  0, "rail"),
+        ("pair_p_split_abab",  "pfet_01v8_lvt", 1.0, 0.5, 4, "ABAB",      True,  0, "rail"),
+        ("pair_p_split_cross", "pfet_01v8_lvt", 1.0, 0.5, 8, "ABBA/BAAB", True,  0, "rail"),
+        ("pair_n_abba",        "nfet_01v8",     1.0, 0.5, 4, "ABBA",      False, 0, "rail"),
+        ("quad_p",             "pfet_01v8_lvt", 2.0, 0.5, 8, "ABBA",      True,  2, "rail"),
+        ("quad_p_wells",       "pfet_01v8_lvt", 2.0, 0.5, 8, "ABBA",      True,  2, "source"),
+    ],
+}
+
 
 def build(kit_name, folder):
     kit = Kit(kit_name)
@@ -56,11 +71,16 @@ def build(kit_name, folder):
         cell = transistors(kit, device, w, l, pattern, PAIR_NETS, dummies=dummies, ring=ring, name=name)
         cell.write(folder / name)
         report(cell, device, pattern, w, l)
+    for name, device, w, l, fingers, pattern, split, followers, bulk in PAIRS.get(kit_name, []):
+        cell = diff_pair(kit, device, w=w, l=l, fingers=fingers, pattern=pattern, split=split, followers=followers,
+                         bulk=bulk, name=name)
+        cell.write(folder / name)
+        report(cell, device, pattern, w, l)
 
 
 def report(cell, device, arrangement, w, l):
     box = cell.top.bbox()
-    print(f"{cell.name:18} {device:14} {arrangement:8} w={w:<5g} l={l:<5g} "
+    print(f"{cell.name:18} {device:14} {arrangement:9} w={w:<5g} l={l:<5g} "
           f"{box.width() / 1000:6.2f} x {box.height() / 1000:5.2f} um")
 
 

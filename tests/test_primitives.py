@@ -176,17 +176,24 @@ def test_far_from_taps_by_hand(sky130):
     for offset, far in ((reach - 5, False), (reach + 5, True)):
         cell = Cell(sky130, "probe")
         cell.box("tap", -205, -205, 205, 205)
+        cell.box("implant_p", -330, -330, 330, 330)
         cell.box("contact", -85, -85, 85, 85)
         cell.box("active", 85 + offset - 500, 0, 85 + offset, 500)
         cell.box("active", 0, 85 + 100, 500, 85 + 600)
+        cell.box("implant_n", 0, 0, 85 + offset, 85 + 600)
         assert (not far_from_taps(cell, sky130.device("nfet_01v8")).is_empty()) == far
 
 
-def test_far_from_taps_sees_only_tap_contacts(sky130):
+def test_far_from_taps_sees_only_tap_contacts_of_the_other_type(sky130):
     cell = Cell(sky130, "probe")
-    cell.box("active", 0, 0, 20000, 500)
+    cell.box("active", 0, 0, 10000, 500)
+    cell.box("implant_n", -500, -500, 10500, 1500)
     cell.box("contact", 100, 100, 270, 270)
+    cell.box("tap", 0, 800, 10000, 1210)
+    cell.box("contact", 100, 920, 270, 1090)
     assert not far_from_taps(cell, sky130.device("nfet_01v8")).is_empty()
+    cell.box("implant_p", -500, 700, 10500, 1400)
+    assert far_from_taps(cell, sky130.device("nfet_01v8")).is_empty()
 
 
 @pytest.mark.parametrize("dev", ["nfet_01v8", "pfet_01v8"])
