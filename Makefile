@@ -90,3 +90,15 @@ N ?= 300
 mc: ota
 	signoff sim signoff/ota_$(SUFFIX).toml offset --schematic --samples $(N)
 	signoff sim signoff/ota_$(SUFFIX).toml quiescent --schematic --samples $(N)
+
+# ----------------------------------------------------------------------------
+# Build benchmark of the test cells
+# ----------------------------------------------------------------------------
+
+.PHONY: bench
+
+# Each SUFFIX_ variable above is handed on, so that the benchmark finds every
+# kit's sign-off report without a list of kits here.
+bench: $(VENV)/installed
+	$(PYTHON) -m onager.benchmark -o $(BUILD)/bench \
+	    $(foreach name,$(filter SUFFIX_%,$(.VARIABLES)),--suffix $(name:SUFFIX_%=%)=$($(name)))

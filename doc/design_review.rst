@@ -14,12 +14,12 @@ architecture plan, R1 to R8. Each row gives the failing case in brief, its
 severity, the fix that the plan took, and the test or run that covers it. The
 rows keep the review's order, which is by severity.
 
-The repository builds the SKY130 kit table, the transistor drawer,
-``mirror`` and ``guard_ring`` with the mirror testbench, and the OTA
-schematic on both kits with its testbenches and ``sizing.py``. No OTA
-layout, no ``diff_pair`` and no SG13G2 kit table exist yet. R1 to R7 are
-covered on both schematics by the runs named in their rows, and R8 waits
-for ``diff_pair``. An open entry reads "open, issue to come" and names the
+The repository builds the kit tables of both kits, the transistor drawer,
+``mirror``, ``diff_pair`` and ``guard_ring`` with the mirror and pair
+testbenches, and the OTA schematic on both kits with its testbenches and
+``sizing.py``. No OTA layout exists yet. R1 to R7 are covered on both
+schematics by the runs named in their rows, and R8 by the primitive test
+cells of both kits. An open entry reads "open, issue to come" and names the
 run that is planned for it.
 
 The runs named below are the sign-off runs ``signoff run
@@ -181,8 +181,14 @@ The findings and their covering runs are listed below.
        different source nets and draws M1 to M4 as one common-centroid quad
        with two centroid groups. Every dummy that does not reduce is listed
        in the subcircuit.
-     - Open, issue to come. Planned run is the split-source quad test cell
-       through ``signoff`` LVS on both kits.
+     - Primitive test cells, sign-off runs ``signoff run
+       signoff/primitives_sky130.toml`` and ``signoff run
+       signoff/primitives_sg13g2.toml``. The quad cells ``quad_p`` and
+       ``quad_p_wells`` and one pair cell of each pattern and form pass DRC
+       and LVS on both kits. The drawer puts every matched row's source
+       outward at both ends, so each end dummy reduces to a shorted device
+       on that source. The cell's JSON lists every dummy finger with the
+       instance it stays as, and any that stays is in the subcircuit.
 
 2 Cases of the second review
 ============================
@@ -203,14 +209,19 @@ sign-off run reads at most 0.067 mV of error and a release 1.49 ms to
 with a timer of its own, and its sign-off run reads at most 0.0012 mV of
 error and a release 1.29 ms to 4.06 ms after the ramp starts.
 
-Case 2 is not built yet in layout, because the split-source form of
-``diff_pair`` does not exist. The SG13G2 schematic follows its rule. M1 and
-M4 have their bulk on s4 and M2 and M3 on s3, so each input device shares a
-well with the follower on its source net. The SKY130 schematic keeps the
-bulk of M1 to M4 at vdd, so its wells are not split. The row
-``pair_current`` now has a lower limit of 0.5 IB, 2.5 uA on SKY130 and
-3 uA on SG13G2, so that a pair current that drops with body bias is seen. The case is listed in
-``signoff/pending`` under ``diff_pair``.
+Case 2 is built in layout. ``diff_pair(..., split=True, followers=N,
+bulk="source")`` puts the devices of each source net in n-wells of their
+own, each with an ntap column at both ends strapped to that source, and
+interleaves the wells of the two nets as the pattern does. Wells of
+different nets keep the kit's space for different nets (nwell.2a on SKY130,
+NW.b1 on SG13G2). A ptap ring on vss surrounds the wells. The test cell
+``quad_p_wells`` passes DRC and LVS on both kits with A and B, and C and D,
+on common centroids. The SG13G2 schematic follows the rule. M1 and M4 have
+their bulk on s4 and M2 and M3 on s3, so each input device shares a well
+with the follower on its source net. The SKY130 schematic keeps the bulk of
+M1 to M4 at vdd, so its wells are not split. The row ``pair_current`` has a
+lower limit of 0.5 IB, 2.5 uA on SKY130 and 3 uA on SG13G2, so that a pair
+current that drops with body bias is seen.
 
 Case 3 holds for the plan, and the transistor drawer already handles it. The
 drawer gives each finger its source and drain sides in turn and breaks the
@@ -219,8 +230,9 @@ SKY130 test cells ``row_n_abab`` and ``row_p_abab`` draw a common-source ABAB
 row, and ``row_n_abba`` an ABBA row, and all three pass the DRC and LVS of
 ``signoff run signoff/primitives_sky130.toml``. The unit test
 ``test_row_abab_breaks_the_diffusion`` counts four diffusion islands in the
-ABAB row. ``diff_pair`` itself comes in a later issue and draws through the
-same walk.
+ABAB row. ``diff_pair`` draws through the same walk, and its test cells of
+every pattern and form, ``pair_p_abab`` and ``pair_p_split_abab`` among
+them, pass LVS on both kits.
 
 The cases and the rules that the parts must follow when built are listed
 below.
@@ -258,7 +270,7 @@ below.
        level, and ``pair_current`` has no lower limit to see it.
      - Split-source form of ``diff_pair`` and the OTA's input quad, M1 to
        M4. The architecture plan, sections 3.3, 4.1 and 4.2.
-     - Not built yet.
+     - Built in the drawer, on both kits.
      - Each input device shares one n-well with the follower on its source
        net, and that well is tied to that source. The wells of the two nets
        are interleaved as ABBA, with one centroid group for each well.

@@ -93,8 +93,9 @@ class Cell:
     def spice(self):
         lines = [f"* {self.name}: {self.kit.title}, written by onager", f".subckt {self.name} {' '.join(self.ports)}"]
         for item in self.instances:
+            unit = self.kit.unit
             lines.append(f"X{item.name} {item.drain} {item.gate} {item.source} {item.body} {item.model} "
-                         f"w={item.w:g} l={item.l:g}")
+                         f"w={item.w:g}{unit} l={item.l:g}{unit}")
         lines += [".ends", ""]
         return "\n".join(lines)
 

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .cell import Instance
-from .kit import OnagerError
+from .kit import OnagerError, Rule
 
 # Magic's deck grows each tap contact by 14.915 um in steps, short of the 15 um rule, so the drawer keeps
 # half a micron more to spare.
@@ -57,7 +57,13 @@ class Array:
 # ----------------------------------------------------------------------------
 
 def check_size(kit, device, w, l):
-    for name, value, least, most in (("w", w, device.w_min, device.w_max), ("l", l, device.l_min, device.l_max)):
+    # A straight finger needs room for its contacts, which on some kits is more than the diffusion rule asks
+    contacted = (kit.rule("contact.size") + 2 * kit.rule("contact.active_enclosure")) / 1000
+    narrowest = device.w_min
+    if contacted > device.w_min.value + 1e-9:
+        names = f"{kit.rule_name('contact.size')} and {kit.rule_name('contact.active_enclosure')}"
+        narrowest = Rule(contacted, names)
+    for name, value, least, most in (("w", w, narrowest, device.w_max), ("l", l, device.l_min, device.l_max)):
         what = "finger width" if name == "w" else "gate length"
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise OnagerError(f"{name}: {value!r} is not a number; give the {what} in um, at least {least.value}")
@@ -158,8 +164,9 @@ class Row:
         self.strap = k.rule("via1.size") + 2 * k.rule("via1.metal1_enclosure")
         self.pitch = k.up(max(self.l + 2 * k.rule("contact.gate_space") + contact,
                               self.pad_width + k.rule("poly.space"),
-                              contact + k.rule("local.space"),
-                              self.strap + k.rule("metal1.space")))
+                              contact + k.optional("local.space"),
+                              self.strap + k.rule("metal1.space"),
+                              k.rule("via1.size") + k.rule("via1.space")))
         self.end = k.up(max(k.rule("active.extension"),
                             k.rule("contact.gate_space") + contact + k.rule("contact.active_enclosure_end")))
         self.inset = k.rule("contact.gate_space") + contact // 2
@@ -177,7 +184,8 @@ class Row:
         # Gate head centre, clear of every diffusion column shape
         half = contact // 2
         self.head = k.up(max(self.w + k.rule("contact.poly_active_space") + half,
-                             self.w + k.rule("active.implant_enclosure") + k.rule("contact.poly_implant_p_space") + half,
+                             self.w + k.rule("active.implant_enclosure") + k.optional("contact.poly_implant_p_space")
+                             + half,
                              self.span[1] + k.rule("local.space") + half + self.local_end if k.has("local") else 0,
                              self.strap_top + k.rule("metal1.space") + half + k.rule("metal1.cut_enclosure_end")))
         self.head_cut = self.cut // 2 if self.cut else half
@@ -210,7 +218,7 @@ class Row:
         k = self.kit
         tap_width = k.rule("contact.size") + 2 * k.rule("tap.contact_enclosure")
         tap_gap = max(k.rule("active.space"), 2 * k.rule("active.implant_enclosure"))
-        well_gap = 2 * k.rule("nwell.tap_enclosure") + k.rule("nwell.space")
+        well_gap = 2 * max(k.rule("nwell.tap_enclosure"), k.rule("nwell.active_enclosure")) + k.rule("nwell.space")
         x, plans, taps, segments, previous = 0, [], [], [], None
         for position, island in enumerate(islands):
             net = island_source(island) if wells else None
@@ -309,7 +317,8 @@ def draw_row(cell, row, islands, origin, flipped, width, wells=False):
                 put("local", x - half, row.span[0], x + half, top)
                 for y in row.cuts:
                     put("local_cut", x - row.cut // 2, y - row.cut // 2, x + row.cut // 2, y + row.cut // 2)
-            put("metal1", x - row.strap // 2, -row.below, x + row.strap // 2, row.strap_top)
+            strap_top = row.head + row.head_metal if index in ties.values() and not k.has("local") else row.strap_top
+            put("metal1", x - row.strap // 2, -row.below, x + row.strap // 2, strap_top)
             straps.append(Strap(net, (trans * db.Point(x, 0)).x, side(False)))
 
         for index, ((finger, left, right), edge) in enumerate(zip(island, gates)):
@@ -320,9 +329,14 @@ def draw_row(cell, row, islands, origin, flipped, width, wells=False):
             put("poly", min(edge, x - pad), row.head - row.pad_height // 2, max(edge + l, x + pad),
                 row.head + row.pad_height // 2)
             put("contact", x - half, row.head - half, x + half, row.head + half)
-            if index in ties:
+            if index in ties and k.has("local"):
                 outer = columns[ties[index]]
                 put("local", min(x, outer) - half, row.head - local_half, max(x, outer) + half, row.head + local_half)
+            elif index in ties:
+                # Without local interconnect the tie runs in Metal1 from the outer column to the head
+                outer = columns[ties[index]]
+                put("metal1", min(x, outer) - row.strap // 2, row.head - row.head_metal,
+                    max(x, outer) + row.strap // 2, row.head + row.head_metal)
             else:
                 if k.has("local"):
                     put("local", x - half, row.head - local_half, x + half, row.head + local_half)
@@ -348,7 +362,8 @@ def draw_row(cell, row, islands, origin, flipped, width, wells=False):
     else:
         spans = [(min(plan[0] for plan in plans) + shift, max(plan[1] for plan in plans) + shift)]
     for left, right in spans:
-        put(f"implant_{row.device.type}", left - enclosure, -enclosure, right + enclosure, w + enclosure)
+        if k.has(f"implant_{row.device.type}"):
+            put(f"implant_{row.device.type}", left - enclosure, -enclosure, right + enclosure, w + enclosure)
         if row.device.vt:
             around = k.rule(f"{row.device.vt}.gate_enclosure")
             put(row.device.vt, left - around, -around, right + around, w + around)
@@ -361,7 +376,9 @@ def draw_row(cell, row, islands, origin, flipped, width, wells=False):
         right = left + tap_width
         x = left + tap_width // 2
         put("tap", left, 0, right, w)
-        put("implant_n", left - enclosure, -enclosure, right + enclosure, w + enclosure)
+        if k.has("implant_n"):
+            grow = k.rule("tap.implant_enclosure")
+            put("implant_n", left - grow, -grow, right + grow, w + grow)
         for y in spread(k, tap_enclosure, w - tap_enclosure, row.contact, k.rule("contact.space")):
             put("contact", x - half, y - half, x + half, y + half)
         if k.has("local"):
@@ -390,7 +407,7 @@ def draw_array(cell, device, w, l, rows, flips, body=None, kind=None, strips=(),
     width = max(row.plan(islands, wells)[1] for islands in walked)
 
     bus = k.rule("via1.size") + 2 * k.rule("metal2.via1_enclosure")
-    bus_pitch = bus + k.rule("metal2.space")
+    bus_pitch = max(bus + k.rule("metal2.space"), k.rule("via1.size") + k.rule("via1.space"))
     reach = k.rule("via1.size") // 2 + k.rule("via1.metal1_enclosure_end")
     separation = max(k.rule("implant.space"), k.rule("poly.space"), k.rule("metal1.space"),
                      k.rule(f"{device.vt}.space") if device.vt else 0)
@@ -450,12 +467,12 @@ def draw_array(cell, device, w, l, rows, flips, body=None, kind=None, strips=(),
         for net, centre in list(below.items()) + list(above.items()):
             placed_buses.setdefault(net, []).append(centre)
     metal = cell.bbox("metal1")
-    column_pitch = row.strap + k.rule("metal1.space")
+    column_pitch = max(row.strap + k.rule("metal1.space"), k.rule("via1.size") + k.rule("via1.space"))
     joined = [net for net, centres in placed_buses.items() if len(centres) > 1 or (net == body and array.strips)]
 
     # The body's column is the innermost, so that the tap strips between rows reach it without a crossing
     joined.sort(key=lambda net: net != body)
-    column_x = {net: metal.left - k.rule("metal1.space") - row.strap // 2 - position * column_pitch
+    column_x = {net: metal.left - strap_space(k) - row.strap // 2 - position * column_pitch
                 for position, net in enumerate(joined)}
     cut = k.rule("via1.size") // 2
     for net, x in column_x.items():
@@ -496,9 +513,10 @@ def tap_strip(cell, left, bottom, right, kind):
     width = contact + 2 * enclosure
     side = db.Box(left, bottom, right, bottom + width)
     implant = "implant_p" if kind == "ptap" else "implant_n"
-    grow = k.rule("active.implant_enclosure")
+    grow = k.rule("tap.implant_enclosure")
     cell.box("tap", side.left, side.bottom, side.right, side.top)
-    cell.box(implant, side.left - grow, side.bottom - grow, side.right + grow, side.top + grow)
+    if k.has(implant):
+        cell.box(implant, side.left - grow, side.bottom - grow, side.right + grow, side.top + grow)
     if k.has("local"):
         cell.box("local", side.left, side.bottom, side.right, side.top)
     cell.box("metal1", side.left, side.bottom, side.right, side.top)
@@ -513,6 +531,11 @@ def tap_strip(cell, left, bottom, right, kind):
     return side
 
 
+def strap_space(kit):
+    """Space between two Metal1 straps side by side, enough that vias on both keep their own space."""
+    return max(kit.rule("metal1.space"), kit.rule("via1.space") - 2 * kit.rule("via1.metal1_enclosure"))
+
+
 def far_from_taps(cell, device):
     """Device diffusion beyond the kit's latch-up distance from every tap contact of the other type, as a region.
 
@@ -522,8 +545,8 @@ def far_from_taps(cell, device):
     reach = k.rule(f"latchup.{device.type}_active") - LATCHUP_MARGIN
     well = cell.region("nwell")
     other = {"n": "p", "p": "n"}[device.type]
-    diffusion = cell.region("active") & cell.region(f"implant_{device.type}")
-    taps = cell.region("tap") & cell.region(f"implant_{other}")
+    diffusion = cell.region("active") & implant(cell, device.type)
+    taps = cell.region("tap") & implant(cell, other)
     if device.type == "n":
         diffusion, taps = diffusion - well, taps - well
     else:
@@ -531,6 +554,14 @@ def far_from_taps(cell, device):
     taps -= cell.region("active") - cell.region("tap")
     contacts = cell.region("contact") & taps
     return diffusion - contacts.sized(reach)
+
+
+def implant(cell, kind):
+    """The region of n or p implant. A kit that draws no n implant has it wherever p implant is not."""
+    if cell.kit.has(f"implant_{kind}"):
+        return cell.region(f"implant_{kind}")
+    everything = db.Region(cell.bbox().enlarged(1000, 1000))
+    return everything - cell.region("implant_p")
 
 
 def instances(array, kit, device, w, l, body):

@@ -4,7 +4,7 @@
 
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 KIT_FOLDER = Path(__file__).parent / "kits"
@@ -34,6 +34,7 @@ class Device:
     vt: str | None
     w_max: Rule | None = None
     l_max: Rule | None = None
+    overrides: dict = field(default_factory=dict)
 
 
 class Kit:
@@ -48,6 +49,7 @@ class Kit:
         self.name = name
         self.title = table["title"]
         self.supply = table["supply"]
+        self.unit = table.get("unit", "")
         self.grid = round(table["grid"] * 1000)
         self.stack = table.get("stack", {})
         self.layers = {layer: {purpose: tuple(pair) for purpose, pair in entry.items()}
@@ -57,8 +59,13 @@ class Kit:
                       for key, (value, rule_name) in entries.items()}
         self.devices = {device: Device(device, entry["type"], table["spice"].format(device=device),
                                        Rule(*entry["w_min"]), Rule(*entry["l_min"]), entry.get("vt"),
-                                       *(Rule(*entry[key]) if key in entry else None for key in ("w_max", "l_max")))
+                                       *(Rule(*entry[key]) if key in entry else None for key in ("w_max", "l_max")),
+                                       entry.get("overrides", {}))
                         for device, entry in table["devices"].items()}
+        for device in self.devices.values():
+            for key, other in device.overrides.items():
+                if key not in self.rules or other not in self.rules:
+                    raise KeyError(f"{name}.toml: override {key} = {other} of {device.name} names no rule")
 
     def __repr__(self):
         return f"Kit({self.name!r})"
@@ -70,6 +77,14 @@ class Kit:
     def rule(self, key):
         """A rule's value in nm, on the grid (rounded up)."""
         return self.up(round(self.rules[key].value * 1000))
+
+    def optional(self, key):
+        """A rule's value in nm, or 0 where the kit has no such rule."""
+        return self.rule(key) if key in self.rules else 0
+
+    def for_device(self, device):
+        """The kit as the drawer sees it for one device, with that device's rule overrides."""
+        return DeviceKit(self, device) if device.overrides else self
 
     def rule_name(self, key):
         return self.rules[key].name
@@ -113,3 +128,25 @@ class Kit:
             raise OnagerError(f"dev: {name!r} is not a device of kit {self.name}; "
                               f"give one of {', '.join(sorted(self.devices))}")
         return self.devices[name]
+
+
+class DeviceKit:
+    """A kit whose rules follow one device's overrides, such as the thick-oxide enclosures."""
+
+    def __init__(self, kit, device):
+        self.kit, self.overrides = kit, device.overrides
+
+    def __getattr__(self, name):
+        return getattr(self.kit, name)
+
+    def __repr__(self):
+        return repr(self.kit)
+
+    def rule(self, key):
+        return self.kit.rule(self.overrides.get(key, key))
+
+    def optional(self, key):
+        return self.rule(key) if self.overrides.get(key, key) in self.kit.rules else 0
+
+    def for_device(self, device):
+        return self.kit.for_device(device)

@@ -8,7 +8,7 @@ import string
 import klayout.db as db
 
 from .cell import Cell
-from .device import Finger, check_size, draw_array, far_from_taps, instances, spread, tap_strip
+from .device import Finger, check_size, draw_array, far_from_taps, instances, spread, strap_space, tap_strip
 from .kit import Kit, OnagerError
 from .pattern import centroid_order, parse_pair_pattern, parse_pattern, parse_ratio, tile
 
@@ -44,10 +44,11 @@ def draw_ring(cell, box, kind, net):
              db.Box(inner.right, inner.bottom, outer.right, inner.top)]
 
     implant = "implant_p" if kind == "ptap" else "implant_n"
-    grow = k.rule("active.implant_enclosure")
+    grow = k.rule("tap.implant_enclosure")
     for side in sides:
         cell.box("tap", side.left, side.bottom, side.right, side.top)
-        cell.box(implant, side.left - grow, side.bottom - grow, side.right + grow, side.top + grow)
+        if k.has(implant):
+            cell.box(implant, side.left - grow, side.bottom - grow, side.right + grow, side.top + grow)
         if k.has("local"):
             cell.box("local", side.left, side.bottom, side.right, side.top)
         cell.box("metal1", side.left, side.bottom, side.right, side.top)
@@ -111,11 +112,11 @@ def clearance(cell):
     """The box that a ring must leave free around what the cell holds."""
     k = cell.kit
     # A tap strip between the rows has the ring's implant, which must keep its own space from the ring's
-    implant = k.rule("implant.space") + 2 * k.rule("active.implant_enclosure")
+    implant = k.rule("implant.space") + 2 * k.rule("tap.implant_enclosure")
     spaces = {"active": k.rule("active.space"), "tap": max(k.rule("active.space"), implant),
-              "poly": k.rule("poly.tap_space"), "metal1": k.rule("metal1.space"), "implant_n": 0, "implant_p": 0,
-              "nwell": k.rule("nwell.p_tap_space")}
-    spaces |= {device.vt: 0 for device in k.devices.values() if device.vt}
+              "poly": k.rule("poly.tap_space"), "metal1": strap_space(k), "implant_n": 0,
+              "implant_p": k.optional("implant.n_tap_space"), "nwell": k.rule("nwell.p_tap_space")}
+    spaces |= {device.vt: k.optional(f"{device.vt}.active_space") for device in k.devices.values() if device.vt}
     if k.has("local"):
         spaces["local"] = k.rule("local.space")
     box = db.Box()
@@ -141,7 +142,7 @@ def assemble(cell, device, w, l, rows, flips, ports, body, ring, wells=False):
     With wells, each source net's devices sit in an n-well of their own with its own taps, the body of each
     device is its source, and the ring, if any, is a ptap ring on the substrate.
     """
-    k = cell.kit
+    k = cell.kit = cell.kit.for_device(device)
     kind = "ptap" if wells else RINGS[device.type]
     plans = [(False, False, False)] if wells else tap_plans(ring, len(rows))
     for below, between, above in plans:
@@ -395,8 +396,8 @@ def diff_pair(k, dev, w=1.0, l=0.5, fingers=2, pattern="ABBA", dummies=1, ring="
     rows = 2 if followers or len(rows_pattern) == 2 else 1
     text = "/".join(rows_pattern)
     if fingers % rows:
-        raise OnagerError(f"fingers: {fingers} can't be shared by the {rows} rows of {text if not followers else 'a quad'}; "
-                          f"give an even number")
+        shape = "a quad" if followers else text
+        raise OnagerError(f"fingers: {fingers} can't be shared by the {rows} rows of {shape}; give an even number")
     if rows == 1 and text == "ABBA" and fingers % 2:
         raise OnagerError(f"fingers: {fingers} can't keep ABBA common-centroid in one row; give an even number, "
                           f"or the pattern ABBA/BAAB")

@@ -28,6 +28,22 @@ CELLS = {
         ("mirror_p_w14_open",  "pfet_01v8", "3:5", 14.0, 1.0, 4, None),
         ("mirror_p_hvt",       "pfet_01v8_hvt", "1:2:2", 2.0, 0.5, 2, "body"),
     ],
+    "ihp-sg13g2": [
+        ("mirror_n_w2_f2",     "sg13_lv_nmos", "1:4:4", 2.0,   1.0,   2, "ptap"),
+        ("mirror_n_w1_f1",     "sg13_lv_nmos", "1:4:4", 1.0,   1.0,   1, "ptap"),
+        ("mirror_n_w4_f3",     "sg13_lv_nmos", "1:4:4", 4.0,   1.0,   3, "ptap"),
+        ("mirror_p_w2_f2",     "sg13_lv_pmos", "1:2:2", 2.0,   0.5,   2, "ntap"),
+        ("mirror_p_w1_f1",     "sg13_lv_pmos", "1:2:2", 1.0,   0.5,   1, "ntap"),
+        ("mirror_p_w4_f3",     "sg13_lv_pmos", "1:2:2", 4.0,   0.5,   3, "ntap"),
+        ("mirror_n_min",       "sg13_lv_nmos", "1:2",   0.3,   0.13,  1, "ptap"),
+        ("mirror_p_min",       "sg13_lv_pmos", "1:2",   0.3,   0.13,  1, None),
+        ("mirror_n_odd",       "sg13_lv_nmos", "1:3",   0.635, 0.155, 2, "ptap"),
+        ("mirror_p_odd",       "sg13_lv_pmos", "2:3",   0.755, 0.505, 1, "ntap"),
+        ("mirror_n_w10_open",  "sg13_lv_nmos", "3:5",   10.0,  1.0,   4, None),
+        ("mirror_p_w10_open",  "sg13_lv_pmos", "3:5",   10.0,  1.0,   4, None),
+        ("mirror_n_hv",        "sg13_hv_nmos", "1:2:2", 2.0,   1.0,   2, "body"),
+        ("mirror_p_hv",        "sg13_hv_pmos", "1:2:2", 2.0,   0.5,   2, "body"),
+    ],
 }
 
 # Rows of two devices on one source: (cell, device, pattern, w um, l um, dummies per end, ring)
@@ -37,6 +53,12 @@ ROWS = {
         ("row_n_abab",    "nfet_01v8",     "ABAB",     1.0, 0.5, 1, "ptap"),
         ("row_p_abab",    "pfet_01v8_lvt", "ABAB",     1.0, 0.5, 1, None),
         ("row_n_abba_d2", "nfet_01v8",     "ABBAABBA", 1.0, 0.5, 2, "body"),
+    ],
+    "ihp-sg13g2": [
+        ("row_n_abba",    "sg13_lv_nmos",  "ABBA",     1.0, 0.5, 1, "ptap"),
+        ("row_n_abab",    "sg13_lv_nmos",  "ABAB",     1.0, 0.5, 1, "ptap"),
+        ("row_p_abab",    "sg13_lv_pmos",  "ABAB",     1.0, 0.5, 1, None),
+        ("row_n_abba_d2", "sg13_lv_nmos",  "ABBAABBA", 1.0, 0.5, 2, "body"),
     ],
 }
 PAIR_NETS = {"A": ("da", "ga", "s"), "B": ("db", "gb", "s")}
@@ -53,6 +75,17 @@ PAIRS = {
         ("pair_n_abba",        "nfet_01v8",     1.0, 0.5, 4, "ABBA",      False, 0, "rail"),
         ("quad_p",             "pfet_01v8_lvt", 2.0, 0.5, 8, "ABBA",      True,  2, "rail"),
         ("quad_p_wells",       "pfet_01v8_lvt", 2.0, 0.5, 8, "ABBA",      True,  2, "source"),
+    ],
+    "ihp-sg13g2": [
+        ("pair_p_abba",        "sg13_lv_pmos",  2.0,  0.5, 8, "ABBA",      False, 0, "rail"),
+        ("pair_p_abab",        "sg13_lv_pmos",  1.0,  0.5, 4, "ABAB",      False, 0, "rail"),
+        ("pair_p_cross",       "sg13_lv_pmos",  1.0,  0.5, 8, "ABBA/BAAB", False, 0, "rail"),
+        ("pair_p_split_abba",  "sg13_lv_pmos",  1.0,  0.5, 8, "ABBA",      True,  0, "rail"),
+        ("pair_p_split_abab",  "sg13_lv_pmos",  1.0,  0.5, 4, "ABAB",      True,  0, "rail"),
+        ("pair_p_split_cross", "sg13_lv_pmos",  1.0,  0.5, 8, "ABBA/BAAB", True,  0, "rail"),
+        ("pair_n_abba",        "sg13_lv_nmos",  1.0,  0.5, 4, "ABBA",      False, 0, "rail"),
+        ("quad_p",             "sg13_lv_pmos",  1.65, 0.5, 6, "ABBA",      True,  2, "rail"),
+        ("quad_p_wells",       "sg13_lv_pmos",  1.65, 0.5, 6, "ABBA",      True,  2, "source"),
     ],
 }
 

@@ -91,10 +91,7 @@ def models(netlist):
     return found
 
 
-@pytest.mark.parametrize("folder", [
-    "sky130",
-    pytest.param("sg13g2", marks=pytest.mark.xfail(strict=True, reason="the SG13G2 kit table is not written yet")),
-])
+@pytest.mark.parametrize("folder", ["sky130", "sg13g2"])
 def test_ota_devices_are_in_the_kit(folder):
     kit = Kit(OTA_KITS[folder])
     netlist = ROOT / "blocks" / "ota" / folder / "ota_classab.spice"

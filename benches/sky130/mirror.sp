@@ -1,4 +1,4 @@
-* mirror.sp  mirror ratio error, outputs held at the reference drain
+* mirror.sp  SKY130 mirror ratio error, outputs held at the reference drain
 * ----------------------------------------------------------------------------
 * Each test cell takes a 10 uA reference. Every output is held at its own
 * reference's drain voltage by a follower source, and its current is read

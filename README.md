@@ -6,36 +6,48 @@
 
 onager is a Python library of kit-aware analog layout primitives drawn with
 klayout.db. One Python call gives the same matched structure on SKY130
-(sky130A) and, in a later release, on IHP SG13G2. Each primitive returns a
-cell that holds its layout, a SPICE subcircuit with the kit's device names,
-its pins and its matching intent. The library also carries the ngspice
-testbenches of its test cells and, later, the class AB folded-cascode OTA
-that it was built to draw.
+(sky130A) and on IHP SG13G2. Each primitive returns a cell that holds its
+layout, a SPICE subcircuit with the kit's device names, its pins and its
+matching intent. The library also carries the ngspice testbenches of its
+test cells and the class AB folded-cascode OTA that it was built to draw.
 
 ## 1 Set-up
 
-On a fresh machine with the open PDKs under `$PDK_ROOT`, two commands build
-the test cells of the default kit and pass the tests.
+On a fresh machine with the open PDKs under `$PDK_ROOT`, three commands build
+the test cells of both kits and pass the tests.
 
 ```sh
 make cells KIT=sky130
+make cells KIT=ihp-sg13g2
 make test
 ```
 
 The first of them makes a Python environment in `build/venv` with the
-package and pytest. The cells land in `build/sky130/cells/` as `.gds`,
-`.spice` and `.json` files.
+package, its `onager` command and pytest. The cells land in
+`build/KIT/cells/` as `.gds`, `.spice` and `.json` files.
 
 ## 2 Use
 
-The calls below draw a mirror with a guard ring and write its three views.
+The calls below draw an interdigitated pair and a mirror with a guard ring
+on SG13G2 and write the pair's three views. The same calls with a SKY130
+device draw the same structures on SKY130.
 
 ```python
-from onager import Kit, mirror
+from onager import Kit, mirror, diff_pair, guard_ring
 
-k = Kit("sky130")
-m = mirror(k, dev="nfet_01v8", ratio="1:4:4", l=1.0, w=2.0, fingers=2, ring="ptap")
-m.write("build/mirror")        # mirror.gds, mirror.spice, mirror.json
+k = Kit("ihp-sg13g2")
+p = diff_pair(k, dev="sg13_lv_pmos", w=2.0, l=0.5, fingers=8, pattern="ABBA", dummies=1)
+m = mirror(k, dev="sg13_lv_nmos", ratio="1:4:4", l=1.0, ring="ptap")
+p.write("build/pair")        # pair.gds, pair.spice, pair.json
+```
+
+The command `onager cell` is a thin front end over the same calls. The line
+below draws a PMOS mirror on SKY130 and writes `build/mir.gds` with its
+`.spice` and `.json` beside it. A bad argument prints one line that names
+it and the values it may take, exits with code 2 and writes no file.
+
+```sh
+onager cell mirror --kit sky130 --dev pfet_01v8_lvt --l 0.5 --ratio 1:2:2 -o build/mir.gds
 ```
 
 The public names are listed in the table below, with their defaults where
@@ -46,6 +58,7 @@ one applies.
 | `Kit(name)` | the kit table of `onager/kits/NAME.toml`, with layers, rules and devices |
 | `mirror(k, dev, ratio="1:4:4", l=1.0, w=1.0, fingers=1, rows=2, dummies=1, ring="body")` | a common-centroid current mirror |
 | `guard_ring(k, box, kind="ptap", net="vss")` | a closed contacted `ptap` or `ntap` ring around a box in um |
+| `diff_pair(k, dev, w=1.0, l=0.5, fingers=2, pattern="ABBA", dummies=1, ring="body", split=False, followers=0, bulk="rail")` | a differential pair, or with followers the FVF input quad |
 | `transistors(k, dev, w, l, pattern, nets, dummies=1, ring=None)` | one row of fingers on shared diffusion |
 | `cell.write(stem)` | `STEM.gds`, `STEM.spice` and `STEM.json` in an existing folder, all three or none |
 
@@ -53,11 +66,33 @@ The `ring` argument takes `"body"`, the device's own body ring (`ptap`
 around NMOS and `ntap` around PMOS), the name of that ring, or `None` for
 no ring. Without a ring the drawer places tap strips below, above and,
 where needed, between the rows, so that every diffusion lies within the
-kit's latch-up distance of a tap (LU.2 and LU.3 on SKY130). A finger too
+kit's latch-up distance of a tap (LU.2 and LU.3 on SKY130, LU.a and LU.b
+on SG13G2). A finger too
 wide for any such strip is refused with the widest that fits. The end
 dummies are shorted devices wherever the row allows, and `STEM.json`
 lists every dummy finger with the subcircuit instance that it stays as,
 if any.
+
+The pair takes `fingers` fingers for each of its devices A and B, laid out
+by one of the patterns `ABBA`, `ABAB` or the two-row `ABBA/BAAB`. Its ports
+are listed in the table below.
+
+| Form | Ports |
+|---|---|
+| common source (`split=False`) | `da db ga gb s` and the body rail |
+| split source (`split=True`) | `da db ga gb sa sb` and the body rail |
+| split source with `followers=N` | `da db dc dd ga gb sa sb` and the body rail |
+
+The split form breaks the diffusion between the two source nets, as the
+OTA's M1 and M2 need, since each sits at the other input's FVF node. With
+followers it adds C (gate `ga`, source `sb`) and D (gate `gb`, source `sa`)
+of N fingers each, and draws the quad in two rows, the second turned by 180
+degrees, so that A with B and C with D share their centroids. With
+`bulk="source"` each PMOS has its bulk on its source, the devices of each
+source net sit in n-wells of their own with their own taps, and `ring="body"`
+then draws a `ptap` ring on `vss` around them. `ABAB` in one row
+interdigitates without a common centroid, and the cell's JSON names no
+centroid group for it.
 
 A bad argument raises `OnagerError` with one line that names the argument
 and the values it may take, before any file is written.
@@ -94,10 +129,29 @@ signed off; `SIGNOFF OPEN` leaves rows of `signoff/pending` unmet.
 
 ```sh
 make signoff KIT=sky130                # signoff run signoff/primitives_sky130.toml
+make signoff KIT=ihp-sg13g2            # signoff run signoff/primitives_sg13g2.toml
 signoff run signoff/ota_sky130.toml    # after make ota KIT=sky130
 signoff run signoff/ota_sg13g2.toml    # after make ota KIT=ihp-sg13g2
 ```
 
+Magic extracts the SG13G2 layouts with the kit's own tech file, as on
+SKY130. `tests/test_magic_sg13g2.py` records this by extracting one drawn
+transistor of each oxide and comparing its model, width and length.
+
 `.ci/run` installs what it uses, runs `make test`, builds the cells and the
-OTA netlists, runs `signoff run` on every configuration in `signoff/` and
-prints `signoff/pending`.
+OTA netlists, runs the two primitive configurations side by side and then
+`signoff run` on every other configuration in `signoff/`, and prints
+`signoff/pending`.
+
+## 5 Build benchmark
+
+`make bench` builds every test cell of both kits, each in a process of its
+own, and prints its build time and peak memory beside its share of the drc
+and lvs time of the last sign-off report. The report times each check as a
+whole, so each cell is given an even share of it. The targets are a build
+under 1% of that share and a peak under 200 MB. In the `make bench` run that
+followed this release's sign-off runs, every cell peaked between 82 and 91 MB, and the builds
+took 4 ms to 200 ms against shares of 0.44 s to 0.48 s, so only one cell of
+55 met the time target. About 77 MB of each peak is the interpreter and
+klayout alone, and inserting the shapes of a small mirror alone takes some
+6 ms in klayout.db.
