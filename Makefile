@@ -44,6 +44,28 @@ clean:
 	rm -rf $(BUILD)
 
 # ----------------------------------------------------------------------------
+# Own checkers on the built test cells
+# ----------------------------------------------------------------------------
+
+CHECKS = $(BUILD)/$(KIT)/checks
+
+.PHONY: check
+
+# Run after make cells. Every cell is measured before the target fails, so that
+# one miss does not hide the next; the reports stay in the checks folder.
+check: $(VENV)/installed
+	mkdir -p $(CHECKS)
+	: > $(CHECKS)/centroid.txt
+	: > $(CHECKS)/rings.txt
+	status=0; for intent in $(BUILD)/$(KIT)/cells/*.json; do \
+	    stem=$${intent%.json}; \
+	    $(PYTHON) -m onager check centroid $$stem.gds $$intent >> $(CHECKS)/centroid.txt 2>&1 || status=1; \
+	    $(PYTHON) -m onager check rings $$stem.gds $$intent >> $(CHECKS)/rings.txt 2>&1 || status=1; \
+	done; \
+	cat $(CHECKS)/centroid.txt $(CHECKS)/rings.txt; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
 # OTA netlist from the xschem schematic
 # ----------------------------------------------------------------------------
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import onager
 
+from .check import CheckError, check_centroid, check_rings
 from .kit import Kit, OnagerError, known_kits
 
 # Keywords that each kind hands to its primitive
@@ -36,7 +37,8 @@ OPTIONS = {
 
 # Values of every argument, for the error lines
 VALUES = {
-    "command": "cell",
+    "command": "cell or check",
+    "checker": "centroid or rings",
     "kind":    "mirror or diff_pair",
     "kit":     "one of " + ", ".join(known_kits()),
     "dev":     "a MOS device of the kit, such as nfet_01v8",
@@ -102,6 +104,14 @@ def parser():
                               help=meaning)
     cell.add_argument("-o", "--out", required=True, metavar="PATH.gds",
                       help="layout file, with PATH.spice and PATH.json beside it")
+
+    check = commands.add_parser("check", help="measure a cell's centroids or rings on its GDS",
+                                description="Measure a drawn cell on its GDS against the intent of its JSON. "
+                                            "A miss or an input that can't be measured exits with 1.",
+                                allow_abbrev=False)
+    check.add_argument("checker", metavar="CHECKER", choices=("centroid", "rings"), help=VALUES["checker"])
+    check.add_argument("gds", metavar="CELL.gds", help="the cell's layout")
+    check.add_argument("intent", metavar="CELL.json", help="the cell's intent, written beside its layout")
     return top
 
 
@@ -139,9 +149,24 @@ def write(cell, path):
         raise OnagerError(message) from None
 
 
+def measure(options):
+    checker = check_centroid if options["checker"] == "centroid" else check_rings
+    try:
+        lines = checker(options["gds"], options["intent"])
+    except CheckError as error:
+        if error.lines:
+            print("\n".join(error.lines))
+        print(f"onager: {options['checker']}: " + " ".join(str(error).splitlines()), file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
 def main(argv=None):
     try:
         options = vars(parser().parse_args(argv))
+        if options["command"] == "check":
+            return measure(options)
         path = stem(options["out"])
         cell = draw(options)
         write(cell, path)

@@ -222,11 +222,10 @@ def body_taps(cell, array, body, kind, ring, below, above):
 
 
 def mos_device(k, dev):
-    device = k.device(dev)
-    if device.type not in RINGS:
-        mos = ", ".join(sorted(name for name, entry in k.devices.items() if entry.type in RINGS))
-        raise OnagerError(f"dev: {dev!r} is not a MOS device of kit {k.name}; give one of {mos}")
-    return device
+    mos = sorted(name for name, entry in k.devices.items() if entry.type in RINGS)
+    if dev not in mos:
+        raise OnagerError(f"dev: {dev!r} is not a MOS device of kit {k.name}; give one of {', '.join(mos)}")
+    return k.device(dev)
 
 
 def body_ring(device, ring):

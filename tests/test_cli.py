@@ -181,6 +181,7 @@ BAD = [
     ("kit",       dict(kit=None),                                    "give one of"),
     ("dev",       dict(dev="sg13_lv_nmos"),                          "give one of"),
     ("dev",       dict(dev="cap_mim_m3_1"),                          "give one of"),
+    ("dev",       dict(kit="ihp-sg13g2", dev="nfet_01v8"),           "give one of sg13_hv_nmos"),
     ("w",         dict(extra=["--w", "0.41"]),                       "give w >= 0.42"),
     ("w",         dict(extra=["--w", "wide"]),                       "give a number in um"),
     ("w",         dict(extra=["--w"]),                               "give a number in um"),

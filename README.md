@@ -138,12 +138,46 @@ Magic extracts the SG13G2 layouts with the kit's own tech file, as on
 SKY130. `tests/test_magic_sg13g2.py` records this by extracting one drawn
 transistor of each oxide and comparing its model, width and length.
 
-`.ci/run` installs what it uses, runs `make test`, builds the cells and the
-OTA netlists, runs the two primitive configurations side by side and then
+`.ci/run` installs what it uses, runs `make test`, builds the cells of both
+kits and runs both checkers on each, builds the OTA netlists, runs the two
+primitive configurations side by side and then
 `signoff run` on every other configuration in `signoff/`, and prints
 `signoff/pending`.
 
-## 5 Build benchmark
+## 5 Own checkers
+
+Two checkers measure a drawn cell on its GDS against the intent in its
+JSON, since RC extraction sees neither a missing guard ring nor a broken
+common centroid. Both take the intent from the JSON and every figure from
+the layout, print one line per group or ring, and exit with 1 and one line
+on a miss or on an input that they can't measure.
+
+```sh
+onager check centroid build/sky130/cells/quad_p.gds build/sky130/cells/quad_p.json
+onager check rings build/sky130/cells/quad_p.gds build/sky130/cells/quad_p.json
+make check KIT=sky130          # every built cell, reports in build/sky130/checks/
+```
+
+The centroid checker extracts the MOS gates with klayout.db on the kit's
+layers, gives each the group whose gate, drain and source nets it has, and
+prints the area-weighted centroid of each group. The groups of each matched
+set must agree within 10 nm in x and in y, and each row of a cell drawn with
+dummies must end in a dummy at both sides. The ring checker merges the tap
+diffusion of each ring's kind, requires one closed loop with exactly one
+hole, and requires every gate of the groups that the ring encloses to lie in
+that hole.
+
+Both primitive configurations plant three faults, each a patch in
+`tests/faults/` that the `[[fault]]` entry applies to a copy of the project.
+They are listed in the table below.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| `ring_spacing` | moves the right side of every guard ring one grid step inside the diffusion-to-tap space | `drc` |
+| `ring_deleted` | takes the ring out of the layout of `mirror_n_w2_f2` | the ring checker |
+| `broken_centroid` | draws every pair row as AABB, both rows of the quad alike | the centroid checker on `quad_p` |
+
+## 6 Build benchmark
 
 `make bench` builds every test cell of both kits, each in a process of its
 own, and prints its build time and peak memory beside its share of the drc
