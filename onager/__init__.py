@@ -2,8 +2,9 @@
 # __init__.py  public names of the onager library
 # ----------------------------------------------------------------------------
 
+from .capacitor import mim_array
 from .cell import Cell
 from .kit import Kit, OnagerError
 from .primitives import diff_pair, guard_ring, mirror, transistors
 
-__all__ = ["Cell", "Kit", "OnagerError", "diff_pair", "guard_ring", "mirror", "transistors"]
+__all__ = ["Cell", "Kit", "OnagerError", "diff_pair", "guard_ring", "mim_array", "mirror", "transistors"]

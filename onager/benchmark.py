@@ -11,9 +11,10 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from .capacitor import mim_array
 from .kit import Kit, OnagerError, known_kits
 from .primitives import diff_pair, mirror, transistors
-from .testcells import CELLS, PAIR_NETS, PAIRS, ROWS
+from .testcells import CELLS, MIMS, PAIR_NETS, PAIRS, ROWS
 
 TIME_TARGET   = 0.01            # build time over the cell's drc and lvs time
 MEMORY_TARGET = 200.0           # MB, peak resident memory of the child
@@ -109,11 +110,11 @@ def judge(build_seconds, peak_mb, signoff):
 
 def kits():
     """Every kit with test cells, in the order that the tables first name them."""
-    return list(dict.fromkeys([*CELLS, *ROWS, *PAIRS]))
+    return list(dict.fromkeys([*CELLS, *ROWS, *PAIRS, *MIMS]))
 
 
 def cell_names(kit_name):
-    return [entry[0] for table in (CELLS, ROWS, PAIRS) for entry in table.get(kit_name, [])]
+    return [entry[0] for table in (CELLS, ROWS, PAIRS, MIMS) for entry in table.get(kit_name, [])]
 
 
 def draw(kit, name):
@@ -128,6 +129,9 @@ def draw(kit, name):
         if cell == name:
             return diff_pair(kit, device, w=w, l=l, fingers=fingers, pattern=pattern, split=split,
                              followers=followers, bulk=bulk, name=name)
+    for cell, device, ratio, w, l, units in MIMS.get(kit.name, []):
+        if cell == name:
+            return mim_array(kit, device, w, l, ratio=ratio, units=units, name=name)
     raise OnagerError(f"cell: {name} is no test cell of {kit.name}; give one of {', '.join(cell_names(kit.name))}")
 
 

@@ -25,6 +25,23 @@ class Instance:
     w: float
     l: float
 
+    def card(self, unit):
+        return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.body} {self.model} "
+                f"w={self.w:g}{unit} l={self.l:g}{unit}")
+
+
+@dataclass
+class Capacitor:
+    name: str
+    top: str
+    bottom: str
+    model: str
+    w: float
+    l: float
+
+    def card(self, unit):
+        return f"X{self.name} {self.top} {self.bottom} {self.model} w={self.w:g}{unit} l={self.l:g}{unit}"
+
 
 @dataclass
 class Cell:
@@ -39,6 +56,7 @@ class Cell:
     dummies: int = 0
     dummy_fingers: list = field(default_factory=list)
     placed: list = field(default_factory=list)
+    extra: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.layout = db.Layout()
@@ -92,17 +110,14 @@ class Cell:
 
     def spice(self):
         lines = [f"* {self.name}: {self.kit.title}, written by onager", f".subckt {self.name} {' '.join(self.ports)}"]
-        for item in self.instances:
-            unit = self.kit.unit
-            lines.append(f"X{item.name} {item.drain} {item.gate} {item.source} {item.body} {item.model} "
-                         f"w={item.w:g}{unit} l={item.l:g}{unit}")
+        lines += [item.card(self.kit.unit) for item in self.instances]
         lines += [".ends", ""]
         return "\n".join(lines)
 
     def intent(self):
         return {"cell": self.name, "kit": self.kit.name, "ports": self.ports, "pins": self.pins,
                 "groups": self.groups, "centroids": self.centroids, "rings": self.rings,
-                "dummies": self.dummies, "dummy_fingers": self.dummy_fingers}
+                "dummies": self.dummies, "dummy_fingers": self.dummy_fingers} | self.extra
 
     def write(self, stem):
         """Write STEM.gds, STEM.spice and STEM.json into an existing folder: all three, or none."""

@@ -13,6 +13,8 @@ from .kit import Kit, OnagerError
 
 LIMIT = 10              # nm, the largest centroid difference of a matched set
 DEVICE_LAYERS = ("active", "poly", "contact", "metal1", "via1", "metal2")
+MOS_KEYS      = ("name", "drain", "gate", "source")
+MIM_KEYS      = ("name", "top", "bottom")
 
 
 class CheckError(Exception):
@@ -32,6 +34,15 @@ class Gate:
     area: int
     gate: str
     sides: frozenset
+    group: str | None = None
+
+
+@dataclass
+class Unit:
+    box: db.Box
+    area: int
+    top: str
+    bottom: str
     group: str | None = None
 
 
@@ -74,9 +85,10 @@ def load(gds, intent_file):
         if not isinstance(intent.get(key), kind):
             raise CheckError(f"{intent_file} has no {key} of type {kind.__name__}")
     for group in intent["groups"]:
-        if not isinstance(group, dict) or not all(isinstance(group.get(key), str)
-                                                  for key in ("name", "drain", "gate", "source")):
-            raise CheckError(f"{intent_file} has a group without name, drain, gate and source: {group!r}")
+        if not isinstance(group, dict) or not any(all(isinstance(group.get(key), str) for key in keys)
+                                                  for keys in (MOS_KEYS, MIM_KEYS)):
+            raise CheckError(f"{intent_file} has a group without name, drain, gate and source, "
+                             f"or name, top and bottom: {group!r}")
     try:
         kit = Kit(intent["kit"])
     except OnagerError as error:
@@ -156,6 +168,60 @@ def gates(design):
     return found
 
 
+def units(design):
+    """Every MIM unit of the layout with its top-plate and bottom-plate nets, from the stack of its device."""
+    k, layout = design.kit, design.layout
+    devices = {group.get("device") for group in design.intent["groups"]}
+    stacks = [k.devices[name].stack for name in devices if name in k.devices and k.devices[name].stack]
+    if len(stacks) != 1:
+        raise CheckError(f"{design.name}: the groups name no one MIM device of kit {k.name} with its stack")
+    stack = stacks[0]
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, design.top, []))
+    made = {}
+
+    def layer(name):
+        if name not in made:
+            made[name] = l2n.make_layer(layout.layer(*k.layer(name)), name)
+        return made[name]
+
+    cap, plate, top, below = layer(stack["cap"]), layer(stack["plate"]), layer(stack["top"]), layer(stack["below"])
+    bus = layer(stack["bus"])
+
+    # On a kit whose cap via is also its bus via, a cut over the cap lands on the cap and not on the plate
+    cap_via = layer(stack["cap_via"]) & cap
+    bus_via = layer(stack["bus_via"]) - cap
+    below_via = layer(stack["below_via"])
+    for item in {id(item): item for item in (cap, plate, top, below, bus, cap_via, bus_via, below_via)}.values():
+        l2n.connect(item)
+    for first, second in ((cap, cap_via), (cap_via, top), (top, bus_via), (bus_via, bus), (plate, below_via),
+                          (below_via, below)):
+        l2n.connect(first, second)
+    if "label" in k.layers[stack["bus"]]:
+        l2n.connect(bus, l2n.make_text_layer(layout.layer(*k.layer(stack["bus"], "label")), "bus_label"))
+    l2n.extract_netlist()
+
+    def name(net):
+        return net.expanded_name() if net else None
+
+    found = []
+    for polygon in cap.merged().each():
+        centre = polygon.bbox().center()
+        found.append(Unit(polygon.bbox(), polygon.area(), name(l2n.probe_net(cap, centre)),
+                          name(l2n.probe_net(plate, centre))))
+    return found
+
+
+def measured(design):
+    """The gates, or for a MIM array the units, each given the group of the intent whose nets it has."""
+    if design.intent["groups"] and all("top" in group for group in design.intent["groups"]):
+        plates = {(group["top"], group["bottom"]): group["name"] for group in design.intent["groups"]}
+        found = units(design)
+        for item in found:
+            item.group = plates.get((item.top, item.bottom))
+        return found
+    return assign(design, gates(design))
+
+
 def assign(design, found):
     """Give each gate the group whose gate, drain and source nets it has. A gate of no group is a dummy."""
     groups = {(group["gate"], frozenset((group["drain"], group["source"]))): group["name"]
@@ -201,19 +267,21 @@ def worst_offset(places):
 def check_centroid(gds, intent_file):
     """Figure lines of every group, matched set and row end. Raises CheckError on the first miss."""
     design = load(gds, intent_file)
-    found = assign(design, gates(design))
+    found = measured(design)
+    unit = "units" if found and isinstance(found[0], Unit) else "fingers"
     lines, places = [], {}
     for group in design.intent["groups"]:
-        members = [item for item in found if item.group == group["name"]]
-        if not members:
-            raise CheckError(f"{design.name}: group {group['name']} of the intent has no gate in the layout")
-        x, y, area = centroid(members)
+        chosen = [item for item in found if item.group == group["name"]]
+        if not chosen:
+            raise CheckError(f"{design.name}: group {group['name']} of the intent has no "
+                             f"{'unit' if unit == 'units' else 'gate'} in the layout")
+        x, y, area = centroid(chosen)
         places[group["name"]] = (x, y)
         lines.append(f"centroid {design.name} {group['name']:6} x {x / 1000:10.4f} y {y / 1000:10.4f} um  "
-                     f"{len(members):3} fingers {area / 1e6:9.3f} um2")
-        expected = group.get("fingers")
-        if isinstance(expected, int) and expected != len(members):
-            raise CheckError(f"{design.name}: group {group['name']} has {len(members)} fingers in the layout, "
+                     f"{len(chosen):3} {unit:7} {area / 1e6:9.3f} um2")
+        expected = group.get(unit)
+        if isinstance(expected, int) and expected != len(chosen):
+            raise CheckError(f"{design.name}: group {group['name']} has {len(chosen)} {unit} in the layout, "
                              f"{expected} in the intent", lines)
 
     # Every matched set is measured before the worst miss among them is reported
@@ -237,14 +305,22 @@ def check_centroid(gds, intent_file):
                          f"in {axis}, more than {LIMIT / 1000:.3f} um", lines)
 
     drawn = rows(found)
+    if design.intent["dummies"] > 0 and unit == "units":
+        # A ring of dummy units: the bottom and top rows are dummies, and every row ends in one
+        for side, row in (("bottom", drawn[0]), ("top", drawn[-1])):
+            inner = [item.group for item in row if item.group is not None]
+            if inner:
+                raise CheckError(f"{design.name}: the {side} row holds a unit of {inner[0]}, not only dummies",
+                                 lines)
     if design.intent["dummies"] > 0:
         for index, row in enumerate(drawn):
             ends = (row[0], row[-1])
             if any(item.group is not None for item in ends):
                 side = "left" if ends[0].group is not None else "right"
-                raise CheckError(f"{design.name}: row {index + 1} ends on the {side} with a finger of "
+                raise CheckError(f"{design.name}: row {index + 1} ends on the {side} with a {unit[:-1]} of "
                                  f"{(ends[0] if side == 'left' else ends[1]).group}, not a dummy", lines)
-        lines.append(f"dummies  {design.name} {len(drawn)} rows, a dummy at each end")
+        ring = ", the bottom and top rows dummies" if unit == "units" else ""
+        lines.append(f"dummies  {design.name} {len(drawn)} rows, a dummy at each end{ring}")
     return lines
 
 
@@ -279,7 +355,7 @@ def check_rings(gds, intent_file):
     design = load(gds, intent_file)
     if not design.intent["rings"]:
         return [f"rings    {design.name} none in the intent"]
-    found = assign(design, gates(design))
+    found = measured(design)
     lines = []
     for ring in design.intent["rings"]:
         if not isinstance(ring, dict) or ring.get("kind") not in ("ptap", "ntap") or \

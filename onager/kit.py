@@ -35,6 +35,7 @@ class Device:
     w_max: Rule | None = None
     l_max: Rule | None = None
     overrides: dict = field(default_factory=dict)
+    stack: dict = field(default_factory=dict)
 
 
 class Kit:
@@ -60,12 +61,15 @@ class Kit:
         self.devices = {device: Device(device, entry["type"], table["spice"].format(device=device),
                                        Rule(*entry["w_min"]), Rule(*entry["l_min"]), entry.get("vt"),
                                        *(Rule(*entry[key]) if key in entry else None for key in ("w_max", "l_max")),
-                                       entry.get("overrides", {}))
+                                       entry.get("overrides", {}), entry.get("stack", {}))
                         for device, entry in table["devices"].items()}
         for device in self.devices.values():
             for key, other in device.overrides.items():
                 if key not in self.rules or other not in self.rules:
                     raise KeyError(f"{name}.toml: override {key} = {other} of {device.name} names no rule")
+            for role, layer in device.stack.items():
+                if layer not in self.layers:
+                    raise KeyError(f"{name}.toml: stack {role} = {layer} of {device.name} names no layer")
 
     def __repr__(self):
         return f"Kit({self.name!r})"

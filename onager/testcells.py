@@ -6,6 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from .capacitor import mim_array
 from .kit import Kit, OnagerError, known_kits
 from .primitives import diff_pair, mirror, transistors
 
@@ -89,6 +90,19 @@ PAIRS = {
     ],
 }
 
+# MIM arrays: (cell, device, ratio, w um, l um, units per ratio step). mim_cbat is the OTA's C_BAT pair, each
+# capacitor 2 x 2 units of a quarter of the schematic's plate, 20 um square on SKY130 and 36 um on SG13G2.
+MIMS = {
+    "sky130": [
+        ("mim_cbat",      "cap_mim_m3_1", "1:1", 10.0, 10.0, 4),
+        ("mim_ratio_1_2", "cap_mim_m3_1", "1:2", 5.0,  5.0,  2),
+    ],
+    "ihp-sg13g2": [
+        ("mim_cbat",      "cap_cmim",     "1:1", 18.0, 18.0, 4),
+        ("mim_ratio_1_2", "cap_cmim",     "1:2", 12.0, 12.0, 2),
+    ],
+}
+
 
 def build(kit_name, folder):
     kit = Kit(kit_name)
@@ -109,6 +123,10 @@ def build(kit_name, folder):
                          bulk=bulk, name=name)
         cell.write(folder / name)
         report(cell, device, pattern, w, l)
+    for name, device, ratio, w, l, units in MIMS.get(kit_name, []):
+        cell = mim_array(kit, device, w, l, ratio=ratio, units=units, name=name)
+        cell.write(folder / name)
+        report(cell, device, ratio, w, l)
 
 
 def report(cell, device, arrangement, w, l):

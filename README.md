@@ -28,16 +28,17 @@ package, its `onager` command and pytest. The cells land in
 
 ## 2 Use
 
-The calls below draw an interdigitated pair and a mirror with a guard ring
-on SG13G2 and write the pair's three views. The same calls with a SKY130
-device draw the same structures on SKY130.
+The calls below draw an interdigitated pair, a mirror with a guard ring and
+a pair of matched MIM capacitors on SG13G2, and write the pair's three views.
+The same calls with SKY130 devices draw the same structures on SKY130.
 
 ```python
-from onager import Kit, mirror, diff_pair, guard_ring
+from onager import Kit, mirror, diff_pair, guard_ring, mim_array
 
 k = Kit("ihp-sg13g2")
 p = diff_pair(k, dev="sg13_lv_pmos", w=2.0, l=0.5, fingers=8, pattern="ABBA", dummies=1)
 m = mirror(k, dev="sg13_lv_nmos", ratio="1:4:4", l=1.0, ring="ptap")
+c = mim_array(k, dev="cap_cmim", w=18.0, l=18.0, ratio="1:1", units=4)
 p.write("build/pair")        # pair.gds, pair.spice, pair.json
 ```
 
@@ -60,6 +61,7 @@ one applies.
 | `guard_ring(k, box, kind="ptap", net="vss")` | a closed contacted `ptap` or `ntap` ring around a box in um |
 | `diff_pair(k, dev, w=1.0, l=0.5, fingers=2, pattern="ABBA", dummies=1, ring="body", split=False, followers=0, bulk="rail")` | a differential pair, or with followers the FVF input quad |
 | `transistors(k, dev, w, l, pattern, nets, dummies=1, ring=None)` | one row of fingers on shared diffusion |
+| `mim_array(k, dev, w, l, ratio="1:1", units=2, dummies=1, dummy_net="vss", ring=None)` | unit MIM capacitors of w by l um in a common-centroid grid with a ring of dummy units |
 | `cell.write(stem)` | `STEM.gds`, `STEM.spice` and `STEM.json` in an existing folder, all three or none |
 
 The `ring` argument takes `"body"`, the device's own body ring (`ptap`
@@ -93,6 +95,36 @@ source net sit in n-wells of their own with their own taps, and `ring="body"`
 then draws a `ptap` ring on `vss` around them. `ABAB` in one row
 interdigitates without a common centroid, and the cell's JSON names no
 centroid group for it.
+
+The MIM array gives capacitor i of the ratio `ratio[i] × units` units, each
+a `cap_mim_m3_1` or `cap_cmim` whose plate sides are `w` and `l`. The units
+fill a grid in which every unit of a capacitor has a partner of the same
+capacitor turned by 180 degrees about the centre, and a capacitor with an
+odd count, of which there may be one, takes the centre unit. A ratio that
+leaves two odd counts is refused. One ring of dummy units of the same size
+surrounds the grid, with both plates of each dummy on `dummy_net`, and
+`dummies=0` leaves the ring out. The ports are listed in the table below,
+for capacitors A, B and so on.
+
+| Port | Net |
+|---|---|
+| `ta tb ...` | the top plate of each capacitor, `capm` on SKY130 and `MIM` on SG13G2 |
+| `ba bb ...` | the bottom plate of each capacitor, Metal3 on SKY130 and Metal5 on SG13G2 |
+| `dummy_net` | both plates of every dummy unit, when the ring is drawn |
+
+Each column of units carries one vertical line on the top metal (Metal4 or
+TopMetal1) and one on the metal below the plates (Metal2 or Metal4) for
+every capacitor, with a dummy line at both ends of the column, and each line
+has vias only on its own net's units. The top-plate lines join horizontal
+buses above the array and the bottom-plate lines buses below it, all on the
+plate metal, with a dummy bus at both ends of each stack. The kit table
+names this stack for each MIM device, and every space, via and enclosure
+comes from the table by its rule name. The subcircuit has one instance per
+unit, top plate first, and leaves out the dummies, whose plates are shorted.
+`STEM.json` names each capacitor's units as a centroid group and lists every
+dummy unit. The datasheet "MIM arrays on SKY130 and SG13G2" gives the
+capacitance of the test cells against the kits' own values, their parasitics
+to the substrate and their mismatch.
 
 A bad argument raises `OnagerError` with one line that names the argument
 and the values it may take, before any file is written.
@@ -134,6 +166,12 @@ signoff run signoff/ota_sky130.toml    # after make ota KIT=sky130
 signoff run signoff/ota_sg13g2.toml    # after make ota KIT=ihp-sg13g2
 ```
 
+Beside the locked rows, both primitive configurations hold a stretch row of
+the project's own, `cbat_mismatch`, which the capacitor testbench reads on
+the C_BAT test cell `mim_cbat`. It bounds the capacitance of A over that of
+B within ±0.1% in each of 40 mismatch samples, since the mismatch models of
+both kits cover the MIM capacitor.
+
 Magic extracts the SG13G2 layouts with the kit's own tech file, as on
 SKY130. `tests/test_magic_sg13g2.py` records this by extracting one drawn
 transistor of each oxide and comparing its model, width and length.
@@ -162,7 +200,10 @@ The centroid checker extracts the MOS gates with klayout.db on the kit's
 layers, gives each the group whose gate, drain and source nets it has, and
 prints the area-weighted centroid of each group. The groups of each matched
 set must agree within 10 nm in x and in y, and each row of a cell drawn with
-dummies must end in a dummy at both sides. The ring checker merges the tap
+dummies must end in a dummy at both sides. On a MIM array it takes the units
+of the cap layer instead, each with the nets of its top and bottom plates
+traced through the kit's stack, and requires the bottom and top rows to hold
+dummies only. The ring checker merges the tap
 diffusion of each ring's kind, requires one closed loop with exactly one
 hole, and requires every gate of the groups that the ring encloses to lie in
 that hole.
