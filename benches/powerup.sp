@@ -1,39 +1,71 @@
-* powerup.sp  quasi-floating gates after a supply ramp from 0 V
+* powerup.sp  quasi-floating gates and supply after a supply ramp from 0 V
 * ----------------------------------------------------------------------------
-* Every node starts at 0 V and vdd ramps to its level in 1 ms. The gates of
-* M9 and M10 are read against M11's gate at 8 ms, after the power-up hold
-* has let them go. gmin is set far below the conductance that the hold
-* switch leaves, because the default of 1e-12 S across the drain junctions
-* on each quasi-floating gate would tie it to M11's level and hide an error.
+* Every node starts at 0 V and vdd ramps to its level in tramp. The supply
+* current is read 7 ms after the end of the ramp, and the gates of M9 and M10
+* are read against M11's gate at the same time or 1 ms after the power-up
+* hold lets go, whichever is later. gmin is set far below the conductance
+* that the hold switch leaves, because the default of 1e-12 S across the
+* drain junctions on each quasi-floating gate would tie it to M11's level and
+* hide an error.
+*
+* The time step is capped at 5 us for every ramp, which the hold's millisecond
+* timing tolerates, so the run grows with the ramp time alone. On SKY130 a
+* 10 us cap moved no release by more than 2 us and no gate by more than
+* 0.16 mV against a 2 us cap. One run at ss_cold takes 0.6 s to 0.9 s up to
+* a 10 ms ramp and 3.5 s at 100 ms on the SKY130 schematic, and 1.5 s to
+* 2.5 s and 12 s on SG13G2, on one core of this machine.
 * ----------------------------------------------------------------------------
 
 * vcm from the kit's levels file, benches/KIT/levels.sp
 .option gmin = 1e-18
+.param  tramp = 1m
 
-Vdd   vdd  0     pwl(0 0 1m {vdd})
+Vdd   vdd  0     pwl(0 0 {tramp} {vdd})
 Ibias vdd  ibias 5u
-Vin   inp  0     pwl(0 0 1m {vcm})
+Vin   inp  0     pwl(0 0 {tramp} {vcm})
 Cload out  0     20p
 Vhalf half 0     {vdd / 2}
+
+* Ramp time as a node voltage for the control block
+Vramp ramp_time 0 {tramp}
 
 Xdut vdd 0 inp out out ibias ota_classab
 
 .control
-tran 1u 8m 0 2u uic
+op
+let ramp_end = v(ramp_time)
+let supply_at = ramp_end + 7m
+let stop_at = ramp_end + 10m
+set ramp_end = $&ramp_end
+set supply_at = $&supply_at
 
-meas tran qfg9_end  find v(xdut.qfg9)  at = 8m
-meas tran qfg10_end find v(xdut.qfg10) at = 8m
-meas tran g11_end   find v(xdut.g11)   at = 8m
+save v(xdut.qfg9) v(xdut.qfg10) v(xdut.g11) v(xdut.por) v(half) i(Vdd)
+tran 5u $&stop_at 0 5u uic
+
+* Release of the hold, where its switch gate last passes half the supply
+meas tran t_release when v(xdut.por) = v(half) rise = last
+let release_ms = t_release / 1e-3
+print release_ms
+let release_delay_ms = (t_release - $ramp_end) / 1e-3
+print release_delay_ms
+
+meas tran idd find i(Vdd) at = $supply_at
+let supply_ua = abs(idd) / 1e-6
+print supply_ua
+
+let gates_at = t_release + 1m
+if gates_at < $supply_at
+  let gates_at = $supply_at
+end
+set gates_at = $&gates_at
+meas tran qfg9_end  find v(xdut.qfg9)  at = $gates_at
+meas tran qfg10_end find v(xdut.qfg10) at = $gates_at
+meas tran g11_end   find v(xdut.g11)   at = $gates_at
 
 let qfg_error_mv = (qfg9_end - g11_end) / 1e-3
 print qfg_error_mv
 let qfg_error_mv = (qfg10_end - g11_end) / 1e-3
 print qfg_error_mv
-
-* Release of the hold, where its switch gate passes half the supply
-meas tran t_release when v(xdut.por) = v(half) rise = 1
-let release_ms = t_release / 1e-3
-print release_ms
 .endc
 
 .end

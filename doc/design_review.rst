@@ -10,9 +10,10 @@ Design review
 ===============================
 
 This table holds one row for each finding of the design review of the
-architecture plan, R1 to R8. Each row gives the failing case in brief, its
+architecture plan, R1 to R8, and one for each fault that later probes of the
+schematics found, from R9 on. Each row gives the failing case in brief, its
 severity, the fix that the plan took, and the test or run that covers it. The
-rows keep the review's order, which is by severity.
+rows of the review keep its order, which is by severity.
 
 The repository builds the kit tables of both kits, the transistor drawer,
 ``mirror``, ``diff_pair`` and ``guard_ring`` with the mirror and pair
@@ -189,6 +190,53 @@ The findings and their covering runs are listed below.
        outward at both ends, so each end dummy reduces to a shorted device
        on that source. The cell's JSON lists every dummy finger with the
        instance it stays as, and any that stays is in the subcircuit.
+   * - R9
+     - high
+     - A pseudo-resistor with gate, source and bulk on g11 conducts
+       exponentially when the quasi-floating gate rises above g11 and barely
+       at all below it. Each slewing edge lifts one gate by 100 mV to 260 mV
+       through C_BAT, so a train of steps pumps both gates below g11. On
+       SKY130 the slew-train testbench settles them at −51.7 mV and
+       −49.7 mV at tt, where the buffer then slews at 1.48 V/us rising, and
+       at −22.1 mV to −50.7 mV at the hot corners.
+     - Each pseudo-resistor is a pair of minimum-size PMOS in anti-series,
+       with gate, source and bulk of both on a middle node that carries
+       their well. One device of the pair has V_GS = 0 whichever way the gate
+       moves, so the I-V curve is symmetric about zero, and no junction on
+       the gate is biased at rest (R1).
+     - SKY130 schematic, the slew-train testbench ``slewtrain`` at seven
+       corners on the old and the new netlist. The gates settle at −3.10 mV
+       to −8.87 mV at tt and the hot corners, where the slew is 5.43 V/us to
+       6.19 V/us. At the cold corners the testbench finds no settled
+       level, and a screening train moves them by at most 0.011 mV in 40
+       cycles. The I-V run
+       over ±300 mV reads both polarities within 1 % at six corners and
+       27 % at ss_cold, at 1e-16 A. ``qfg_bias`` and ``qfg_bias_mc`` read at
+       most 0.011 mV in the sign-off run.
+   * - R10
+     - high
+     - The SKY130 power-up hold lifted node ``hold`` with vdd through CPOR
+       against a sink of about 1 nA, so on a slow ramp the sink won and the
+       hold let go before the supply settled. With a 10 ms ramp at ss_cold it
+       let go 2.16 ms early and left the gates 168 mV to 193 mV above g11,
+       with 240 uA in the supply 7 ms after the ramp. The rows ran only the
+       1 ms ramp, so none saw it.
+     - A ramp detector holds the gates while vdd rises at any slope down to
+       1.8 V in 100 ms and lets go a few milliseconds after vdd stops. CPOR
+       to ground feeds a PMOS diode whose current, mirrored ten times, holds
+       ``hold`` high against a reference drawn from IB through unit devices
+       in parallel. The ``powerup`` testbench takes the ramp time as a
+       parameter, and ``powerup_qfg``, ``powerup_supply`` and
+       ``powerup_release`` bind it at 10 us, 1 ms, 10 ms and 100 ms on both
+       kits, with the release between 0.1 ms and 6 ms after the ramp.
+     - SKY130 schematic, sign-off run. The hold lets go 0.65 ms to 5.39 ms
+       after the ramp at every corner and ramp, and 3.01 ms to 4.75 ms over
+       40 samples at tt. The gates read −0.017 mV to 0.052 mV and the supply
+       35.7 uA to 38.4 uA. A variant run of the old hold lets go up to
+       50.0 ms early on the 100 ms ramp. SG13G2 schematic, ``powerup`` rows
+       at seven corners. The gates stay within 0.0064 mV and the supply at
+       46.8 uA or less after every ramp, but the timer lets go before the
+       10 ms and 100 ms ramps end, which the pending list records.
 
 2 Cases of the second review
 ============================

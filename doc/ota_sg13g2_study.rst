@@ -39,6 +39,19 @@ Four kinds of run made the figures, and each table names its run.
        ``cornerMOSlv``, ``cornerMOShv``, ``cornerRES`` and ``cornerCAP``
        sections, through the project's testbenches, one set of sizes at a
        time
+   * - pseudo-resistor
+     - ``signoff sim`` on copies of the schematic netlist, one form of MR1
+       and MR2 in each, through the project's testbenches and three decks
+       of this study, with gmin at 1e-18 S. The first sweeps qfg9 against
+       g11 over ±300 mV through a source between them. The second steps
+       qfg9 by a forced ±100 mV or ±260 mV in 2 ns and integrates the
+       element's current over the next 200 ns. The third repeats the slew
+       step every 6 us for 40 cycles from rest and averages each gate
+       against g11 over each cycle.
+   * - slew train
+     - ``signoff sim`` of the slew-train testbench ``slewtrain`` at the
+       seven corners, on the netlist before the change and on the
+       committed one
 
 2 Circuit
 =========
@@ -58,16 +71,19 @@ M9, M10, M11 and the NMOS cascodes are thick-oxide ``sg13_hv_nmos``
 (findings R1 and R7). The kit's thin-oxide NMOS keeps a gm/gds of only 20
 to 40 at the 0.2 V that each device of the output stack gets at 1.2 V,
 whatever its length, and its gate tunnelling pulls the quasi-floating gate
-down. Section 6 gives the figures.
+down. Section 7 gives the figures.
 
-MR1 and MR2 take their gate from a replica, MRR, which carries a current of
-a few nA from the sink MNR (finding R1). The pseudo-resistance then scales
-with that current rather than with the leakage of a device at V_GS = 0,
-which is far too small at the cold corners. Section 5 gives the figures.
+MR1 and MR2 are each a pair of minimum-size devices in anti-series, whose
+gates a replica holds a fixed V_SG0 below their joined sources (finding R1).
+The pseudo-resistance then scales with the replica's current of a few nA
+rather than with the leakage of a device at V_GS = 0, which is far too
+small at the cold corners, and the pair blocks in both directions, so a
+slewing edge no longer pumps the gate below g11. Sections 5 and 6 give the
+figures.
 
-The sizes of the signal path are listed below, in um. The bias unit IB is
-6 uA, because MB1 is 3.33 um wide against 1 um for each IB/4 unit, and
-the follower ratio n = W1/W3 is about 3.
+The sizes of the signal path and the pseudo-resistors are listed below, in
+um. The bias unit IB is 6 uA, because MB1 is 3.33 um wide against 1 um for
+each IB/4 unit, and the follower ratio n = W1/W3 is about 3.
 
 .. list-table::
    :header-rows: 1
@@ -133,12 +149,42 @@ the follower ratio n = W1/W3 is about 3.
      - 0.5, 1
      - 3, 16
      - QFG reference
-   * - MR1, MR2, MRR
+   * - MR1A, MR1B, MR2A, MR2B
      - ``sg13_lv_pmos``
      - 0.15
      - 0.13
      - 1
-     - pseudo-resistors and replica
+     - pseudo-resistor pairs
+   * - MRG1, MRG2
+     - ``sg13_lv_pmos``
+     - 0.15
+     - 0.13
+     - 1
+     - gate replicas
+   * - MRF1, MRC1, MRF2, MRC2
+     - ``sg13_lv_nmos``
+     - 0.3
+     - 2
+     - 1
+     - gate tracker pairs
+   * - MPL1, MPL2
+     - ``sg13_lv_pmos``
+     - 2
+     - 10
+     - 1
+     - tracker mirror diodes
+   * - MPC1, MPC2
+     - ``sg13_lv_pmos``
+     - 4
+     - 10
+     - 2
+     - tracker mirror copies, 2:1
+   * - CG1, CG2
+     - ``cap_cmim``
+     - 4
+     - 4
+     -
+     - gate bootstrap, 24.6 fF at tt
    * - CBAT1, CBAT2
      - ``cap_cmim``
      - 36
@@ -150,9 +196,10 @@ Every finger is at most 10 um wide and every length at most 10 um, the
 limits that the kit's xschem checks give for both oxides.
 
 The nA currents come from one chain. MPT1, 0.15/10 from ``vbp``, feeds
-MNT1, twenty fingers of 0.15/10 as a diode. MNR and MNX are single fingers
-of the same size, so each carries a twentieth of MPT1's current. MNR sinks
-the replica current. MNX feeds MPX, twenty thick-oxide fingers of 0.3/10,
+MNT1, twenty fingers of 0.15/10 as a diode. MNX and the sinks MNG1 and MNG2
+are single fingers of the same size, so each carries a twentieth of MPT1's
+current, the replica current I_rep of 3.0 nA at tt. MNL1 and MNL2 are two
+such fingers each. MNX feeds MPX, twenty thick-oxide fingers of 0.3/10,
 and MPY, one such finger, charges CPOR (25 um × 25 um) on node ``hold``
 with a four-hundredth of MPT1's current. Two inverters turn ``hold`` into
 ``por``, and while ``por`` is low the switches MS1 and MS2 join each
@@ -161,12 +208,52 @@ hold counts down from a coupled step, because the unit ratios of the chain
 hold over the corners while a single long device did not. Thick-oxide
 fingers in MPX and MPY keep the leakage at ff_hot below the timer current.
 
+Each pseudo-resistor is drawn as listed below for the M9 side, and the M10
+side repeats it with the names ending in 2 and the nets in 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Device
+     - Connection
+   * - MR1A
+     - qfg9 to ``mid9``, gate on ``gate9``, well on ``mid9``
+   * - MR1B
+     - g11 to ``mid9``, gate on ``gate9``, well on ``mid9``
+   * - MRF1
+     - follower, gate on ``mid9``, source on ``low9``, drain on the
+       mirror diode MPL1
+   * - MRC1
+     - diode from ``copy9`` to ``low9``, matched to MRF1
+   * - MNL1
+     - tail of MRF1 and MRC1, 2 I_rep
+   * - MPC1
+     - copy of MPL1 into ``copy9``, twice MRF1's current
+   * - MRG1
+     - replica diode from ``copy9`` to ``gate9``, well on ``copy9``
+   * - MNG1
+     - sink of MRG1, I_rep
+   * - CG1
+     - ``mid9`` to ``gate9``
+
+MRF1 and MRC1 share their tail, and MPC1 feeds ``copy9`` with twice MRF1's
+current, so MRF1 carries (I_MNL1 + I_MNG1)/3 = I_rep, MRC1 the same, and
+neither current is a difference of mirrored ones. ``copy9`` follows
+``mid9`` within 2 mV (ss_cold) to 23 mV (ff_hot). MRG1 then puts ``gate9``
+V_SG0 below ``copy9``, the V_SG of a minimum-size device at I_rep, 0.089 V
+at ff_hot to 0.457 V at ss_cold. CG1 couples the fast part of an edge onto
+``gate9`` ahead of the nA tracker. The trackers
+draw about 18 nA from vdd at tt. The replica MRR and its sink MNR of the
+single-device form are gone.
+
 3 Results on the schematic
 ==========================
 
-The sign-off run ends SIGNOFF OPEN. Every binding row is met on the
-schematic at every corner and sample except ``slew_fall``, which misses at
-tt_hot and ff_hot. The worst figure of each row is listed below.
+Every binding row of the sign-off run is met on the schematic at every
+corner and sample except three. ``slew_fall`` and ``train_slew_fall`` miss
+at ff_hot, and ``powerup_release`` misses at the 10 ms and 100 ms supply
+ramps. The worst figure of each row is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -184,24 +271,24 @@ tt_hot and ff_hot. The worst figure of each row is listed below.
      - ss_hot
    * - ``gbw``
      - at least 3
-     - 6.68
+     - 6.70
      - MHz
      - ss_hot
    * - ``phase_margin``
      - at least 55
-     - 55.9
+     - 55.7
      - deg
-     - ss_cold
+     - ff_cold
    * - ``slew_rise``
      - at least 4
-     - 4.61
+     - 5.09
      - V/us
      - ss_cold
    * - ``slew_fall``
      - at least 4
-     - 2.99, missed
+     - 3.47, missed
      - V/us
-     - ff_hot, and 3.81 at tt_hot
+     - ff_hot
    * - ``supply_current``
      - at most 60
      - 46.7
@@ -209,41 +296,62 @@ tt_hot and ff_hot. The worst figure of each row is listed below.
      - ff_hot
    * - ``supply_current_mc``
      - at most 60
-     - 53.2
+     - 53.3
      - uA
      - ff_cold, sample 22
    * - ``qfg_bias``, ``qfg_bias_mc``
      - within ±10
-     - 0.0037
+     - 0.011
      - mV
-     - ff_hot, sample 38
+     - ff_hot, sample 37
    * - ``pair_current`` (own)
      - 3 to 7
-     - 4.14 to 5.63
+     - 4.18 to 5.63
      - uA
      - ss_cold, ff_hot
    * - ``branch_current`` (own)
      - at least 2.5
-     - 2.72
+     - 3.13
      - uA
      - ss_cold, top of the step
    * - ``powerup_release`` (own)
-     - 1.2 to 6
-     - 1.29 to 4.06
+     - 0.1 to 6 after the ramp
+     - −50.0, missed
      - ms
-     - ff_hot, ss_cold
+     - ff_cold, 100 ms ramp
    * - ``powerup_release_mc`` (own)
-     - 1.2 to 6
-     - 2.50 to 3.42
+     - 0.1 to 6 after the ramp
+     - 1.27 to 2.48
      - ms
-     - tt
+     - tt, 1 ms ramp
    * - ``powerup_qfg`` (own)
      - within ±10
-     - 0.0012
+     - 0.0051
      - mV
      - ff_hot
+   * - ``powerup_supply`` (own)
+     - at most 60
+     - 46.7
+     - uA
+     - ff_hot
+   * - ``train_qfg`` (own)
+     - within ±10
+     - 9.68
+     - mV
+     - ss_cold
+   * - ``train_slew_rise`` (own)
+     - at least 4
+     - 5.22
+     - V/us
+     - ss_hot
+   * - ``train_slew_fall`` (own)
+     - at least 4
+     - 3.30, missed
+     - V/us
+     - ff_hot
 
-The slew rows at each corner are listed below, from the sign-off run.
+The slew rows at each corner are listed below, from the sign-off run. The
+train rows are read from the settled levels of the slew train.
 
 .. list-table::
    :header-rows: 1
@@ -258,35 +366,54 @@ The slew rows at each corner are listed below, from the sign-off run.
      - ff_cold
      - ff_hot
    * - rising, V/us
-     - 4.81
-     - 4.73
-     - 4.71
-     - 4.61
-     - 4.65
-     - 4.85
-     - 4.74
+     - 5.29
+     - 5.26
+     - 5.28
+     - 5.09
+     - 5.10
+     - 5.46
+     - 5.73
    * - falling, V/us
-     - 4.39
+     - 4.81
+     - 4.81
+     - 4.17
+     - 4.63
      - 4.36
-     - 3.81
-     - 4.23
-     - 4.02
-     - 4.43
-     - 2.99
+     - 4.96
+     - 3.47
+   * - train rising, V/us
+     - 5.36
+     - 5.37
+     - 5.27
+     - 5.48
+     - 5.22
+     - 5.46
+     - 5.55
+   * - train falling, V/us
+     - 4.93
+     - 4.94
+     - 4.22
+     - 5.08
+     - 4.57
+     - 4.97
+     - 3.30
 
 The supply current at tt is 45.5 uA, inside the 48 uA that the plan allows
-there. Of the stretch rows, settling after a falling 0.5 V step (259 ns at
+there. Of the stretch rows, settling after a falling 0.5 V step (246 ns at
 ss_cold), CMRR (72.9 dB), PSRR on vdd (63.7 dB) and on vss (65.1 dB) are
-met. Settling after a rising 0.5 V step is missed, 1618 ns at tt, because
-the 0.2 V to 0.7 V settling step leaves the input window at its top. The
-input noise at 1 MHz is 26.4 nV/rtHz to 41.0 nV/rtHz. The offset row is
-missed at −14.9 mV to 14.3 mV as mean ± 3 sigma over 40 samples, and the
-area row waits for the layout.
+met. Settling after a rising 0.5 V step is missed at five corners, at most
+1361 ns at ss_hot, because the 0.2 V to 0.7 V settling step leaves the input
+window at its top. The input noise at 1 MHz is 26.3 nV/rtHz to
+41.0 nV/rtHz. The offset row is missed at −14.9 mV to 14.4 mV as mean ±
+3 sigma over 40 samples, and the area row waits for the layout.
 
-The aims of the architecture plan, section 4.2, are met except the slew.
-The GBW is at least 6.68 MHz against the aim of 4.5 MHz. The rising slew is
-at least 4.61 V/us, and the falling slew misses 4 V/us at the two hottest
-corners of the typical and fast processes.
+The aims of the architecture plan, section 4.2, are met except the falling
+slew at ff_hot. The GBW is at least 6.70 MHz against the aim of 4.5 MHz. The
+rising slew is at least 5.09 V/us, and the falling slew misses 4 V/us only
+at ff_hot, in the single step and in the train. On the netlist before the
+change the step testbench read 4.61 V/us to 4.80 V/us rising at tt,
+ss_cold and ff_hot, and 2.99 V/us falling at ff_hot, since the single
+device discharged C_BAT during the edge itself (section 6).
 
 4 Input window and step end points
 ==================================
@@ -425,16 +552,21 @@ the falling slew at ff_hot are listed below.
      - none at the binding rows, kept
    * - The same with fingers of at most 10 um and MBN 1/1.5
      - 2.99
-     - the sign-off figure
+     - the sign-off figure with the single-device pseudo-resistor
+   * - The same with the symmetric pseudo-resistor of section 6
+     - 3.47
+     - none, kept
 
 Each change that widens the window at ff_hot narrows it at the top of the
 step at ss_cold, where M6 runs out of drain voltage, g6 falls and the
-coupled fall in M9's current takes M7 and M8 down with it. The miss is
-therefore kept in ``signoff/pending`` with its best figure.
+coupled fall in M9's current takes M7 and M8 down with it. The symmetric
+pseudo-resistor lifts the figure to 3.47 V/us and mends tt_hot, where the
+fall now reads 4.17 V/us, but the output stack floor still holds ff_hot.
+The miss is therefore kept in ``signoff/pending`` with its best figure.
 
 The 0.5 V settling step of the stretch rows runs 0.2 V to 0.7 V. It is
 measured and printed though it cannot fit. Its rising edge settles in
-236 ns to 1618 ns and its falling edge in 201 ns to 259 ns.
+242 ns to 1361 ns and its falling edge in 184 ns to 246 ns.
 
 5 Quasi-floating gate bias
 ==========================
@@ -455,21 +587,363 @@ attempts are listed below.
      - −0.1 mV to −0.3 mV at seven corners
    * - Thick-oxide M9, pseudo-resistor gate on g11, exploration
      - −109 mV at tt_cold, −199 mV at ss_cold, +176 mV at ff_cold
-   * - Thick-oxide M9, replica fed by MNR, sign-off with 40 samples
+   * - Thick-oxide M9, single device with the replica MRR fed by MNR,
+       sign-off with 40 samples
      - at most 0.0037 mV
+   * - Thick-oxide M9, symmetric pair with its tracked gate, sign-off with
+       40 samples
+     - at most 0.011 mV
 
 The thick-oxide device removes the tunnelling current, but the plain
 pseudo-resistor still fails at the cold corners, where its own conductance
 at V_GS = 0 is so small that junction leakage sets the node. The replica
-fixes the conductance near I_rep / (n V_T) at every corner.
+fixes the conductance near I_rep / (n V_T) at every corner. The symmetric
+pair keeps that replica and sets each of its halves to the same V_SG0.
 
-The pseudo-resistor's conductance at the operating point, from the
-operating bench of the sizing run, is 5.8e-8 S at ss_hot to 1.9e-7 S at
-ff_hot. With C_BAT and the gate of M9 on the node, the high-pass corner is
-4.3 kHz at ss_hot and 16.9 kHz at ff_hot, 400 times below the GBW of
-6.74 MHz at ff_hot.
+The kit's thick-oxide model gives M9 no gate current at the operating point
+at tt, ss_cold and ff_hot in the pseudo-resistor run, so the product of
+finding R1 is 0 mV at ss_cold for the 29 MΩ of the pair there. The
+quiescent rows read at most 0.011 mV over seven corners and 40 samples.
 
-6 DC gain and the output stack
+The pair's conductance at the operating point, printed by the sizing run
+from the operating bench, is 21.7 nS at ss_hot to 60.6 nS at ff_hot. With C_BAT and
+the gate of M9 on the node, the high-pass corner is 1.58 kHz at ss_hot and
+5.38 kHz at ff_hot, 1260 times below the GBW of 6.79 MHz at ff_hot. The
+operating bench of the netlist before the change gave the single device
+58.0 nS to 189 nS and a corner of 4.24 kHz to 16.8 kHz.
+
+6 Symmetric pseudo-resistors
+============================
+
+A single device with source and well on g11 and its gate V_SG0 below
+conducts exponentially once its drain rises above g11, since the drain then
+acts as its source, and saturates near I_rep once the drain falls below.
+Each slewing edge lifts one gate by 100 mV to 260 mV for about 100 ns
+through C_BAT, so the device drains C_BAT on every lifting edge and
+refills it only at I_rep, and a train of steps pumps the gate down. The
+pair of section 2 joins two such devices at their sources, on ``mid9``,
+and holds both gates V_SG0 below that node. Whichever way the current
+flows, the half whose source is the joined node then has a fixed V_SG0 and
+saturates near I_rep, so the pair blocks both ways. Without a gate that
+follows the joined node the pair rectifies as the single device does, as
+the attempts below show.
+
+The I-V of the element in place, from the DC sweep of the pseudo-resistor
+run, is listed below at ±260 mV. The currents are magnitudes, and the
+positive side lifts qfg9 above g11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 17 17 16
+
+   * - Corner
+     - Before, −260 mV
+     - Before, +260 mV
+     - Now, −260 mV
+     - Now, +260 mV
+     - Unit
+   * - tt
+     - 2.94
+     - 2100
+     - 2.33
+     - 2.86
+     - nA
+   * - tt_cold
+     - 2.92
+     - 3654
+     - 2.46
+     - 3.09
+     - nA
+   * - tt_hot
+     - 3.63
+     - 1081
+     - 2.42
+     - 3.03
+     - nA
+   * - ss_cold
+     - 2.09
+     - 3442
+     - 1.86
+     - 2.43
+     - nA
+   * - ss_hot
+     - 2.43
+     - 915
+     - 1.74
+     - 2.21
+     - nA
+   * - ff_cold
+     - 4.23
+     - 3939
+     - 3.39
+     - 4.13
+     - nA
+   * - ff_hot
+     - 8.29
+     - 1619
+     - 5.03
+     - 6.35
+     - nA
+
+The ratio of the two sides at ±260 mV is 1.22 to 1.30 now against 195 to
+1646 before. Over ±300 mV the pair carries at most 6.81 nA at any corner,
+where the single device reached 6.10 uA at ff_cold. Its conductance at
+zero is 21.7 nS to 60.6 nS against 59.2 nS to 193 nS, since two halves lie
+in series. The ratio at ±300 mV is at most 1.37, at ss_cold, so the tracker
+holds its pair over the whole sweep.
+
+The charge that the element passes in the first 200 ns after a forced
+2 ns step of qfg9, from the same run, is listed below. It is the charge
+that one edge moves, since an edge lifts the gate for about that long.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 17 17 16
+
+   * - Corner
+     - Before, −260 mV
+     - Before, +260 mV
+     - Now, −260 mV
+     - Now, +260 mV
+     - Unit
+   * - tt
+     - 0.60
+     - 409
+     - 0.48
+     - 1.25
+     - fC
+   * - tt_cold
+     - 0.59
+     - 717
+     - 0.51
+     - 1.36
+     - fC
+   * - tt_hot
+     - 0.74
+     - 210
+     - 0.50
+     - 1.21
+     - fC
+   * - ss_cold
+     - 0.43
+     - 672
+     - 0.39
+     - 1.17
+     - fC
+   * - ss_hot
+     - 0.50
+     - 175
+     - 0.36
+     - 1.01
+     - fC
+   * - ff_cold
+     - 0.86
+     - 776
+     - 0.69
+     - 1.66
+     - fC
+   * - ff_hot
+     - 1.67
+     - 320
+     - 1.04
+     - 1.95
+     - fC
+
+On the 1.95 pF of C_BAT, 409 fC moves the gate by 210 mV, so the single
+device gave away most of a lifting edge's charge within that edge. The
+pair moves 1.95 fC at most, 1 mV. The lifting side still passes 1.9 to 3.0
+times the charge of the falling side.
+
+The gate levels of the 40-cycle train of the pseudo-resistor run are
+listed below as the mean over the 40th cycle of each gate against g11,
+with both slew rates of that cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Before, mean, mV
+     - Before, rise and fall, V/us
+     - Now, mean, mV
+     - Now, rise and fall, V/us
+   * - tt
+     - −24.3, −24.2
+     - 3.97, 3.68
+     - 0.03, −0.01
+     - 5.38, 4.92
+   * - tt_cold
+     - −25.4, −25.5
+     - 3.81, 3.53
+     - 0.07, 0.13
+     - 5.38, 4.93
+   * - tt_hot
+     - −24.1, −23.0
+     - 3.87, 3.30
+     - 0.17, −0.18
+     - 5.30, 4.22
+   * - ss_cold
+     - −34.7, −35.2
+     - 3.51, 3.09
+     - −0.61, −0.41
+     - 5.51, 5.05
+   * - ss_hot
+     - −30.4, −30.2
+     - 3.75, 3.38
+     - −0.56, −0.98
+     - 5.24, 4.53
+   * - ff_cold
+     - −19.6, −19.6
+     - 4.09, 3.76
+     - 0.23, 0.26
+     - 5.47, 4.97
+   * - ff_hot
+     - −18.1, −15.1
+     - 3.99, 2.74
+     - 0.43, 0.26
+     - 5.55, 3.33
+
+The slew-train testbench reads each gate 1 ns before a rising edge and
+finds the level at which its drift per cycle is zero. Its figures on both
+netlists, from the slew-train run, are listed below, the level for qfg9
+and qfg10 and the rates from that level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Before, level, mV
+     - Before, rise and fall, V/us
+     - Now, level, mV
+     - Now, rise and fall, V/us
+   * - tt
+     - −21.7, −21.7
+     - 3.99, 3.69
+     - 2.26, 2.44
+     - 5.36, 4.93
+   * - tt_cold
+     - −22.9, −22.5
+     - 3.84, 3.54
+     - 2.52, 2.62
+     - 5.37, 4.94
+   * - tt_hot
+     - −23.4, −21.8
+     - 3.87, 3.30
+     - 0.39, 0.72
+     - 5.27, 4.22
+   * - ss_cold
+     - −28.6, −28.0
+     - 3.52, 3.09
+     - 9.38, 9.68
+     - 5.48, 5.08
+   * - ss_hot
+     - −26.5, −25.4
+     - 3.73, 3.37
+     - 4.31, 4.83
+     - 5.22, 4.57
+   * - ff_cold
+     - −19.0, −18.4
+     - 4.13, 3.78
+     - 0.13, 0.14
+     - 5.46, 4.97
+   * - ff_hot
+     - none
+     - none
+     - −4.99, −5.14
+     - 5.55, 3.30
+
+On the netlist before the change the testbench finds no settled level for
+qfg10 at ff_hot and therefore prints no figure there. The level that it
+reads now is not a pumped offset. The FVF nodes sit at different levels on
+the two plateaus of the input, and C_BAT carries that step to the gate,
+since 6 us lies far above the high-pass corner. In the 40th cycle of the
+train the gate at the end of the low plateau sits 9.8 mV above its cycle
+mean at ss_cold, 2.3 mV above at tt and 5.4 mV below at ff_hot, which
+accounts for the 9.68 mV that the testbench reads at ss_cold. Only the falling rate at
+ff_hot misses 4 V/us, at 3.30 V/us, for the reason of section 4.
+
+The attempts are listed below with their figures over the seven corners.
+The mean and the rates are those of the 40th cycle of the train.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 16 22
+
+   * - Element
+     - Ratio at ±260 mV
+     - Mean, mV
+     - Worst rise and fall, V/us
+     - Result
+   * - Single device, gate on ``vpr`` (before)
+     - 195 to 1646
+     - −15.1 to −35.2
+     - 3.51, 2.74
+     - pumps
+   * - Pair with drains joined, each well on its outer terminal, both gates
+       on ``vpr``
+     - 86 to 946
+     - −10.8 to −26.9
+     - 4.10, 3.00
+     - rectifies
+   * - Pair with sources joined in one well, both gates on ``vpr``
+     - 96 to 1119
+     - −9.3 to −24.5
+     - 4.24, 3.05
+     - rectifies
+   * - Pair with gate and well of each half on its outer terminal,
+       V_GS = 0
+     - 0.80 to 3.99 where the sweep converges
+     -
+     -
+     - the quiescent testbench reads +210 mV and 322 uA at tt, +128 mV at
+       ss_cold
+   * - Drains joined, the qfg9 half's gate coupled by a 4 um capacitor and
+       held by a replica on g11
+     - 86 to 946, as the pair on ``vpr``
+     - −1.46 to 0.82
+     - 5.28, 3.26
+     - pumps little but rectifies at DC
+   * - Sources joined, gate tracked by a follower and diode on a PMOS
+       mirror from MPM, no CG
+     - 1.27 to 1.35
+     - −2.27 to 0.29
+     - 5.20, 3.33
+     - 2.78 fC against 0.31 fC in 200 ns at ss_cold
+   * - The same with CG, 4 um
+     - 1.27 to 1.35
+     - −0.47 to 0.83
+     - 5.28, 3.34
+     - an operating point at ss_cold fails under mismatch
+   * - Sources joined, follower and diode on one tail with a 2:1 mirror,
+       CG 4 um
+     - 1.22 to 1.30
+     - −0.98 to 0.43
+     - 5.24, 3.33
+     - kept
+
+On the tracker fed from MPM, CG of 2.5 um or 6 um moved the mean after 40
+cycles by less than 0.1 mV at tt, ss_cold and ff_hot against 4 um. There the
+follower carried the difference of three mirrored currents, I_MNL1 −
+I_MPC1 + I_MNG1, which fell to 0.016 nA in one sample at ss_cold, and one
+of the 280 operating points of the quiescent testbench failed to converge
+in the sign-off run. The tracker with the 2:1 mirror takes its follower
+current from the sum of its two sinks, and over 40 samples at ss_cold,
+tt_cold, ss_hot and ff_hot in the pseudo-resistor run its follower carries
+at least 2.0 nA and every operating point converges directly. On the first
+tracker, halves MR1B and MR2B of twice the width lowered the slew-train
+level at ss_cold from 10.2 mV to 7.6 mV, since they pump the mean slightly
+negative. They were not kept, because they make the element asymmetric by
+design to offset a plateau step that the cycle mean does not show.
+
+Over 40 mismatch samples at tt the ratio at ±260 mV spreads from 0.35 to
+4.12, with a median of 1.25, and the conductance at zero from 10 nS to
+256 nS. On 16
+samples of the 40-cycle train at tt the cycle mean stays within −1.23 mV
+to 0.99 mV, and the rates are at least 4.94 V/us rising and 4.22 V/us
+falling.
+
+7 DC gain and the output stack
 ==============================
 
 At 1.2 V with the output at 0.4 V, each device of the NMOS output stack
@@ -527,7 +1001,7 @@ margin at least 55.9° at ss_cold. The folding-node pole was rechecked by
 that loop run, since M9C and M10C grew to 256 um to keep M10 in saturation
 on the falling edge.
 
-7 Equations against simulation
+8 Equations against simulation
 ==============================
 
 The sizing run prints the reference's equations beside the simulated
@@ -547,11 +1021,11 @@ figures at each corner. Its ranges over the seven corners are listed below.
      -
    * - GBW from Gm = 2 gm1 (1 + α gm9/gm6)
      - 8.7 to 14.1
-     - 6.7 to 10.5
+     - 6.7 to 10.6
      - MHz
    * - SR, equation (5)
      - 17.9 to 22.2
-     - 3.0 to 4.9
+     - 3.5 to 5.7
      - V/us
    * - M6 release swing
      - 133 to 193
@@ -559,42 +1033,62 @@ figures at each corner. Its ranges over the seven corners are listed below.
      - mV
    * - SR from the release swing
      - 4.4 to 5.0
-     - 3.0 to 4.9
+     - 3.5 to 5.7
      - V/us
    * - 10% to 90% reading from GBW, PM and SR
      - 4.1 to 4.8
-     - 4.6 to 4.9 rising
+     - 5.1 to 5.7 rising
      - V/us
    * - C_L bound, equation (3)
      - 3.1 to 4.8
      -
      - pF
+   * - pseudo-resistor conductance
+     -
+     - 21.7 to 60.6
+     - nS
+   * - high-pass corner 1/(2π R (C_BAT + C_gg9))
+     - 1.58 to 5.38
+     -
+     - kHz
 
 Equation (2) reads about 1.3 times the simulated GBW, and equation (5)
 four to six times the measured slew, for the reasons given in the SKY130
-study. The release-swing form lands within 5% of the rising readings at
-every corner. It overstates the falling readings at the hot corners, by 10%
-at ss_hot, 18% at tt_hot and 53% at ff_hot, where the output stack rather
-than the boost limits the fall. The two-pole model predicts the rising
-reading within 7% at tt and the cold corners and within 11% at the hot
-corners, where the circuit rises faster than the model. The C_L bound stays
+study. With the symmetric pseudo-resistor C_BAT keeps its charge through
+the edge, and the rising readings now lie 7% to 20% above the release-swing
+form, the most at ff_hot. That form lands within 3% of the falling readings
+at tt, ss_hot and the cold corners, and overstates them by 7% at tt_hot and
+32% at ff_hot, where the output stack rather than the boost limits the
+fall. The two-pole model reads 10% to 25% below the rising readings. The
+C_L bound stays
 under 10 pF with C_b = 0 on the schematic. The thick-oxide M9 has a small
 C_gs, so α is near 1 with the 36 um C_BAT.
 
-8 Power-up
+9 Power-up
 ==========
 
 The supply-ramp testbench ``powerup`` starts every node at 0 V, ramps vdd
-to 1.2 V in 1 ms and reads each quasi-floating gate against g11 at 8 ms,
-with gmin at 1e-18 S. The sign-off run reads at most 0.0012 mV at every
-corner. The hold lets go 1.29 ms (ff_hot) to 4.06 ms (ss_cold) after the
-ramp starts, and 2.50 ms to 3.42 ms over 40 samples at tt. A first timer
-with a single long sink let go at 0.5 ms at the fast corners, before the
-ramp ended, and needed a 300 um channel to reach 1.2 ms there, beyond the
-kit's 10 um limit. The unit-ratio chain of section 2 replaced it.
+to 1.2 V in 10 us, 1 ms, 10 ms or 100 ms, and reads each quasi-floating
+gate against g11 and the supply current after the release, with gmin at
+1e-18 S. In the sign-off run the gates read within 0.0051 mV and the supply
+at most 46.7 uA after every ramp at every corner. After the 10 us and 1 ms
+ramps the hold lets go 0.29 ms (ff_hot, 1 ms) to 3.44 ms (ss_cold, 10 us)
+after the end of the ramp, and 1.27 ms to 2.48 ms after a 1 ms ramp over
+40 samples at tt.
 
-9 Mismatch over 300 samples
-===========================
+The 10 ms and 100 ms ramps miss ``powerup_release`` at every corner. The
+hold lets go 0.53 ms (ss_cold, 10 ms) to 50.0 ms (ff_cold, 100 ms) before
+the ramp ends, because its timer counts from the start of the bias rather
+than from a settled supply. The gates still read within 0.0051 mV there,
+since MS1 and MS2 join them to g11 until the release and the pseudo-resistor
+holds them after it. A first timer with a single long sink let go at
+0.5 ms at the fast corners, before a 1 ms ramp ended, and needed a 300 um
+channel to reach 1.2 ms there, beyond the kit's 10 um limit. The unit-ratio
+chain of section 2 replaced it. No timer that waits for the supply is drawn
+yet.
+
+10 Mismatch over 300 samples
+============================
 
 The mismatch run ``make mc KIT=ihp-sg13g2 N=300`` runs ``signoff sim`` on
 the offset testbench at tt and on the quiescent testbench at the seven
@@ -618,21 +1112,23 @@ corners, each with 300 samples. Its figures are listed below.
      - mV
    * - supply current, seven corners
      - 38.8 to 53.4
-     - 1.38 to 2.49
+     - 1.39 to 2.49
      - uA
    * - QFG error, seven corners
-     - −0.00009 to 0.0037
+     - −0.018 to 0.137
      -
      - mV
 
 The supply current stays under 60 uA in all 2100 samples, at most 53.4 uA
-at ff_cold. The offset sigma of 4.41 mV is below the 6.51 mV of the SKY130
+at ff_cold. The QFG error is largest at ss_cold in sample 300, the one
+operating point of the run that converged only through ngspice's transient
+fallback. The offset sigma of 4.41 mV is below the 6.51 mV of the SKY130
 schematic, and the stretch row of ±5 mV stays missed.
 
-10 Not run
+11 Not run
 ==========
 
 No layout, extraction, DRC or LVS exists for the OTA, so the area row and
 every row on the extracted netlist are open. The sf and fs corners are not
-in the specification and were not run. Supply ramps slower than 1 ms were
-not simulated.
+in the specification and were not run. The slew train runs at the step of
+the slew rows and 20 pF alone.

@@ -102,6 +102,23 @@ def test_load_bound(tt):
     assert tt.load_bound == approx(7.10e-12, rel=0.01)
 
 
+def test_high_pass_corner(outputs):
+    # The element's conductance at tt on the SKY130 schematic with two devices in anti-series
+    path = outputs / "tt_operating.txt"
+    path.write_text(path.read_text() + "pseudo_g = 3.1259086652e-11\n")
+    figures = sizing.read_corner(outputs, "tt")
+    corner = sizing.evaluate("tt", figures, temp=27, vdd=1.8)
+
+    assert corner.high_pass == approx(3.1259086652e-11 / (2 * math.pi * (CBAT + 37.2145e-15)), rel=1e-6)
+    assert corner.high_pass == approx(5.86, rel=0.01)
+    assert sizing.number(corner.high_pass, 1, None) == "5.86"
+
+
+def test_no_corner_without_the_conductance(tt):
+    assert tt.pseudo_conductance is None and tt.high_pass is None
+    assert sizing.number(None, 1, None) == "-"
+
+
 def test_window(tt):
     ceiling = 1.8 - 0.542402 - 0.376478
     floor = 1.8 - 1.4976 - 0.542402 + 0.0765362

@@ -19,7 +19,7 @@ Xdut vdd 0 inp out out ibias ota_classab
 op
 
 * Device figures, one loop for each model
-foreach device m1 m2 m3 m4 mr1
+foreach device m1 m2 m3 m4 mr1a mr1b
   let id    = abs(@n.xdut.x{$device}.nsg13_lv_pmos[ids])
   let gm    = @n.xdut.x{$device}.nsg13_lv_pmos[gm]
   let gmb   = @n.xdut.x{$device}.nsg13_lv_pmos[gmb]
@@ -129,6 +129,12 @@ foreach device m7 m8 m7c m8c
   echo "{$device}_vgs = $&vgs"
   echo "{$device}_vds = $&vds"
 end
+
+* Pseudo-resistor pair in series at V_DS = 0
+let gds_a = @n.xdut.xmr1a.nsg13_lv_pmos[gds]
+let gds_b = @n.xdut.xmr1b.nsg13_lv_pmos[gds]
+let pseudo_g = gds_a * gds_b / (gds_a + gds_b)
+print pseudo_g
 
 * Batteries, supply and nodes
 let cbat1 = @c.xdut.xcbat1.c1[capacitance]

@@ -108,6 +108,12 @@ foreach device m7 m8 m7c m8c
   echo "{$device}_vds = $&vds"
 end
 
+* Pseudo-resistor pair of the M9 side in series at V_DS = 0
+let gds_a = @m.xdut.xmr1a.msky130_fd_pr__pfet_01v8[gds]
+let gds_b = @m.xdut.xmr1b.msky130_fd_pr__pfet_01v8[gds]
+let pseudo_g = gds_a * gds_b / (gds_a + gds_b)
+print pseudo_g
+
 * Batteries, supply and nodes
 let cbat1 = @c.xdut.xcbat1.c1[capacitance]
 let cbat2 = @c.xdut.xcbat2.c1[capacitance]

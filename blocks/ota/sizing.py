@@ -195,6 +195,10 @@ def load_bound(gm1, gm5, gm6, gm9, alpha, cgs5, bottom_plate, battery, cgs10):
     return 6 * gm1 / gm5 * (1 + alpha * gm9 / gm6) * (cgs5 + bottom_plate + series)
 
 
+def high_pass(conductance, battery, cgg9):
+    return conductance / (2 * math.pi * (battery + cgg9))
+
+
 def slew_reading(gbw, phase_margin, slew, step):
     """Predicted 10% to 90% slew reading of a step on the unity-gain buffer."""
     if not 0 < phase_margin < 90:
@@ -276,6 +280,8 @@ class Corner:
     slew_rise: float
     slew_fall: float
     load_bound: float
+    pseudo_conductance: float | None
+    high_pass: float | None
     ceiling: float
     floor: float
     ceiling_simulated: float
@@ -313,6 +319,10 @@ def evaluate(name, figures, temp, vdd, bias=BIAS["sky130"]):
     bound = load_bound(gm1, gm5, gm6, gm9, alpha, operating["m5_cgs"], 0.0,
                        operating["cbat2"], operating["m10_cgs"])
 
+    # Only a bench that prints the pseudo-resistor's conductance gives a corner
+    conductance = operating.values["pseudo_g"][0] if "pseudo_g" in operating.values else None
+    frequency = None if conductance is None else high_pass(conductance, operating["cbat1"], operating["m9_cgg"])
+
     ceiling, floor = window(vdd, operating["m3_vgs"], operating["m5_vgs"],
                             operating["m3_vdsat"], operating["m5_vdsat"])
 
@@ -334,6 +344,8 @@ def evaluate(name, figures, temp, vdd, bias=BIAS["sky130"]):
         slew_rise=step["slew_rise"] * 1e6,
         slew_fall=step["slew_fall"] * 1e6,
         load_bound=bound,
+        pseudo_conductance=conductance,
+        high_pass=frequency,
         ceiling=ceiling,
         floor=floor,
         ceiling_simulated=operating["window_ceiling_v"],
@@ -349,7 +361,10 @@ def evaluate(name, figures, temp, vdd, bias=BIAS["sky130"]):
 # ----------------------------------------------------------------------------
 
 def number(value, scale, decimals):
-    return "-" if value is None else f"{value * scale:.{decimals}f}"
+    """Fixed decimals, or three significant digits where decimals is None."""
+    if value is None:
+        return "-"
+    return f"{value * scale:.3g}" if decimals is None else f"{value * scale:.{decimals}f}"
 
 
 def table(rows, align):
@@ -392,6 +407,10 @@ def corner_table(corner):
          reference("slew_fall"), "two-pole model"),
         ("C_L bound, equation (3)", "pF", 1e12, 2, corner.load_bound, None, None,
          f"{verdict}, limit {limit * 1e12:g} pF for 2x margin on {LOAD * 1e12:g} pF, C_b = 0"),
+        ("pseudo-resistor conductance", "S", 1, None, None, corner.pseudo_conductance, None,
+         "at the operating point"),
+        ("high-pass corner 1/(2 pi R (C_BAT + C_gg9))", "Hz", 1, None, corner.high_pass, None, None,
+         "spans decades over the corners"),
     ]
     header = ("figure", "unit", "equation", "simulated", "reference", "note")
     body = [(label, unit, number(equation, scale, decimals), number(simulated, scale, decimals),

@@ -12,7 +12,7 @@ T {ota_classab  class AB folded-cascode OTA, SG13G2} -300 -1120 0 0 0.6 0.6 {}
 T {bias generators} -60 -800 0 0 0.4 0.4 {}
 T {FVF input stage} 1140 -800 0 0 0.4 0.4 {}
 T {folding and output stage} 2400 -800 0 0 0.4 0.4 {}
-T {batteries and pseudo-resistors} 2510 290 0 0 0.4 0.4 {}
+T {batteries and pseudo-resistors} 2510 730 0 0 0.4 0.4 {}
 T {power-up hold} 600 340 0 0 0.4 0.4 {}
 N -100 -60 0 -60 {lab=vss}
 N -60 -240 0 -240 {lab=ibias}
@@ -51,10 +51,6 @@ N 440 -100 440 -60 {lab=vss}
 N 440 -60 680 -60 {lab=vss}
 N 480 -130 510 -130 {lab=vcn}
 N 510 -200 510 -130 {lab=vcn}
-N 640 160 640 210 {lab=vpr}
-N 640 240 640 270 {lab=vss}
-N 640 270 640 300 {lab=vss}
-N 640 300 840 300 {lab=vss}
 N 680 -700 680 -650 {lab=vdd}
 N 680 -700 920 -700 {lab=vdd}
 N 680 -650 680 -620 {lab=vdd}
@@ -188,11 +184,13 @@ N 2060 -130 2060 -100 {lab=vss}
 N 2060 -100 2060 -60 {lab=vss}
 N 2100 -620 2160 -620 {lab=g6}
 N 2160 -620 2160 -300 {lab=g6}
-N 2340 -20 2340 10 {lab=g11}
-N 2340 10 2340 40 {lab=g11}
+N 2340 10 2340 40 {lab=mid9}
+N 2200 10 2340 10 {lab=mid9}
+N 2200 10 2200 40 {lab=mid9}
+N 2200 70 2200 100 {lab=g11}
+N 2240 40 2300 40 {lab=gate9}
 N 2340 70 2340 100 {lab=qfg9}
 N 2340 100 2440 100 {lab=qfg9}
-N 2380 40 2400 40 {lab=vpr}
 N 2420 -470 2520 -470 {lab=vdd}
 N 2420 -280 2520 -280 {lab=vss}
 N 2440 -130 2440 40 {lab=qfg9}
@@ -218,13 +216,7 @@ N 2560 -280 2660 -280 {lab=vcn}
 N 2660 -620 2760 -620 {lab=g7}
 N 2660 -470 2760 -470 {lab=vcp}
 N 2660 -280 2760 -280 {lab=vcn}
-N 2600 40 2600 100 {lab=vpr}
-N 2600 40 2620 40 {lab=vpr}
-N 2600 100 2660 100 {lab=vpr}
 N 2660 -60 2800 -60 {lab=vss}
-N 2660 -20 2660 10 {lab=g11}
-N 2660 10 2660 40 {lab=g11}
-N 2660 70 2660 100 {lab=vpr}
 N 2800 -700 2800 -650 {lab=vdd}
 N 2800 -650 2800 -620 {lab=vdd}
 N 2800 -590 2800 -545 {lab=d8}
@@ -244,10 +236,66 @@ N 2880 40 2880 100 {lab=qfg10}
 N 2880 100 2880 130 {lab=qfg10}
 N 2880 100 2980 100 {lab=qfg10}
 N 2880 190 2880 220 {lab=g5}
-N 2920 40 2940 40 {lab=vpr}
-N 2980 -20 2980 10 {lab=g11}
-N 2980 10 2980 40 {lab=g11}
+N 2980 10 2980 40 {lab=mid10}
+N 2980 10 3120 10 {lab=mid10}
+N 3120 10 3120 40 {lab=mid10}
+N 3120 70 3120 100 {lab=g11}
+N 3020 40 3080 40 {lab=gate10}
 N 2980 70 2980 100 {lab=qfg10}
+N 2220 370 2220 400 {lab=vdd}
+N 2220 400 2220 430 {lab=vdd}
+N 2220 460 2220 490 {lab=copy9}
+N 2180 490 2180 520 {lab=copy9}
+N 2180 490 2220 490 {lab=copy9}
+N 2220 520 2260 520 {lab=vss}
+N 2220 550 2220 565 {lab=low9}
+N 2220 565 2220 580 {lab=low9}
+N 2220 565 2420 565 {lab=low9}
+N 2220 610 2220 640 {lab=vss}
+N 2220 640 2220 670 {lab=vss}
+N 2420 370 2420 400 {lab=vdd}
+N 2420 400 2420 430 {lab=vdd}
+N 2380 430 2380 460 {lab=load9}
+N 2380 460 2420 460 {lab=load9}
+N 2420 460 2420 490 {lab=load9}
+N 2420 520 2460 520 {lab=vss}
+N 2420 550 2420 565 {lab=low9}
+N 2620 460 2620 490 {lab=copy9}
+N 2620 490 2620 520 {lab=copy9}
+N 2580 520 2580 550 {lab=gate9}
+N 2580 550 2620 550 {lab=gate9}
+N 2620 550 2620 580 {lab=gate9}
+N 2620 610 2620 640 {lab=vss}
+N 2620 640 2620 670 {lab=vss}
+N 2820 460 2820 490 {lab=mid9}
+N 2620 550 2820 550 {lab=gate9}
+N 2980 370 2980 400 {lab=vdd}
+N 2980 400 2980 430 {lab=vdd}
+N 2980 460 2980 490 {lab=copy10}
+N 2940 490 2940 520 {lab=copy10}
+N 2940 490 2980 490 {lab=copy10}
+N 2980 520 3020 520 {lab=vss}
+N 2980 550 2980 565 {lab=low10}
+N 2980 565 2980 580 {lab=low10}
+N 2980 565 3180 565 {lab=low10}
+N 2980 610 2980 640 {lab=vss}
+N 2980 640 2980 670 {lab=vss}
+N 3180 370 3180 400 {lab=vdd}
+N 3180 400 3180 430 {lab=vdd}
+N 3140 430 3140 460 {lab=load10}
+N 3140 460 3180 460 {lab=load10}
+N 3180 460 3180 490 {lab=load10}
+N 3180 520 3220 520 {lab=vss}
+N 3180 550 3180 565 {lab=low10}
+N 3380 460 3380 490 {lab=copy10}
+N 3380 490 3380 520 {lab=copy10}
+N 3340 520 3340 550 {lab=gate10}
+N 3340 550 3380 550 {lab=gate10}
+N 3380 550 3380 580 {lab=gate10}
+N 3380 610 3380 640 {lab=vss}
+N 3380 640 3380 670 {lab=vss}
+N 3580 460 3580 490 {lab=mid10}
+N 3380 550 3580 550 {lab=gate10}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 -130 0 1 {name=MB1
 l=2u
 w=3.33u
@@ -495,7 +543,7 @@ C {lab_pin.sym} 2420 -280 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 2900 -470 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 2900 -280 0 1 {name=l37 lab=vss}
 C {opin.sym} 3040 -375 0 0 {name=p5 lab=out sim_pinnumber=5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2360 40 0 1 {name=MR1
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 40 0 0 {name=MR1A
 l=0.13u
 w=0.15u
 ng=1
@@ -503,7 +551,23 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 2960 40 0 0 {name=MR2
+C {sg13g2_pr/sg13_lv_pmos.sym} 2220 40 0 1 {name=MR1B
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 40 0 1 {name=MR2A
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 40 0 0 {name=MR2B
 l=0.13u
 w=0.15u
 ng=1
@@ -525,22 +589,65 @@ l=36u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2340 -20 0 0 {name=l38 lab=g11}
 C {lab_pin.sym} 2440 40 0 1 {name=l39 lab=qfg9}
 C {lab_pin.sym} 2440 220 0 0 {name=l40 lab=g6}
-C {lab_pin.sym} 2980 -20 0 1 {name=l41 lab=g11}
-C {lab_pin.sym} 2400 40 0 1 {name=l57 lab=vpr}
-C {lab_pin.sym} 2920 40 0 0 {name=l58 lab=vpr}
 C {lab_pin.sym} 2880 40 0 0 {name=l42 lab=qfg10}
 C {lab_pin.sym} 2880 220 0 0 {name=l43 lab=g5}
-C {lab_pin.sym} 100 -700 0 0 {name=l44 lab=vdd}
-C {lab_pin.sym} -100 -60 0 0 {name=l45 lab=vss}
-C {lab_wire.sym} 2660 -60 0 0 {name=l46 lab=vss}
-C {iopin.sym} -300 -1000 0 0 {name=p1 lab=vdd sim_pinnumber=1}
-C {iopin.sym} -300 -960 0 0 {name=p2 lab=vss sim_pinnumber=2}
-C {ipin.sym} -300 -920 0 0 {name=p3 lab=inp sim_pinnumber=3}
-C {ipin.sym} -300 -880 0 0 {name=p4 lab=inn sim_pinnumber=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 240 0 0 {name=MNR
+C {lab_pin.sym} 2200 100 0 0 {name=l65 lab=g11}
+C {lab_wire.sym} 2270 40 0 0 {name=l66 lab=gate9}
+C {lab_wire.sym} 2270 10 0 0 {name=l67 lab=mid9}
+C {lab_pin.sym} 3120 100 0 1 {name=l68 lab=g11}
+C {lab_wire.sym} 3050 40 0 0 {name=l69 lab=gate10}
+C {lab_wire.sym} 3050 10 0 0 {name=l70 lab=mid10}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 430 0 0 {name=MPC1
+l=10u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 520 0 0 {name=MRC1
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 610 0 0 {name=MNL1
+l=10u
+w=0.3u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 430 0 0 {name=MPL1
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 520 0 0 {name=MRF1
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 520 0 0 {name=MRG1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 610 0 0 {name=MNG1
 l=10u
 w=0.15u
 ng=1
@@ -548,6 +655,115 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/cap_cmim.sym} 2820 520 0 0 {name=CG1
+model=cap_cmim
+w=4u
+l=4u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 370 0 0 {name=l71 lab=vdd}
+C {lab_pin.sym} 2180 430 0 0 {name=l72 lab=load9}
+C {lab_pin.sym} 2180 490 0 0 {name=l73 lab=copy9}
+C {lab_pin.sym} 2260 520 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} 2180 610 0 0 {name=l75 lab=dt1}
+C {lab_pin.sym} 2220 670 0 0 {name=l76 lab=vss}
+C {lab_pin.sym} 2420 370 0 0 {name=l77 lab=vdd}
+C {lab_wire.sym} 2380 460 0 0 {name=l78 lab=load9}
+C {lab_pin.sym} 2380 520 0 0 {name=l79 lab=mid9}
+C {lab_pin.sym} 2460 520 0 1 {name=l80 lab=vss}
+C {lab_wire.sym} 2310 565 0 0 {name=l81 lab=low9}
+C {lab_pin.sym} 2620 460 0 1 {name=l82 lab=copy9}
+C {lab_pin.sym} 2580 610 0 0 {name=l83 lab=dt1}
+C {lab_pin.sym} 2620 670 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 2820 460 0 1 {name=l85 lab=mid9}
+C {lab_wire.sym} 2690 550 0 0 {name=l86 lab=gate9}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 430 0 0 {name=MPC2
+l=10u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 520 0 0 {name=MRC2
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 610 0 0 {name=MNL2
+l=10u
+w=0.3u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 430 0 0 {name=MPL2
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3160 520 0 0 {name=MRF2
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 520 0 0 {name=MRG2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 610 0 0 {name=MNG2
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 3580 520 0 0 {name=CG2
+model=cap_cmim
+w=4u
+l=4u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2980 370 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} 2940 430 0 0 {name=l88 lab=load10}
+C {lab_pin.sym} 2940 490 0 0 {name=l89 lab=copy10}
+C {lab_pin.sym} 3020 520 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 2940 610 0 0 {name=l91 lab=dt1}
+C {lab_pin.sym} 2980 670 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 3180 370 0 0 {name=l93 lab=vdd}
+C {lab_wire.sym} 3140 460 0 0 {name=l94 lab=load10}
+C {lab_pin.sym} 3140 520 0 0 {name=l95 lab=mid10}
+C {lab_pin.sym} 3220 520 0 1 {name=l96 lab=vss}
+C {lab_wire.sym} 3070 565 0 0 {name=l97 lab=low10}
+C {lab_pin.sym} 3380 460 0 1 {name=l98 lab=copy10}
+C {lab_pin.sym} 3340 610 0 0 {name=l99 lab=dt1}
+C {lab_pin.sym} 3380 670 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} 3580 460 0 1 {name=l101 lab=mid10}
+C {lab_wire.sym} 3450 550 0 0 {name=l102 lab=gate10}
+C {lab_pin.sym} 100 -700 0 0 {name=l44 lab=vdd}
+C {lab_pin.sym} -100 -60 0 0 {name=l45 lab=vss}
+C {lab_wire.sym} 2660 -60 0 0 {name=l46 lab=vss}
+C {iopin.sym} -300 -1000 0 0 {name=p1 lab=vdd sim_pinnumber=1}
+C {iopin.sym} -300 -960 0 0 {name=p2 lab=vss sim_pinnumber=2}
+C {ipin.sym} -300 -920 0 0 {name=p3 lab=inp sim_pinnumber=3}
+C {ipin.sym} -300 -880 0 0 {name=p4 lab=inn sim_pinnumber=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 80 0 0 {name=MPT1
 l=10u
 w=0.15u
@@ -647,20 +863,8 @@ C {lab_pin.sym} 2020 20 0 1 {name=l51 lab=g11}
 C {lab_pin.sym} 2020 130 0 1 {name=l52 lab=qfg9}
 C {lab_pin.sym} 2020 190 0 1 {name=l53 lab=g11}
 C {lab_pin.sym} 2020 300 0 1 {name=l54 lab=qfg10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 40 0 0 {name=MRR
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2660 -20 0 1 {name=l59 lab=g11}
-C {lab_pin.sym} 2660 100 0 1 {name=l60 lab=vpr}
 C {lab_pin.sym} 740 20 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 640 300 0 0 {name=l56 lab=vss}
-C {lab_pin.sym} 600 240 0 0 {name=l61 lab=dt1}
-C {lab_pin.sym} 640 160 0 0 {name=l62 lab=vpr}
+C {lab_pin.sym} 840 300 0 0 {name=l56 lab=vss}
 C {lab_pin.sym} 800 80 0 0 {name=l47 lab=vbp}
 C {lab_pin.sym} 840 160 0 0 {name=l48 lab=dt1}
 C {lab_pin.sym} 1080 160 0 0 {name=l63 lab=dt2}

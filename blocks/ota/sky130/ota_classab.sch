@@ -13,7 +13,7 @@ T {bias generators} -60 -800 0 0 0.4 0.4 {}
 T {FVF input stage} 1140 -800 0 0 0.4 0.4 {}
 T {folding and output stage} 2400 -800 0 0 0.4 0.4 {}
 T {batteries and pseudo-resistors} 2510 290 0 0 0.4 0.4 {}
-T {power-up hold} 1180 340 0 0 0.4 0.4 {}
+T {power-up hold} 1060 340 0 0 0.4 0.4 {}
 N -100 -60 0 -60 {lab=vss}
 N -60 -240 0 -240 {lab=ibias}
 N 0 -240 0 -200 {lab=ibias}
@@ -77,11 +77,21 @@ N 920 -100 920 -60 {lab=vss}
 N 920 -60 1260 -60 {lab=vss}
 N 960 -130 1050 -130 {lab=g11}
 N 1050 -450 1050 -130 {lab=g11}
+N 1060 20 1120 20 {lab=vdd}
+N 1060 300 1120 300 {lab=vss}
+N 1120 20 1120 50 {lab=vdd}
+N 1120 20 1300 20 {lab=vdd}
+N 1120 50 1120 80 {lab=vdd}
+N 1120 110 1120 160 {lab=ramp}
+N 1120 160 1120 210 {lab=ramp}
+N 1120 160 1190 160 {lab=ramp}
+N 1120 270 1120 300 {lab=vss}
+N 1120 300 1300 300 {lab=vss}
 N 1160 -620 1160 -300 {lab=g5}
 N 1160 -620 1220 -620 {lab=g5}
 N 1160 -300 1260 -300 {lab=g5}
-N 1200 20 1300 20 {lab=vdd}
-N 1200 300 1300 300 {lab=vss}
+N 1160 80 1190 80 {lab=ramp}
+N 1190 80 1190 160 {lab=ramp}
 N 1260 -700 1260 -650 {lab=vdd}
 N 1260 -700 2060 -700 {lab=vdd}
 N 1260 -650 1260 -620 {lab=vdd}
@@ -95,28 +105,41 @@ N 1260 -130 1260 -100 {lab=vss}
 N 1260 -100 1260 -60 {lab=vss}
 N 1260 -60 2060 -60 {lab=vss}
 N 1300 20 1300 50 {lab=vdd}
-N 1300 20 1560 20 {lab=vdd}
+N 1300 20 1440 20 {lab=vdd}
 N 1300 50 1300 80 {lab=vdd}
 N 1300 110 1300 160 {lab=dt1}
 N 1300 160 1300 210 {lab=dt1}
 N 1300 160 1370 160 {lab=dt1}
 N 1300 240 1300 270 {lab=vss}
 N 1300 270 1300 300 {lab=vss}
-N 1300 300 1560 300 {lab=vss}
-N 1340 240 1370 240 {lab=dt1}
-N 1370 160 1370 240 {lab=dt1}
-N 1370 240 1520 240 {lab=dt1}
+N 1300 300 1440 300 {lab=vss}
+N 1340 80 1370 80 {lab=dt1}
+N 1370 80 1370 160 {lab=dt1}
+N 1370 80 1400 80 {lab=dt1}
+N 1440 20 1440 50 {lab=vdd}
+N 1440 20 1580 20 {lab=vdd}
+N 1440 50 1440 80 {lab=vdd}
+N 1440 110 1440 160 {lab=dt2}
+N 1440 160 1440 210 {lab=dt2}
+N 1440 160 1510 160 {lab=dt2}
+N 1440 240 1440 270 {lab=vss}
+N 1440 270 1440 300 {lab=vss}
+N 1440 300 1580 300 {lab=vss}
+N 1480 240 1510 240 {lab=dt2}
 N 1500 -545 1500 -500 {lab=s3}
 N 1500 -470 1600 -470 {lab=vdd}
 N 1500 -440 1500 -400 {lab=f2}
-N 1560 20 1560 50 {lab=vdd}
-N 1560 20 1780 20 {lab=vdd}
-N 1560 110 1560 160 {lab=hold}
-N 1560 160 1560 210 {lab=hold}
-N 1560 160 1635 160 {lab=hold}
-N 1560 240 1560 270 {lab=vss}
-N 1560 270 1560 300 {lab=vss}
-N 1560 300 1780 300 {lab=vss}
+N 1510 160 1510 240 {lab=dt2}
+N 1510 240 1540 240 {lab=dt2}
+N 1580 20 1580 50 {lab=vdd}
+N 1580 20 1780 20 {lab=vdd}
+N 1580 50 1580 80 {lab=vdd}
+N 1580 110 1580 160 {lab=hold}
+N 1580 160 1580 210 {lab=hold}
+N 1580 160 1635 160 {lab=hold}
+N 1580 240 1580 270 {lab=vss}
+N 1580 270 1580 300 {lab=vss}
+N 1580 300 1780 300 {lab=vss}
 N 1635 160 1710 160 {lab=hold}
 N 1710 80 1710 160 {lab=hold}
 N 1710 80 1740 80 {lab=hold}
@@ -157,14 +180,21 @@ N 2060 -130 2060 -100 {lab=vss}
 N 2060 -100 2060 -60 {lab=vss}
 N 2100 -620 2160 -620 {lab=g6}
 N 2160 -620 2160 -300 {lab=g6}
-N 2340 -20 2340 -5 {lab=g11}
-N 2340 -5 2340 10 {lab=g11}
-N 2340 -5 2400 -5 {lab=g11}
-N 2340 10 2340 40 {lab=g11}
+N 2180 -20 2180 -5 {lab=mid9}
+N 2180 -5 2180 10 {lab=mid9}
+N 2180 -5 2240 -5 {lab=mid9}
+N 2180 10 2180 40 {lab=mid9}
+N 2180 70 2180 100 {lab=g11}
+N 2220 40 2240 40 {lab=mid9}
+N 2240 -5 2240 40 {lab=mid9}
+N 2340 -20 2340 -5 {lab=mid9}
+N 2340 -5 2340 10 {lab=mid9}
+N 2340 -5 2400 -5 {lab=mid9}
+N 2340 10 2340 40 {lab=mid9}
 N 2340 70 2340 100 {lab=qfg9}
 N 2340 100 2440 100 {lab=qfg9}
-N 2380 40 2400 40 {lab=g11}
-N 2400 -5 2400 40 {lab=g11}
+N 2380 40 2400 40 {lab=mid9}
+N 2400 -5 2400 40 {lab=mid9}
 N 2420 -470 2520 -470 {lab=vdd}
 N 2420 -280 2520 -280 {lab=vss}
 N 2440 -130 2440 40 {lab=qfg9}
@@ -210,13 +240,20 @@ N 2880 40 2880 100 {lab=qfg10}
 N 2880 100 2880 130 {lab=qfg10}
 N 2880 100 2980 100 {lab=qfg10}
 N 2880 190 2880 220 {lab=g5}
-N 2920 -5 2920 40 {lab=g11}
-N 2920 -5 2980 -5 {lab=g11}
-N 2920 40 2940 40 {lab=g11}
-N 2980 -20 2980 -5 {lab=g11}
-N 2980 -5 2980 10 {lab=g11}
-N 2980 10 2980 40 {lab=g11}
+N 2920 -5 2920 40 {lab=mid10}
+N 2920 -5 2980 -5 {lab=mid10}
+N 2920 40 2940 40 {lab=mid10}
+N 2980 -20 2980 -5 {lab=mid10}
+N 2980 -5 2980 10 {lab=mid10}
+N 2980 10 2980 40 {lab=mid10}
 N 2980 70 2980 100 {lab=qfg10}
+N 3080 -5 3080 40 {lab=mid10}
+N 3080 -5 3140 -5 {lab=mid10}
+N 3080 40 3100 40 {lab=mid10}
+N 3140 -20 3140 -5 {lab=mid10}
+N 3140 -5 3140 10 {lab=mid10}
+N 3140 10 3140 40 {lab=mid10}
+N 3140 70 3140 100 {lab=g11}
 C {sky130_fd_pr/nfet_01v8.sym} 20 -130 0 1 {name=MB1
 W=4
 L=2
@@ -464,7 +501,7 @@ C {lab_pin.sym} 2420 -280 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 2900 -470 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 2900 -280 0 1 {name=l37 lab=vss}
 C {opin.sym} 3040 -375 0 0 {name=p5 lab=out sim_pinnumber=5}
-C {sky130_fd_pr/pfet_01v8.sym} 2360 40 0 1 {name=MR1
+C {sky130_fd_pr/pfet_01v8.sym} 2360 40 0 1 {name=MR1A
 W=0.42
 L=0.15
 nf=1
@@ -472,7 +509,23 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 2960 40 0 0 {name=MR2
+C {sky130_fd_pr/pfet_01v8.sym} 2200 40 0 1 {name=MR1B
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 40 0 0 {name=MR2A
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 3120 40 0 0 {name=MR2B
 W=0.42
 L=0.15
 nf=1
@@ -494,10 +547,14 @@ L=20
 MF=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2340 -20 0 0 {name=l38 lab=g11}
+C {lab_pin.sym} 2340 -20 0 0 {name=l38 lab=mid9}
+C {lab_pin.sym} 2180 -20 0 0 {name=l57 lab=mid9}
+C {lab_pin.sym} 2180 100 0 0 {name=l58 lab=g11}
+C {lab_pin.sym} 3140 -20 0 1 {name=l59 lab=mid10}
+C {lab_pin.sym} 3140 100 0 1 {name=l60 lab=g11}
 C {lab_pin.sym} 2440 40 0 1 {name=l39 lab=qfg9}
 C {lab_pin.sym} 2440 220 0 0 {name=l40 lab=g6}
-C {lab_pin.sym} 2980 -20 0 1 {name=l41 lab=g11}
+C {lab_pin.sym} 2980 -20 0 1 {name=l41 lab=mid10}
 C {lab_pin.sym} 2880 40 0 0 {name=l42 lab=qfg10}
 C {lab_pin.sym} 2880 220 0 0 {name=l43 lab=g5}
 C {lab_pin.sym} 100 -700 0 0 {name=l44 lab=vdd}
@@ -507,35 +564,67 @@ C {iopin.sym} -300 -1000 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {iopin.sym} -300 -960 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {ipin.sym} -300 -920 0 0 {name=p3 lab=inp sim_pinnumber=3}
 C {ipin.sym} -300 -880 0 0 {name=p4 lab=inn sim_pinnumber=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 80 0 0 {name=MPT1
-W=0.42
-L=16
+C {sky130_fd_pr/pfet_01v8.sym} 1140 80 0 1 {name=MPD1
+W=0.5
+L=4
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1320 240 0 1 {name=MNT1
-W=12
-L=1
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 240 0 0 {name=MNT2
-W=0.42
-L=16
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 80 2 1 {name=CPOR
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 240 0 0 {name=CPOR
 model=cap_mim_m3_1
-W=22
-L=22
+W=40
+L=40
 MF=1
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 240 0 0 {name=MNT1
+W=1
+L=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 80 0 1 {name=MPT1
+W=1
+L=2
+nf=1
+mult=40
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 80 0 0 {name=MPT2
+W=1
+L=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 240 0 1 {name=MNT2
+W=1
+L=2
+nf=1
+mult=80
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 240 0 0 {name=MNT3
+W=1
+L=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 80 0 0 {name=MPD2
+W=0.5
+L=4
+nf=1
+mult=10
+model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1760 80 0 0 {name=MPI
@@ -570,13 +659,16 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 80 0 0 {name=l47 lab=vbp}
+C {lab_pin.sym} 1060 20 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 1060 300 0 0 {name=l56 lab=vss}
+C {lab_wire.sym} 1155 160 0 0 {name=l61 lab=ramp}
+C {lab_pin.sym} 1260 240 0 0 {name=l47 lab=ibias}
 C {lab_pin.sym} 1300 160 0 0 {name=l48 lab=dt1}
+C {lab_pin.sym} 1440 160 0 0 {name=l62 lab=dt2}
+C {lab_pin.sym} 1540 80 0 0 {name=l63 lab=ramp}
 C {lab_wire.sym} 1635 160 0 0 {name=l49 lab=hold}
 C {lab_wire.sym} 1865 160 0 0 {name=l50 lab=por}
 C {lab_pin.sym} 2020 20 0 1 {name=l51 lab=g11}
 C {lab_pin.sym} 2020 130 0 1 {name=l52 lab=qfg9}
 C {lab_pin.sym} 2020 190 0 1 {name=l53 lab=g11}
 C {lab_pin.sym} 2020 300 0 1 {name=l54 lab=qfg10}
-C {lab_pin.sym} 1200 20 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 1200 300 0 0 {name=l56 lab=vss}
