@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .cell import Instance
-from .kit import OnagerError, Rule
+from .kit import OnagerError
 
 # Magic's deck grows each tap contact by 14.915 um in steps, short of the 15 um rule, so the drawer keeps
 # half a micron more to spare.
@@ -57,13 +57,7 @@ class Array:
 # ----------------------------------------------------------------------------
 
 def check_size(kit, device, w, l):
-    # A straight finger needs room for its contacts, which on some kits is more than the diffusion rule asks
-    contacted = (kit.rule("contact.size") + 2 * kit.rule("contact.active_enclosure")) / 1000
-    narrowest = device.w_min
-    if contacted > device.w_min.value + 1e-9:
-        names = f"{kit.rule_name('contact.size')} and {kit.rule_name('contact.active_enclosure')}"
-        narrowest = Rule(contacted, names)
-    for name, value, least, most in (("w", w, narrowest, device.w_max), ("l", l, device.l_min, device.l_max)):
+    for name, value, least, most in (("w", w, device.w_min, device.w_max), ("l", l, device.l_min, device.l_max)):
         what = "finger width" if name == "w" else "gate length"
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise OnagerError(f"{name}: {value!r} is not a number; give the {what} in um, at least {least.value}")
@@ -150,7 +144,11 @@ def orient(fingers, left):
 # ----------------------------------------------------------------------------
 
 class Row:
-    """Sizes of one row: diffusion from y = 0 to y = w, gate heads above, all in nm."""
+    """Sizes of one row: diffusion from y = 0 to y = w, gate heads above, all in nm.
+
+    A finger too narrow for a contact gets a contact pad on each diffusion column, centred on the finger, and
+    the gates keep the poly-to-diffusion space from the pads.
+    """
 
     def __init__(self, kit, device, w, l):
         k = kit
@@ -162,18 +160,31 @@ class Row:
         self.pad_width = max(self.l, self.pad + k.grid)
         self.pad_height = contact + 2 * k.rule("contact.poly_enclosure_end")
         self.strap = k.rule("via1.size") + 2 * k.rule("via1.metal1_enclosure")
-        self.pitch = k.up(max(self.l + 2 * k.rule("contact.gate_space") + contact,
+
+        # Contact pads of narrow fingers
+        enclosure = k.rule("contact.active_enclosure_end")
+        self.contact_pad = contact + 2 * max(k.rule("contact.active_enclosure"), enclosure)
+        self.narrow = self.w < contact + 2 * enclosure
+        self.inset = k.rule("contact.gate_space") + contact // 2
+        if self.narrow:
+            self.inset = k.up(max(self.inset, self.contact_pad // 2 + k.rule("poly.active_space")))
+
+        self.pitch = k.up(max(self.l + 2 * self.inset,
                               self.pad_width + k.rule("poly.space"),
                               contact + k.optional("local.space"),
                               self.strap + k.rule("metal1.space"),
                               k.rule("via1.size") + k.rule("via1.space")))
-        self.end = k.up(max(k.rule("active.extension"),
-                            k.rule("contact.gate_space") + contact + k.rule("contact.active_enclosure_end")))
-        self.inset = k.rule("contact.gate_space") + contact // 2
+        outer = self.contact_pad // 2 if self.narrow else contact // 2 + enclosure
+        self.end = k.up(max(k.rule("active.extension"), self.inset + outer))
 
-        # Contacts along a diffusion column
-        enclosure = k.rule("contact.active_enclosure_end")
-        self.contacts = self.spread(enclosure, self.w - enclosure, contact, k.rule("contact.space"))
+        # Contacts along a diffusion column, and the diffusion's lowest and highest edge
+        if self.narrow:
+            self.contacts = [k.snap(self.w // 2)]
+            self.low = self.contacts[0] - self.contact_pad // 2
+            self.high = self.low + self.contact_pad
+        else:
+            self.contacts = self.spread(enclosure, self.w - enclosure, contact, k.rule("contact.space"))
+            self.low, self.high = 0, self.w
         self.local_end = k.rule("local.contact_enclosure_end") if k.has("local") else 0
         self.span = (self.contacts[0] - contact // 2 - self.local_end, self.contacts[-1] + contact // 2 + self.local_end)
         self.cut = k.rule("local_cut.size") if k.has("local_cut") else 0
@@ -183,8 +194,8 @@ class Row:
 
         # Gate head centre, clear of every diffusion column shape
         half = contact // 2
-        self.head = k.up(max(self.w + k.rule("contact.poly_active_space") + half,
-                             self.w + k.rule("active.implant_enclosure") + k.optional("contact.poly_implant_p_space")
+        self.head = k.up(max(self.high + k.rule("contact.poly_active_space") + half,
+                             self.high + k.rule("active.implant_enclosure") + k.optional("contact.poly_implant_p_space")
                              + half,
                              self.span[1] + k.rule("local.space") + half + self.local_end if k.has("local") else 0,
                              self.strap_top + k.rule("metal1.space") + half + k.rule("metal1.cut_enclosure_end")))
@@ -192,12 +203,20 @@ class Row:
         self.head_metal = self.head_cut + k.rule("metal1.cut_enclosure_end")
 
         # Well of a segment beyond the diffusion, at least the well's least width in all
+        # A well tap column beside narrow fingers grows to the kit's least diffusion area
+        tap_width = contact + 2 * k.rule("tap.contact_enclosure")
+        lack = k.up(max(0, -(-k.area("active.area") // tap_width) - (self.high - self.low)) // 2) \
+            if "active.area" in k.rules else 0
+        self.tap_low, self.tap_high = self.low - lack, self.high + lack
+
         grow = max(k.rule("nwell.tap_enclosure"), k.rule("nwell.active_enclosure"))
-        self.well_lift = max(grow, k.up((k.rule("nwell.width") - self.w) // 2))
+        self.well_lift = max(grow + max(-self.tap_low, self.tap_high - self.w),
+                             k.up((k.rule("nwell.width") - self.w) // 2))
 
         # Extent of everything but straps, from the diffusion edges
         vt = k.rule(f"{device.vt}.gate_enclosure") if device.vt else 0
-        self.below = max(k.rule("poly.endcap"), k.rule("active.implant_enclosure"), vt, -self.span[0])
+        self.below = max(k.rule("poly.endcap"), k.rule("active.implant_enclosure") - self.low, vt - self.low,
+                         -self.span[0])
         around = half + k.rule("poly_cut.contact_enclosure") if k.has("poly_cut") else 0
         self.above = max(self.head + self.pad_height // 2, self.head + half + self.local_end, self.head + around,
                          self.head + self.head_metal) - self.w
@@ -298,6 +317,9 @@ def draw_row(cell, row, islands, origin, flipped, width, wells=False):
         gates = [x + shift for x in gates]
         columns = [x + shift for x in columns]
         put("active", start, 0, end, w)
+        if row.narrow:
+            for x in columns:
+                put("active", x - row.contact_pad // 2, row.low, x + row.contact_pad // 2, row.high)
         nets = [island[0][1]] + [right for _, _, right in island]
 
         # Dummies at the island's ends tie their gate to the outer column in the local layer
@@ -363,29 +385,32 @@ def draw_row(cell, row, islands, origin, flipped, width, wells=False):
         spans = [(min(plan[0] for plan in plans) + shift, max(plan[1] for plan in plans) + shift)]
     for left, right in spans:
         if k.has(f"implant_{row.device.type}"):
-            put(f"implant_{row.device.type}", left - enclosure, -enclosure, right + enclosure, w + enclosure)
+            put(f"implant_{row.device.type}", left - enclosure, row.low - enclosure, right + enclosure,
+                row.high + enclosure)
         if row.device.vt:
             around = k.rule(f"{row.device.vt}.gate_enclosure")
-            put(row.device.vt, left - around, -around, right + around, w + around)
+            put(row.device.vt, left - around, row.low - around, right + around, row.high + around)
 
     # Well taps and wells
     tap_width = k.rule("contact.size") + 2 * k.rule("tap.contact_enclosure")
     tap_enclosure = k.rule("tap.contact_enclosure")
+
+    low, high = row.tap_low, row.tap_high
     for left, net in taps:
         left += shift
         right = left + tap_width
         x = left + tap_width // 2
-        put("tap", left, 0, right, w)
+        put("tap", left, low, right, high)
         if k.has("implant_n"):
             grow = k.rule("tap.implant_enclosure")
-            put("implant_n", left - grow, -grow, right + grow, w + grow)
-        for y in spread(k, tap_enclosure, w - tap_enclosure, row.contact, k.rule("contact.space")):
+            put("implant_n", left - grow, low - grow, right + grow, high + grow)
+        for y in spread(k, low + tap_enclosure, high - tap_enclosure, row.contact, k.rule("contact.space")):
             put("contact", x - half, y - half, x + half, y + half)
         if k.has("local"):
             put("local", left, min(0, row.span[0]), right, max(w, row.span[1]))
             for y in row.cuts:
                 put("local_cut", x - row.cut // 2, y - row.cut // 2, x + row.cut // 2, y + row.cut // 2)
-        put("metal1", left, 0, right, w)
+        put("metal1", left, low, right, high)
         put("metal1", x - row.strap // 2, -row.below, x + row.strap // 2, row.strap_top)
         straps.append(Strap(net, (trans * db.Point(x, 0)).x, side(False)))
     grow = max(k.rule("nwell.tap_enclosure"), k.rule("nwell.active_enclosure"))

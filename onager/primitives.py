@@ -440,3 +440,69 @@ def diff_pair(k, dev, w=1.0, l=0.5, fingers=2, pattern="ABBA", dummies=1, ring="
     if ring:
         cell.rings[-1]["encloses"] = list(nets)
     return cell
+
+
+# ----------------------------------------------------------------------------
+# Pseudo-resistor
+# ----------------------------------------------------------------------------
+
+def pseudo_resistor(k, dev, w=None, l=None, gate="mid", pair=False, replica=False, dummies=0, ring="body",
+                    name=None):
+    """The symmetric pseudo-resistor of the quasi-floating gates: two PMOS in anti-series, each side in an n-well.
+
+    Device A runs from end a to the middle node mid and device B from end b to mid, both with bulk on mid. With
+    gate = "mid" their gates sit on mid too, as on SKY130. With gate = "separate" the gates come out on their own
+    pin, as the replica-biased SG13G2 form wants, and replica adds the replica diode R, source copy, gate and drain
+    on gate, in a well of its own on copy. pair draws two such elements, sides 1 and 2, mirrored about the centre.
+    """
+    device = mos_device(k, dev)
+    if device.type != "p":
+        raise OnagerError(f"dev: {dev!r} is not a PMOS; the pseudo-resistor's devices sit in n-wells of their own, "
+                          f"so give a PMOS of kit {k.name}")
+    w = device.w_min.value if w is None else w
+    l = device.l_min.value if l is None else l
+    check_size(k, device, w, l)
+    if gate not in ("mid", "separate"):
+        raise OnagerError(f"gate: {gate!r} is not a gate tie; give 'mid' or 'separate'")
+    for argument, value in (("pair", pair), ("replica", replica)):
+        if not isinstance(value, bool):
+            raise OnagerError(f"{argument}: {value!r} is not a choice; give True or False")
+    if replica and gate != "separate":
+        raise OnagerError("replica: True biases a gate of its own; give gate='separate' with it")
+    check_dummies(dummies)
+    if ring not in ("body", "ptap", None):
+        raise OnagerError(f"ring: {ring!r} can't surround wells on several nets; give 'body', 'ptap' or None")
+    ring = "ptap" if ring else None
+
+    sides = ["1", "2"] if pair else [""]
+    nets = {}
+    for side in sides:
+        control = f"mid{side}" if gate == "mid" else f"gate{side}"
+        nets[f"A{side}"] = (f"a{side}", control, f"mid{side}")
+        nets[f"B{side}"] = (f"b{side}", control, f"mid{side}")
+        if replica:
+            nets[f"R{side}"] = (f"gate{side}", f"gate{side}", f"copy{side}")
+
+    # Side 2 is side 1 read backwards, so that the two elements and their replicas mirror each other
+    first = ["A", "B"] + (["R"] if replica else [])
+    order = [letter + sides[0] for letter in first]
+    if pair:
+        order += [letter + "2" for letter in reversed(first)]
+    sequence = [Finger(letter, nets[letter][1], nets[letter][2], nets[letter][0]) for letter in order]
+    row = end_dummies(sequence, dummies)
+
+    form = ("pair_" if pair else "") + ("replica_" if replica else "") + gate
+    cell = Cell(k, cell_name(name, f"pseudo_{dev}_{form}_w{size_name(w)}_l{size_name(l)}"))
+    ports = []
+    for side in sides:
+        ports += [f"a{side}", f"b{side}", f"mid{side}"]
+        ports += [f"gate{side}"] if gate == "separate" else []
+        ports += [f"copy{side}"] if replica else []
+    cell.ports = ports + (["vss"] if ring else [])
+    assemble(cell, device, w, l, [row], [False], cell.ports, "vss", ring, wells=True)
+    cell.groups = [group(device, letter, nets[letter], 1, w, l) for letter in order]
+    cell.centroids = []
+    cell.dummies = dummies
+    if ring:
+        cell.rings[-1]["encloses"] = order
+    return cell

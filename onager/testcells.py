@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .capacitor import mim_array
 from .kit import Kit, OnagerError, known_kits
-from .primitives import diff_pair, mirror, transistors
+from .primitives import diff_pair, mirror, pseudo_resistor, transistors
 
 # Sizes that sign-off judges: (cell, device, ratio, w um, l um, fingers per unit, ring)
 CELLS = {
@@ -103,6 +103,17 @@ MIMS = {
     ],
 }
 
+# Pseudo-resistors: (cell, device, w um, l um, gate, pair, replica). pseudo_pair is the OTA's set, MR1 and MR2 on
+# SKY130, and MR1, MR2 with their replica diodes MRG1 and MRG2 on SG13G2.
+PSEUDOS = {
+    "sky130": [
+        ("pseudo_pair",   "pfet_01v8",    0.42, 0.15, "mid",      True,  False),
+    ],
+    "ihp-sg13g2": [
+        ("pseudo_pair",   "sg13_lv_pmos", 0.15, 0.13, "separate", True,  True),
+    ],
+}
+
 
 def build(kit_name, folder):
     kit = Kit(kit_name)
@@ -127,6 +138,10 @@ def build(kit_name, folder):
         cell = mim_array(kit, device, w, l, ratio=ratio, units=units, name=name)
         cell.write(folder / name)
         report(cell, device, ratio, w, l)
+    for name, device, w, l, gate, pair, replica in PSEUDOS.get(kit_name, []):
+        cell = pseudo_resistor(kit, device, w=w, l=l, gate=gate, pair=pair, replica=replica, name=name)
+        cell.write(folder / name)
+        report(cell, device, "pseudo", w, l)
 
 
 def report(cell, device, arrangement, w, l):

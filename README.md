@@ -28,17 +28,19 @@ package, its `onager` command and pytest. The cells land in
 
 ## 2 Use
 
-The calls below draw an interdigitated pair, a mirror with a guard ring and
-a pair of matched MIM capacitors on SG13G2, and write the pair's three views.
+The calls below draw an interdigitated pair, a mirror with a guard ring, a
+pair of matched MIM capacitors and the OTA's pseudo-resistors on SG13G2, and
+write the pair's three views.
 The same calls with SKY130 devices draw the same structures on SKY130.
 
 ```python
-from onager import Kit, mirror, diff_pair, guard_ring, mim_array
+from onager import Kit, mirror, diff_pair, guard_ring, mim_array, pseudo_resistor
 
 k = Kit("ihp-sg13g2")
 p = diff_pair(k, dev="sg13_lv_pmos", w=2.0, l=0.5, fingers=8, pattern="ABBA", dummies=1)
 m = mirror(k, dev="sg13_lv_nmos", ratio="1:4:4", l=1.0, ring="ptap")
 c = mim_array(k, dev="cap_cmim", w=18.0, l=18.0, ratio="1:1", units=4)
+r = pseudo_resistor(k, dev="sg13_lv_pmos", gate="separate", pair=True, replica=True)
 p.write("build/pair")        # pair.gds, pair.spice, pair.json
 ```
 
@@ -62,6 +64,7 @@ one applies.
 | `diff_pair(k, dev, w=1.0, l=0.5, fingers=2, pattern="ABBA", dummies=1, ring="body", split=False, followers=0, bulk="rail")` | a differential pair, or with followers the FVF input quad |
 | `transistors(k, dev, w, l, pattern, nets, dummies=1, ring=None)` | one row of fingers on shared diffusion |
 | `mim_array(k, dev, w, l, ratio="1:1", units=2, dummies=1, dummy_net="vss", ring=None)` | unit MIM capacitors of w by l um in a common-centroid grid with a ring of dummy units |
+| `pseudo_resistor(k, dev, w=None, l=None, gate="mid", pair=False, replica=False, dummies=0, ring="body")` | the symmetric pseudo-resistor of the quasi-floating gates, two PMOS in anti-series in a well of their own |
 | `cell.write(stem)` | `STEM.gds`, `STEM.spice` and `STEM.json` in an existing folder, all three or none |
 
 The `ring` argument takes `"body"`, the device's own body ring (`ptap`
@@ -125,6 +128,23 @@ unit, top plate first, and leaves out the dummies, whose plates are shorted.
 dummy unit. The datasheet "MIM arrays on SKY130 and SG13G2" gives the
 capacitance of the test cells against the kits' own values, their parasitics
 to the substrate and their mismatch.
+
+The pseudo-resistor is the element that both OTA schematics use on each
+quasi-floating gate. Device A runs from end `a` to the middle node `mid`
+and device B from end `b` to `mid`, both minimum-size unless `w` and `l`
+say otherwise, with their bulk and their n-well on `mid`. With `gate="mid"`
+their gates sit on `mid` as on SKY130, and with `gate="separate"` they come
+out on `gate`, which the replica-biased SG13G2 form drives. `replica=True`
+adds the replica diode R from `copy` to `gate` in a well of its own on
+`copy`. `pair=True` draws the elements of both gates, with the port
+suffixes 1 and 2, side 2 mirrored about the centre so that MR1, MR2 and the
+replicas see alike surroundings. A `ptap` ring on `vss` surrounds the wells
+unless `ring=None`. A finger narrower than a contact with its enclosure,
+such as the 0.15 um of the SG13G2 element, gets a contact pad on each
+diffusion column, and its gates keep the poly-to-diffusion space from the
+pads. The testbench `pseudo` of each primitive configuration prints each
+drawn element's current at 0.1 V and 0.3 V either way at seven corners, and
+its ratio to the same devices drawn as the schematic draws them at tt.
 
 A bad argument raises `OnagerError` with one line that names the argument
 and the values it may take, before any file is written.
