@@ -1,16 +1,21 @@
-* loop.sp  loop gain of the unity-gain buffer by Tian's probe
+* loop.sp  loop gain of the unity-gain buffer by double injection
 * ----------------------------------------------------------------------------
-* The probe breaks the feedback wire between out and inn. Run V drives the
-* series source and run I the shunt source, and the two ratios combine into
-* the return ratio. The DC gain is read at 1 uHz, below the pseudo-resistor
-* corner at every corner, so that C_BAT is open at every corner alike.
+* Middlebrook's double injection breaks the feedback wire between out and
+* inn. Run V drives the series source and run I the shunt source, and the two
+* ratios combine into the return ratio. The DC gain is read at 1 uHz, below
+* the pseudo-resistor corner at every corner, so that C_BAT is open at every
+* corner alike.
+*
+* The input rests at vin, the kit's vcm unless a row sets it. The range rows
+* put it at the end levels of the slew and settling steps.
 * ----------------------------------------------------------------------------
 
 * vcm from the kit's levels file, benches/KIT/levels.sp
+.param vin = {vcm}
 
 Vdd   vdd  0     {vdd}
 Ibias vdd  ibias 5u
-Vcm   inp  0     {vcm}
+Vin   inp  0     {vin}
 Cload out  0     {cload}
 
 Xdut vdd 0 inp inn out ibias ota_classab

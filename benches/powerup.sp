@@ -8,16 +8,15 @@
 * drain junctions on each quasi-floating gate would tie it to M11's level and
 * hide an error.
 *
-* The time step is capped at 5 us for every ramp, which the hold's millisecond
-* timing tolerates, so the run grows with the ramp time alone. On SKY130 a
-* 10 us cap moved no release by more than 2 us and no gate by more than
-* 0.16 mV against a 2 us cap. One run at ss_cold takes 0.6 s to 0.9 s up to
-* a 10 ms ramp and 3.5 s at 100 ms on the SKY130 schematic, and 1.5 s to
-* 2.5 s and 12 s on SG13G2, on one core of this machine.
+* The time step is capped at a twentieth of the ramp time, and at 5 us from
+* a 100 us ramp on, which the hold's millisecond timing tolerates. Gear
+* integration is used because the trapezoidal rule rings on ibias from the
+* first step, where the ideal source lifts the node from 0 V, and the ringing
+* stopped runs at the 10 us ramp with "timestep too small".
 * ----------------------------------------------------------------------------
 
 * vcm from the kit's levels file, benches/KIT/levels.sp
-.option gmin = 1e-18
+.option gmin = 1e-18 method = gear
 .param  tramp = 1m
 
 Vdd   vdd  0     pwl(0 0 {tramp} {vdd})
@@ -40,7 +39,11 @@ set ramp_end = $&ramp_end
 set supply_at = $&supply_at
 
 save v(xdut.qfg9) v(xdut.qfg10) v(xdut.g11) v(xdut.por) v(half) i(Vdd)
-tran 5u $&stop_at 0 5u uic
+let step_max = ramp_end / 20
+if step_max > 5u
+  let step_max = 5u
+end
+tran 5u $&stop_at 0 $&step_max uic
 
 * Release of the hold, where its switch gate last passes half the supply
 meas tran t_release when v(xdut.por) = v(half) rise = last

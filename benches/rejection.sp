@@ -1,9 +1,10 @@
-* rejection.sp  common-mode and supply rejection at 10 Hz
+* rejection.sp  common-mode and supply rejection at DC
 * ----------------------------------------------------------------------------
 * The buffer stays closed at DC. Each run moves one thing by an AC volt, the
 * common mode of both inputs or one supply, and the output then reads the
 * input-referred error, 1/CMRR or 1/PSRR, divided by one plus the loop gain
-* in the numerator and denominator alike.
+* in the numerator and denominator alike. Each is read at 1 uHz, below the
+* pseudo-resistor corner at every corner, as the loop bench reads its gain.
 * ----------------------------------------------------------------------------
 
 * vcm from the kit's levels file, benches/KIT/levels.sp
@@ -24,8 +25,8 @@ Xdut vdd vss inp inn out ibias ota_classab
 * Common mode on both inputs
 alter Vin acmag = 1
 alter Vcm acmag = 1
-ac dec 10 1 100
-meas ac out_cm find vdb(out) at = 10
+ac dec 10 1u 10u
+meas ac out_cm find vdb(out) at = 1u
 let cmrr_db = -out_cm
 print cmrr_db
 
@@ -33,16 +34,16 @@ print cmrr_db
 alter Vin acmag = 0
 alter Vcm acmag = 0
 alter Vdd acmag = 1
-ac dec 10 1 100
-meas ac out_vdd find vdb(out) at = 10
+ac dec 10 1u 10u
+meas ac out_vdd find vdb(out) at = 1u
 let psrr_vdd_db = -out_vdd
 print psrr_vdd_db
 
 * Negative supply
 alter Vdd acmag = 0
 alter Vss acmag = 1
-ac dec 10 1 100
-meas ac out_vss find vdb(out) at = 10
+ac dec 10 1u 10u
+meas ac out_vss find vdb(out) at = 1u
 let psrr_vss_db = -out_vss
 print psrr_vss_db
 .endc

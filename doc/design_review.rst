@@ -19,16 +19,19 @@ The repository builds the kit tables of both kits, the transistor drawer,
 ``mirror``, ``diff_pair`` and ``guard_ring`` with the mirror and pair
 testbenches, and the OTA schematic on both kits with its testbenches and
 ``sizing.py``. No OTA layout exists yet. R1 to R7 are covered on both
-schematics by the runs named in their rows, and R8 by the primitive test
-cells of both kits. An open entry reads "open, issue to come" and names the
-run that is planned for it.
+schematics by the runs named in their rows, R8 by the primitive test cells
+of both kits, and R9 to R13 on the SKY130 schematic, each row naming what
+its SG13G2 part has reached. An open entry reads "open, issue to come" and
+names the run that is planned for it.
 
 The runs named below are the sign-off runs ``signoff run
 signoff/ota_sky130.toml`` and ``signoff run signoff/ota_sg13g2.toml`` on the
 schematic netlists, at seven corners and 40 mismatch samples where a row asks
-for them, and the sizing runs ``python3 blocks/ota/sizing.py --kit KIT`` at
-seven corners. The OTA studies, ``doc/ota_sky130_study.rst`` and
-``doc/ota_sg13g2_study.rst``, hold their tables.
+for them, the sizing runs ``python3 blocks/ota/sizing.py --kit KIT`` at
+seven corners, and the range sweep of the SKY130 study, the loop testbench
+from 0.30 V to 1.10 V in steps of 0.05 V at seven corners. The OTA studies,
+``doc/ota_sky130_study.rst`` and ``doc/ota_sg13g2_study.rst``, hold their
+tables.
 
 The findings and their covering runs are listed below.
 
@@ -54,13 +57,14 @@ The findings and their covering runs are listed below.
        M11's gate at every corner and sample.
      - SKY130 schematic, sign-off run. The quiescent testbench reads
        ``qfg_error_mv`` on each side at seven corners and 40 samples, at
-       most 0.018 mV against ±10 mV (rows ``qfg_bias`` and
-       ``qfg_bias_mc``). The mismatch run ``make mc KIT=sky130 N=300``
-       reads at most 0.113 mV. MR1 and MR2 are minimum-size ``pfet_01v8``
-       with bulk on g11. SG13G2 schematic, sign-off run. M9, M10 and M11 are
+       most 0.011 mV against ±10 mV (rows ``qfg_bias`` and
+       ``qfg_bias_mc``), and the quiescent testbench with 300 samples at
+       most 0.012 mV. MR1 and MR2 are anti-series pairs of minimum-size
+       ``pfet_01v8`` with their well on the middle node (R9). With a single
+       device, bulk on g11, the same runs read 0.018 mV and 0.113 mV. SG13G2 schematic, sign-off run. M9, M10 and M11 are
        thick-oxide ``sg13_hv_nmos``, which removes the tunnelling current,
        and MR1 and MR2 take their gate from a replica biased by a nA sink.
-       The error is at most 0.0037 mV over seven corners and 40 samples.
+       The error is at most 0.037 mV over seven corners and 40 samples.
        With the plain pseudo-resistor it was −199 mV at ss_cold.
    * - R2
      - high
@@ -205,11 +209,12 @@ The findings and their covering runs are listed below.
        moves, so the I-V curve is symmetric about zero, and no junction on
        the gate is biased at rest (R1).
      - SKY130 schematic, the slew-train testbench ``slewtrain`` at seven
-       corners on the old and the new netlist. The gates settle at −3.10 mV
-       to −8.87 mV at tt and the hot corners, where the slew is 5.43 V/us to
-       6.19 V/us. At the cold corners the testbench finds no settled
-       level, and a screening train moves them by at most 0.011 mV in 40
-       cycles. The I-V run
+       corners on the old and the new netlist, and the sign-off run after
+       the range closure (R11). In the sign-off run the gates settle at
+       −0.27 mV to −9.36 mV at six corners, where the slew is at least
+       4.22 V/us. At ss_cold every train drifts up by a few times the
+       testbench's floor, and the testbench finds no settled level, which
+       the pending list records. The I-V run
        over ±300 mV reads both polarities within 1 % at six corners and
        27 % at ss_cold, at 1e-16 A. ``qfg_bias`` and ``qfg_bias_mc`` read at
        most 0.011 mV in the sign-off run.
@@ -231,12 +236,89 @@ The findings and their covering runs are listed below.
        kits, with the release between 0.1 ms and 6 ms after the ramp.
      - SKY130 schematic, sign-off run. The hold lets go 0.65 ms to 5.39 ms
        after the ramp at every corner and ramp, and 3.01 ms to 4.75 ms over
-       40 samples at tt. The gates read −0.017 mV to 0.052 mV and the supply
-       35.7 uA to 38.4 uA. A variant run of the old hold lets go up to
-       50.0 ms early on the 100 ms ramp. SG13G2 schematic, ``powerup`` rows
-       at seven corners. The gates stay within 0.0064 mV and the supply at
-       46.8 uA or less after every ramp, but the timer lets go before the
-       10 ms and 100 ms ramps end, which the pending list records.
+       40 samples at tt. The gates read at most 0.061 mV and the supply
+       36.2 uA to 38.9 uA. A variant run of the old hold lets go up to
+       50.0 ms early on the 100 ms ramp. SG13G2 schematic, sign-off run.
+       Its first timer counted from the start of the bias and let go before
+       the 10 ms and 100 ms ramps ended. It now carries the same ramp
+       detector, with a fourfold mirror and a keeper that ties ``ramp`` to
+       vdd after the release (SG13G2 study, sections 2 and 9). It lets go
+       0.62 ms to 4.68 ms after every ramp at every corner and 2.64 ms to
+       4.22 ms over 40 samples at tt, with the gates within 0.0051 mV and
+       the supply at most 46.7 uA.
+   * - R11
+     - high
+     - The loop testbench read the gain and phase margin only at the middle
+       level, 0.55 V on SKY130, while the step testbench rested at 0.28 V.
+       There ``vcn`` held f2 so high that M10C had 33.6 mV across it at tt,
+       and the loop gain was 33.4 dB at tt and 27.2 dB at ff_hot. The static
+       error of the buffer was 1.0 mV at tt and 3.9 mV at ff_hot, against
+       the 0.5 mV band of the settling rows (SKY130 study, section 13.1).
+       The stack floor of ``sizing.py`` left f2 out and passed the step.
+     - The loop testbench takes its input level as ``vin``. The own rows
+       ``dc_gain_range``, ``phase_margin_range`` and ``gbw_range`` read it
+       at both ends of the slew step with the specification's bars,
+       binding, and at both ends of the settling step as stretch rows.
+       ``sizing.py`` takes the stack floor as V_f2 + V_DS,sat10C. On SKY130
+       MBN goes from L = 12 um to 4.5 um to lower ``vcn``, M9C and M10C to
+       64/1, M5 and M6 to 2.25/1.5, M7 and M8 to 24/0.5 and M7C and M8C to
+       32/0.5, and the step to 0.42 V to 0.92 V. M11C stays at 16/0.5,
+       since at 64/1 it made g11 ring.
+     - SKY130 schematic, sign-off run. ``dc_gain_range`` reads 62.0 dB at
+       worst (ff_hot, 0.42 V), ``phase_margin_range`` 56.0° (ss_cold,
+       0.92 V) and ``gbw_range`` 5.29 MHz (ff_hot, 0.42 V), and every
+       binding row is met at seven corners and 40 samples. The slew-train
+       rows give no value at ss_cold (R13 and the SKY130 study, section 15).
+       The range sweep of the SKY130 study holds 60 dB and 55° at every
+       corner from 0.40 V to 0.93 V, and the sizing run puts the stack floor
+       at 0.206 V to 0.313 V. SG13G2 schematic, sign-off run at the ends of
+       its own step, 0.2 V and 0.6 V. ``dc_gain_range`` misses with 23.8 dB
+       at ff_hot at 0.2 V and ``phase_margin_range`` with 41.6° at ss_cold
+       at 0.6 V, and 60 dB and 55° hold together only from 0.40 V to 0.49 V
+       (SG13G2 study, section 11). Both misses stand in the pending list
+       with their figures for the SG13G2 window work.
+   * - R12
+     - medium
+     - The followers M3 and M4 were single fingers, on SKY130 W = 4 um and
+       nf = 1. Two single fingers cannot share a centroid in the input
+       quad, since they lie at least one finger pitch apart against the
+       10 nm of the centroid checker, and they added 2 mV to 3 mV of offset.
+     - M3 and M4 get two fingers or more on both schematics, and every row
+       is run again. On SKY130 they are 16/0.5 in four fingers of the pair's
+       4 um finger width, and M1 and M2 grow to 64/0.5 in sixteen fingers to
+       keep n = 4.
+
+       The SG13G2 schematic gets followers of two fingers at the same
+       total width, 3.3/0.5 in two fingers, in the same change.
+     - SKY130 schematic, sign-off run with the four-finger followers. Every
+       binding row is met at seven corners and 40 samples, and the offset
+       over 40 samples at tt reads −13.9 mV to 12.4 mV as mean ± 3 sigma,
+       against −22.9 mV to 20.6 mV with single fingers and the narrower
+       pair. Over 300 samples its sigma is 3.99 mV, against 6.51 mV before.
+       SG13G2 schematic, sign-off run. The two narrower fingers need 1.2 mV
+       to 4.1 mV less V_SG, so the pair carries 2.7 % to 6.7 % less
+       current, and ``slew_fall`` now misses at tt_hot with 3.998 V/us as
+       well as at ff_hot with 3.29 V/us (SG13G2 study, section 11). The
+       centroid checker runs on the drawn quad once the OTA layout exists.
+   * - R13
+     - high
+     - M11 is a diode whose drain lies above its cascode M11C. When the
+       range closure widened M11C with M9C and M10C to 64/1 in sixteen
+       fingers, the local loop of g11 and d11 rang without decay, between
+       0.583 V and 0.664 V at tt, while the output stayed within 0.1 mV of
+       its level. The pseudo-resistors, which hang from g11, then scattered
+       the slew-train levels by ±0.5 mV from cycle to cycle. No row looked at
+       g11, and every loop and step row passed. A probe of the train found
+       it.
+     - M11C stays at 16/0.5 in four fingers. The step testbench reads the
+       peak-to-peak swing of g11 over the last microsecond of each hold, and
+       the own row ``bias_ripple`` bounds it at 1 mV at seven corners on both
+       kits.
+     - SKY130 schematic, sign-off run. ``bias_ripple`` reads at most
+       0.0011 mV, and the step testbench on a copy of the netlist with the
+       wide M11C reads 133 mV and 135 mV at tt. The SKY130 study, section 14,
+       lists the span of g11 for five sizes of M11C. SG13G2 schematic,
+       sign-off run. ``bias_ripple`` reads at most 0.0003 mV.
 
 2 Cases of the second review
 ============================

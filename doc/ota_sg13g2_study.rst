@@ -17,7 +17,8 @@ on-chip bias and a power-up hold, the same topology and device names as on
 SKY130. Every sign-off figure below is simulated on the schematic netlist
 that ``make ota KIT=ihp-sg13g2`` writes. Nothing is extracted.
 
-Four kinds of run made the figures, and each table names its run.
+The runs that made the figures are listed below, and each table names its
+run.
 
 .. list-table::
    :header-rows: 1
@@ -52,6 +53,11 @@ Four kinds of run made the figures, and each table names its run.
      - ``signoff sim`` of the slew-train testbench ``slewtrain`` at the
        seven corners, on the netlist before the change and on the
        committed one
+   * - range sweep
+     - ``signoff sim signoff/ota_sg13g2.toml loop --schematic`` at the
+       seven corners with ``--at cload=20p`` and ``--at vin=`` from 0.15 V
+       to 0.70 V, and the ``operating`` testbench with ``--at vcm=`` at the
+       same levels, on the netlist with followers of two fingers
 
 2 Circuit
 =========
@@ -105,7 +111,7 @@ each IB/4 unit, and the follower ratio n = W1/W3 is about 3.
      - ``sg13_lv_pmos``
      - 3.3
      - 0.5
-     - 1
+     - 2
      - FVF followers
    * - M5, M6
      - ``sg13_hv_pmos``
@@ -195,18 +201,91 @@ each IB/4 unit, and the follower ratio n = W1/W3 is about 3.
 Every finger is at most 10 um wide and every length at most 10 um, the
 limits that the kit's xschem checks give for both oxides.
 
-The nA currents come from one chain. MPT1, 0.15/10 from ``vbp``, feeds
-MNT1, twenty fingers of 0.15/10 as a diode. MNX and the sinks MNG1 and MNG2
-are single fingers of the same size, so each carries a twentieth of MPT1's
-current, the replica current I_rep of 3.0 nA at tt. MNL1 and MNL2 are two
-such fingers each. MNX feeds MPX, twenty thick-oxide fingers of 0.3/10,
-and MPY, one such finger, charges CPOR (25 um × 25 um) on node ``hold``
-with a four-hundredth of MPT1's current. Two inverters turn ``hold`` into
-``por``, and while ``por`` is low the switches MS1 and MS2 join each
-quasi-floating gate to g11. The timer counts up from 0 V, where the SKY130
-hold counts down from a coupled step, because the unit ratios of the chain
-hold over the corners while a single long device did not. Thick-oxide
-fingers in MPX and MPY keep the leakage at ff_hot below the timer current.
+The nA currents of the pseudo-resistor trackers come from one chain.
+MPT1, 0.15/10 from ``vbp``, feeds MNT1, twenty fingers of 0.15/10 as a
+diode. The sinks MNG1 and MNG2 are single fingers of the same size, so each
+carries a twentieth of MPT1's current, the replica current I_rep of 3.0 nA
+at tt. MNL1 and MNL2 are two such fingers each.
+
+The power-up hold waits for the supply to settle, as the SKY130 hold does.
+While node ``hold`` is high, the inverter MPI and MNI keeps ``por`` low, and
+the switches MS1 and MS2 join each quasi-floating gate to g11. CPOR hangs
+from node ``ramp`` to ground, so while vdd rises the thick-oxide diode MPD1
+from vdd carries CPOR times the slope, and MPD2 mirrors four times that
+current into ``hold``. A sink of unit devices pulls ``hold`` down against
+it. Once vdd stops rising, ``ramp`` creeps up to it, the diode current
+decays, and ``hold`` falls a few milliseconds after the end of any ramp
+from 10 us to 100 ms. After the release a second inverter, MPI2 and MNI2,
+turns on the keeper MPK, which ties ``ramp`` to vdd so that the detector
+draws nothing and a slow droop of the supply cannot fire it again. At an
+operating point ``ramp`` sits at vdd, ``hold`` at 0 V and the switches are
+off, so every other testbench sees the bare circuit.
+
+The sink current comes from its own chain of unit devices of 1 um by
+10 um. Eight thin-oxide PMOS units in series from ``vbp``, MPR1 to MPR8, feed
+the diode MNR of 48 thick-oxide units in parallel, and ten thick-oxide units
+in series, MNS1 to MNS10, copy it out of ``hold``. The division thus rests
+on counts of equal units, which hold over the corners, and not on one long
+device. The devices of the hold are listed below, in um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 10 10 10 28
+
+   * - Devices
+     - Model
+     - W
+     - L
+     - count
+     - Role
+   * - MPD1, MPD2
+     - ``sg13_hv_pmos``
+     - 0.5
+     - 2
+     - 1, 4
+     - ramp diode and its mirror, well on ``ramp``
+   * - CPOR
+     - ``cap_cmim``
+     - 42
+     - 42
+     - 1
+     - ramp capacitor
+   * - MPR1 to MPR8
+     - ``sg13_lv_pmos``
+     - 1
+     - 10
+     - 8 in series
+     - reference from ``vbp``
+   * - MNR
+     - ``sg13_hv_nmos``
+     - 1
+     - 10
+     - 48 in parallel
+     - reference diode
+   * - MNS1 to MNS10
+     - ``sg13_hv_nmos``
+     - 1
+     - 10
+     - 10 in series
+     - sink out of ``hold``
+   * - MPK
+     - ``sg13_hv_pmos``
+     - 0.3
+     - 10
+     - 1
+     - keeper of ``ramp`` after the release
+   * - MPI, MNI, MPI2, MNI2
+     - ``sg13_lv_pmos``, ``sg13_lv_nmos``
+     - 0.3
+     - 0.5
+     - 1
+     - inverters to ``por`` and ``keep``
+   * - MS1, MS2
+     - ``sg13_lv_pmos``
+     - 0.15
+     - 0.13
+     - 1
+     - switches from each gate to g11
 
 Each pseudo-resistor is drawn as listed below for the M9 side, and the M10
 side repeats it with the names ending in 2 and the nets in 10.
@@ -250,10 +329,13 @@ single-device form are gone.
 3 Results on the schematic
 ==========================
 
-Every binding row of the sign-off run is met on the schematic at every
-corner and sample except three. ``slew_fall`` and ``train_slew_fall`` miss
-at ff_hot, and ``powerup_release`` misses at the 10 ms and 100 ms supply
-ramps. The worst figure of each row is listed below.
+The figures of this section come from ``signoff run
+signoff/ota_sg13g2.toml`` on the schematic with the followers of two
+fingers (section 11) and the ramp detector of section 2. Every binding row
+is met at every corner and sample except four. ``slew_fall`` misses at
+ff_hot and tt_hot, ``train_slew_fall`` at ff_hot, and the two range rows at
+one end of the slew step each. The worst figure of each row is listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -266,29 +348,29 @@ ramps. The worst figure of each row is listed below.
      - Where
    * - ``dc_gain``
      - at least 60
-     - 60.3
+     - 60.1
      - dB
      - ss_hot
    * - ``gbw``
      - at least 3
-     - 6.70
+     - 6.66
      - MHz
      - ss_hot
    * - ``phase_margin``
      - at least 55
-     - 55.7
+     - 56.4
      - deg
-     - ff_cold
+     - ss_cold
    * - ``slew_rise``
      - at least 4
-     - 5.09
+     - 4.97
      - V/us
-     - ss_cold
+     - ss_hot
    * - ``slew_fall``
      - at least 4
-     - 3.47, missed
+     - 3.29, missed
      - V/us
-     - ff_hot
+     - ff_hot, and 3.998 at tt_hot
    * - ``supply_current``
      - at most 60
      - 46.7
@@ -301,27 +383,47 @@ ramps. The worst figure of each row is listed below.
      - ff_cold, sample 22
    * - ``qfg_bias``, ``qfg_bias_mc``
      - within ±10
-     - 0.011
+     - 0.037
      - mV
-     - ff_hot, sample 37
+     - ff_hot, sample 39
    * - ``pair_current`` (own)
      - 3 to 7
-     - 4.18 to 5.63
+     - 4.07 to 5.41
      - uA
      - ss_cold, ff_hot
    * - ``branch_current`` (own)
      - at least 2.5
-     - 3.13
+     - 3.50
      - uA
-     - ss_cold, top of the step
+     - ss_cold
+   * - ``bias_ripple`` (own)
+     - at most 1
+     - 0.0003
+     - mV
+     - ss_cold
+   * - ``dc_gain_range`` (own)
+     - at least 60
+     - 23.8, missed
+     - dB
+     - ff_hot at 0.2 V
+   * - ``phase_margin_range`` (own)
+     - at least 55
+     - 41.6, missed
+     - deg
+     - ss_cold at 0.6 V
+   * - ``gbw_range`` (own)
+     - at least 3
+     - 5.01
+     - MHz
+     - ff_hot at 0.2 V
    * - ``powerup_release`` (own)
      - 0.1 to 6 after the ramp
-     - −50.0, missed
+     - 0.62 to 4.68
      - ms
-     - ff_cold, 100 ms ramp
+     - ff_cold 100 ms, ff_hot 10 us
    * - ``powerup_release_mc`` (own)
      - 0.1 to 6 after the ramp
-     - 1.27 to 2.48
+     - 2.64 to 4.22
      - ms
      - tt, 1 ms ramp
    * - ``powerup_qfg`` (own)
@@ -336,22 +438,22 @@ ramps. The worst figure of each row is listed below.
      - ff_hot
    * - ``train_qfg`` (own)
      - within ±10
-     - 9.68
+     - 9.05
      - mV
      - ss_cold
    * - ``train_slew_rise`` (own)
      - at least 4
-     - 5.22
+     - 5.12
      - V/us
-     - ss_hot
+     - tt_hot
    * - ``train_slew_fall`` (own)
      - at least 4
-     - 3.30, missed
+     - 3.10, missed
      - V/us
      - ff_hot
 
-The slew rows at each corner are listed below, from the sign-off run. The
-train rows are read from the settled levels of the slew train.
+The slew rows at each corner are listed below, from the same run. The train
+rows are read from the settled levels of the slew train.
 
 .. list-table::
    :header-rows: 1
@@ -366,54 +468,65 @@ train rows are read from the settled levels of the slew train.
      - ff_cold
      - ff_hot
    * - rising, V/us
-     - 5.29
-     - 5.26
-     - 5.28
+     - 5.11
      - 5.09
-     - 5.10
-     - 5.46
-     - 5.73
-   * - falling, V/us
-     - 4.81
-     - 4.81
-     - 4.17
-     - 4.63
-     - 4.36
-     - 4.96
-     - 3.47
-   * - train rising, V/us
-     - 5.36
-     - 5.37
-     - 5.27
-     - 5.48
-     - 5.22
-     - 5.46
-     - 5.55
-   * - train falling, V/us
-     - 4.93
-     - 4.94
-     - 4.22
-     - 5.08
-     - 4.57
+     - 5.11
      - 4.97
-     - 3.30
+     - 4.97
+     - 5.19
+     - 5.56
+   * - falling, V/us
+     - 4.64
+     - 4.65
+     - 4.00
+     - 4.53
+     - 4.23
+     - 4.71
+     - 3.29
+   * - train rising, V/us
+     - 5.20
+     - 5.20
+     - 5.12
+     - 5.40
+     - 5.12
+     - 5.19
+     - 5.31
+   * - train falling, V/us
+     - 4.73
+     - 4.75
+     - 4.01
+     - 4.91
+     - 4.37
+     - 4.71
+     - 3.10
+   * - train level, qfg9, mV
+     - 2.03
+     - 2.28
+     - 0.16
+     - 8.91
+     - 4.07
+     - −0.01
+     - −6.28
 
-The supply current at tt is 45.5 uA, inside the 48 uA that the plan allows
-there. Of the stretch rows, settling after a falling 0.5 V step (246 ns at
-ss_cold), CMRR (72.9 dB), PSRR on vdd (63.7 dB) and on vss (65.1 dB) are
-met. Settling after a rising 0.5 V step is missed at five corners, at most
-1361 ns at ss_hot, because the 0.2 V to 0.7 V settling step leaves the input
-window at its top. The input noise at 1 MHz is 26.3 nV/rtHz to
-41.0 nV/rtHz. The offset row is missed at −14.9 mV to 14.4 mV as mean ±
-3 sigma over 40 samples, and the area row waits for the layout.
+The falling slew at tt_hot reads 3.998 V/us, which rounds to the 4.00 of
+the table and misses the bar by 0.002 V/us. The supply current at tt is
+45.5 uA, inside the 48 uA that the plan allows there. Of the stretch rows,
+settling after a falling 0.5 V step (247 ns at ss_cold), CMRR (71.7 dB),
+PSRR on vdd (63.3 dB) and on vss (65.1 dB) are met. Settling after a rising
+0.5 V step is missed at five corners, at most 1377 ns at tt, because the
+0.2 V to 0.7 V settling step leaves the input window at its top. The input
+noise at 1 MHz is 26.4 nV/rtHz to 41.0 nV/rtHz. The offset row is missed at
+−15.1 mV to 15.2 mV as mean ± 3 sigma over 40 samples, and the area row
+waits for the layout.
 
 The aims of the architecture plan, section 4.2, are met except the falling
-slew at ff_hot. The GBW is at least 6.70 MHz against the aim of 4.5 MHz. The
-rising slew is at least 5.09 V/us, and the falling slew misses 4 V/us only
-at ff_hot, in the single step and in the train. On the netlist before the
-change the step testbench read 4.61 V/us to 4.80 V/us rising at tt,
-ss_cold and ff_hot, and 2.99 V/us falling at ff_hot, since the single
-device discharged C_BAT during the edge itself (section 6).
+slew at ff_hot and tt_hot. The GBW is at least 6.66 MHz against the aim of
+4.5 MHz. The rising slew is at least 4.97 V/us. On the netlist before the
+symmetric pseudo-resistors the step testbench read 4.61 V/us to 4.80 V/us
+rising at tt, ss_cold and ff_hot, and 2.99 V/us falling at ff_hot, since
+the single device discharged C_BAT during the edge itself (section 6). With
+single-finger followers the falling slew read 3.47 V/us at ff_hot and
+4.17 V/us at tt_hot (section 11).
 
 4 Input window and step end points
 ==================================
@@ -1070,22 +1183,26 @@ C_gs, so α is near 1 with the 36 um C_BAT.
 The supply-ramp testbench ``powerup`` starts every node at 0 V, ramps vdd
 to 1.2 V in 10 us, 1 ms, 10 ms or 100 ms, and reads each quasi-floating
 gate against g11 and the supply current after the release, with gmin at
-1e-18 S. In the sign-off run the gates read within 0.0051 mV and the supply
-at most 46.7 uA after every ramp at every corner. After the 10 us and 1 ms
-ramps the hold lets go 0.29 ms (ff_hot, 1 ms) to 3.44 ms (ss_cold, 10 us)
-after the end of the ramp, and 1.27 ms to 2.48 ms after a 1 ms ramp over
-40 samples at tt.
+1e-18 S. The release is read where ``por`` last rises through half the
+supply, and timed from the end of the ramp.
 
-The 10 ms and 100 ms ramps miss ``powerup_release`` at every corner. The
-hold lets go 0.53 ms (ss_cold, 10 ms) to 50.0 ms (ff_cold, 100 ms) before
-the ramp ends, because its timer counts from the start of the bias rather
-than from a settled supply. The gates still read within 0.0051 mV there,
-since MS1 and MS2 join them to g11 until the release and the pseudo-resistor
-holds them after it. A first timer with a single long sink let go at
-0.5 ms at the fast corners, before a 1 ms ramp ended, and needed a 300 um
-channel to reach 1.2 ms there, beyond the kit's 10 um limit. The unit-ratio
-chain of section 2 replaced it. No timer that waits for the supply is drawn
-yet.
+The first timer of this schematic counted up from the start of the bias,
+through a chain of unit sinks into CPOR, and let go 0.53 ms (ss_cold,
+10 ms) to 50.0 ms (ff_cold, 100 ms) before the 10 ms and 100 ms ramps
+ended. The gates still read within 0.0051 mV there, since the
+pseudo-resistor holds them after the release, but the hold did not wait for
+the supply. The ramp detector of section 2 replaced it. An earlier first
+timer with a single long sink let go at 0.5 ms at the fast corners, before a
+1 ms ramp ended, and needed a 300 um channel to reach 1.2 ms there, beyond
+the kit's 10 um limit.
+
+With the ramp detector, the hold lets go 0.61 ms (ff_cold, 100 ms) to
+4.68 ms (ff_hot, 10 us) after the end of every ramp at every corner, and
+2.64 ms to 4.22 ms after a 1 ms ramp over 40 samples at tt. The gates read
+within 0.0051 mV and the supply at most 46.7 uA 7 ms after every ramp. These
+figures come from ``signoff run signoff/ota_sg13g2.toml`` on the schematic
+with single-finger followers; the run of section 11 with two fingers reads
+the same bounds within 0.01 ms.
 
 10 Mismatch over 300 samples
 ============================
@@ -1125,10 +1242,775 @@ operating point of the run that converged only through ngspice's transient
 fallback. The offset sigma of 4.41 mV is below the 6.51 mV of the SKY130
 schematic, and the stretch row of ±5 mV stays missed.
 
-11 Not run
+11 Followers of two fingers and the output range
+================================================
+
+11.1 Followers of two fingers
+-----------------------------
+
+M3 and M4 were single fingers of ``sg13_lv_pmos``, 3.3 um by 0.5 um. Two
+single fingers in the input quad have centroids at least one finger pitch
+apart, far beyond the 10 nm of the centroid checker (design review, R13).
+Each follower now has two fingers of 1.65 um at the same total width,
+``w=3.3u ng=2``, set in the schematic and written to the netlist by ``make
+ota-view KIT=ihp-sg13g2``. No other device changed.
+
+The figures come from two runs of ``signoff run signoff/ota_sg13g2.toml`` on
+the schematic, the last one before the change and the first one after it,
+each at seven corners and 40 mismatch samples where a row asks for them.
+Both end SIGNOFF FAIL on ``spec``, because ``dc_gain_range`` and
+``phase_margin_range`` miss and stand in no pending row. The worst figure of
+each row is listed below, with its corner after the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 18 18 20
+
+   * - Row
+     - Limit
+     - Before
+     - After
+     - Where, after
+   * - ``dc_gain``
+     - at least 60 dB
+     - 60.28
+     - 60.10
+     - ss_hot
+   * - ``gbw``
+     - at least 3 MHz
+     - 6.70
+     - 6.66
+     - ss_hot
+   * - ``phase_margin``
+     - at least 55°
+     - 55.68
+     - 56.39
+     - ss_cold
+   * - ``slew_rise``
+     - at least 4 V/us
+     - 5.09
+     - 4.97
+     - ss_hot
+   * - ``slew_fall``
+     - at least 4 V/us
+     - 3.47, missed at ff_hot
+     - 3.29, missed at ff_hot and tt_hot
+     - ff_hot
+   * - ``supply_current``
+     - at most 60 uA
+     - 46.72
+     - 46.71
+     - ff_hot
+   * - ``supply_current_mc``
+     - at most 60 uA
+     - 53.30
+     - 53.30
+     - ff_cold, sample 22
+   * - ``qfg_bias``
+     - within ±10 mV
+     - 0.0051
+     - 0.0051
+     - ff_hot
+   * - ``qfg_bias_mc``
+     - within ±10 mV
+     - −0.041
+     - 0.037
+     - ff_hot, sample 39
+   * - ``pair_current`` (own)
+     - 3 to 7 uA
+     - 4.18
+     - 4.07
+     - ss_cold
+   * - ``branch_current`` (own)
+     - at least 2.5 uA
+     - 3.13
+     - 3.50
+     - ss_cold
+   * - ``powerup_release`` (own)
+     - 0.1 to 6 ms
+     - 0.61 to 4.68
+     - 0.62 to 4.68
+     - ff_cold and ff_hot
+   * - ``powerup_release_mc`` (own)
+     - 0.1 to 6 ms
+     - 4.22
+     - 4.22
+     - tt, sample 14
+   * - ``powerup_qfg`` (own)
+     - within ±10 mV
+     - 0.0051
+     - 0.0051
+     - ff_hot
+   * - ``powerup_supply`` (own)
+     - at most 60 uA
+     - 46.72
+     - 46.71
+     - ff_hot
+   * - ``dc_gain_range`` (own)
+     - at least 60 dB
+     - 24.43, 7 of 14 outside
+     - 23.80, 7 of 14 outside
+     - ff_hot, 0.2 V
+   * - ``phase_margin_range`` (own)
+     - at least 55°
+     - 40.48, 5 of 14 outside
+     - 41.61, 5 of 14 outside
+     - ss_cold, 0.6 V
+   * - ``gbw_range`` (own)
+     - at least 3 MHz
+     - 5.34
+     - 5.01
+     - ff_hot, 0.2 V
+   * - ``train_qfg`` (own)
+     - within ±10 mV
+     - 9.64
+     - 9.05
+     - ss_cold
+   * - ``train_slew_rise`` (own)
+     - at least 4 V/us
+     - 5.27
+     - 5.12
+     - tt_hot
+   * - ``train_slew_fall`` (own)
+     - at least 4 V/us
+     - 3.31, missed at ff_hot
+     - 3.10, missed at ff_hot
+     - ff_hot
+   * - ``offset_3sigma`` (stretch)
+     - within ±5 mV
+     - −14.9
+     - 15.2
+     - tt, 40 samples
+   * - ``settle_rise`` (stretch)
+     - at most 300 ns
+     - 1361
+     - 1377
+     - tt
+   * - ``settle_fall`` (stretch)
+     - at most 300 ns
+     - 246
+     - 247
+     - ss_cold
+   * - ``cmrr`` (stretch)
+     - at least 60 dB
+     - 72.9
+     - 71.7
+     - ff_hot
+   * - ``psrr_vdd`` (stretch)
+     - at least 50 dB
+     - 63.7
+     - 63.3
+     - ss_hot
+   * - ``psrr_vss`` (stretch)
+     - at least 50 dB
+     - 65.1
+     - 65.1
+     - ff_hot
+   * - ``input_noise`` (stretch)
+     - no limit, nV/rtHz
+     - 26.3 to 41.0
+     - 26.4 to 41.0
+     - seven corners
+   * - ``dc_gain_settle_range`` (stretch)
+     - at least 60 dB
+     - 24.43
+     - 23.80
+     - ff_hot, 0.2 V
+   * - ``phase_margin_settle_range`` (stretch)
+     - at least 55°
+     - 22.32
+     - 23.19
+     - tt_cold, 0.7 V
+   * - ``gbw_settle_range`` (stretch)
+     - at least 3 MHz
+     - 5.34
+     - 5.01
+     - ff_hot, 0.2 V
+
+The rows that moved most are listed below at each corner, before and after
+the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 23 11 11 11 11 11 11 11
+
+   * - Row
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``dc_gain``, before, dB
+     - 65.75
+     - 65.86
+     - 60.44
+     - 65.74
+     - 60.28
+     - 66.00
+     - 60.62
+   * - ``dc_gain``, after, dB
+     - 65.43
+     - 65.54
+     - 60.21
+     - 65.53
+     - 60.10
+     - 65.48
+     - 60.27
+   * - ``phase_margin``, before, °
+     - 58.26
+     - 55.86
+     - 60.51
+     - 55.80
+     - 60.54
+     - 55.68
+     - 60.63
+   * - ``phase_margin``, after, °
+     - 59.07
+     - 56.60
+     - 61.33
+     - 56.39
+     - 61.22
+     - 56.72
+     - 61.71
+   * - ``slew_rise``, before, V/us
+     - 5.29
+     - 5.26
+     - 5.28
+     - 5.09
+     - 5.10
+     - 5.46
+     - 5.73
+   * - ``slew_rise``, after, V/us
+     - 5.11
+     - 5.09
+     - 5.11
+     - 4.97
+     - 4.97
+     - 5.19
+     - 5.56
+   * - ``slew_fall``, before, V/us
+     - 4.81
+     - 4.81
+     - 4.17
+     - 4.63
+     - 4.36
+     - 4.96
+     - 3.47
+   * - ``slew_fall``, after, V/us
+     - 4.64
+     - 4.65
+     - 3.998
+     - 4.53
+     - 4.23
+     - 4.71
+     - 3.29
+   * - ``train_slew_fall``, before, V/us
+     - 4.91
+     - 4.92
+     - 4.19
+     - 5.03
+     - 4.51
+     - 4.97
+     - 3.31
+   * - ``train_slew_fall``, after, V/us
+     - 4.73
+     - 4.75
+     - 4.006
+     - 4.91
+     - 4.37
+     - 4.71
+     - 3.10
+   * - ``pair_current``, before, uA
+     - 4.47
+     - 4.40
+     - 4.51
+     - 4.18
+     - 4.39
+     - 4.59
+     - 4.65
+   * - ``pair_current``, after, uA
+     - 4.28
+     - 4.22
+     - 4.31
+     - 4.07
+     - 4.24
+     - 4.29
+     - 4.36
+
+The two fingers of 1.65 um need less V_SG than the single finger of 3.3 um
+at the same IB/n, 1.2 mV less at ss_cold with the output at 0.6 V and 4.1 mV
+less at ff_hot at 0.4 V in the operating testbench, against a copy of the
+netlist with the single finger put back. M1 sits on M4's source with its
+gate at M4's level and so takes M4's V_SG, as M2 takes M3's. The pair
+therefore carries 2.7% to 6.7% less current, and the slew rates fall by 2%
+to 6%. The falling slew at tt_hot drops to 3.998 V/us and joins ff_hot as a
+miss, and the train's falling slew there holds by 0.006 V/us. The phase
+margin at the kit's vcm rises by 0.6° to 1.1°. A copy of the netlist with
+the single finger's drain and source areas forced onto the two-finger
+devices reads the margin within 0.07° and the slew within 0.001 V/us of the
+two-finger figures, so the smaller shared drain is not the cause. Copies
+with the single finger put back reproduce the figures before the change to
+the last printed digit, in the loop testbench at tt and ss_cold at 0.6 V and
+at ff_hot at 0.2 V, and in the step testbench at tt_hot and ff_hot.
+
+11.2 Loop figures over the output range
+---------------------------------------
+
+The range sweep ran the loop testbench at every input level from 0.15 V to
+0.70 V in 50 mV steps at the seven corners, with 20 pF on the output, which
+follows the input. The DC loop gain, read at 1 uHz, is listed below in dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Level, V
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 0.15
+     - 24.5
+     - 29.0
+     - 20.2
+     - 29.0
+     - 20.8
+     - 28.9
+     - 17.6
+   * - 0.20
+     - 33.1
+     - 45.0
+     - 25.7
+     - 45.0
+     - 25.8
+     - 45.0
+     - 23.8
+   * - 0.25
+     - 46.9
+     - 58.4
+     - 32.6
+     - 58.4
+     - 32.5
+     - 58.3
+     - 31.9
+   * - 0.30
+     - 58.1
+     - 63.3
+     - 42.8
+     - 63.3
+     - 42.7
+     - 63.2
+     - 42.8
+   * - 0.35
+     - 63.4
+     - 64.9
+     - 53.2
+     - 64.9
+     - 53.1
+     - 64.8
+     - 53.3
+   * - 0.40
+     - 65.4
+     - 65.5
+     - 60.2
+     - 65.5
+     - 60.1
+     - 65.5
+     - 60.3
+   * - 0.45
+     - 66.2
+     - 65.8
+     - 63.8
+     - 65.8
+     - 63.7
+     - 65.7
+     - 63.8
+   * - 0.50
+     - 66.4
+     - 65.8
+     - 65.1
+     - 65.8
+     - 65.0
+     - 65.8
+     - 65.2
+   * - 0.55
+     - 66.3
+     - 65.7
+     - 64.9
+     - 65.6
+     - 64.7
+     - 65.6
+     - 65.0
+   * - 0.60
+     - 65.7
+     - 65.3
+     - 62.1
+     - 65.0
+     - 61.8
+     - 65.3
+     - 62.5
+   * - 0.65
+     - 64.4
+     - 64.4
+     - 55.7
+     - 62.5
+     - 55.1
+     - 64.6
+     - 56.4
+   * - 0.70
+     - 60.3
+     - 62.3
+     - 48.7
+     - 53.7
+     - 47.5
+     - 63.3
+     - 49.4
+
+The phase margin is listed below in degrees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Level, V
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 0.15
+     - 62.5
+     - 59.2
+     - 68.7
+     - 59.0
+     - 65.7
+     - 59.5
+     - 111.9
+   * - 0.20
+     - 61.0
+     - 57.7
+     - 65.5
+     - 57.5
+     - 64.5
+     - 57.9
+     - 74.3
+   * - 0.25
+     - 59.9
+     - 57.3
+     - 63.6
+     - 57.1
+     - 63.2
+     - 57.4
+     - 67.5
+   * - 0.30
+     - 59.6
+     - 57.0
+     - 62.3
+     - 56.9
+     - 62.1
+     - 57.1
+     - 63.7
+   * - 0.35
+     - 59.3
+     - 56.8
+     - 61.7
+     - 56.7
+     - 61.6
+     - 56.9
+     - 62.3
+   * - 0.40
+     - 59.1
+     - 56.6
+     - 61.3
+     - 56.4
+     - 61.2
+     - 56.7
+     - 61.7
+   * - 0.45
+     - 58.7
+     - 56.3
+     - 61.0
+     - 55.9
+     - 60.7
+     - 56.5
+     - 61.3
+   * - 0.50
+     - 58.2
+     - 55.8
+     - 60.5
+     - 54.8
+     - 59.9
+     - 56.2
+     - 60.9
+   * - 0.55
+     - 57.1
+     - 54.5
+     - 59.6
+     - 51.4
+     - 58.2
+     - 55.7
+     - 60.5
+   * - 0.60
+     - 54.0
+     - 50.7
+     - 57.9
+     - 41.6
+     - 54.4
+     - 54.4
+     - 59.6
+   * - 0.65
+     - 46.1
+     - 40.0
+     - 53.9
+     - 30.3
+     - 46.4
+     - 50.5
+     - 58.0
+   * - 0.70
+     - 31.8
+     - 23.2
+     - 45.6
+     - 68.9
+     - 35.5
+     - 39.4
+     - 54.1
+
+The unity loop-gain frequency is listed below in MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Level, V
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 0.15
+     - 8.18
+     - 10.02
+     - 5.82
+     - 9.98
+     - 6.21
+     - 10.00
+     - 1.39
+   * - 0.20
+     - 8.35
+     - 10.17
+     - 6.28
+     - 10.13
+     - 6.38
+     - 10.18
+     - 5.01
+   * - 0.25
+     - 8.44
+     - 10.25
+     - 6.48
+     - 10.20
+     - 6.49
+     - 10.27
+     - 5.98
+   * - 0.30
+     - 8.49
+     - 10.30
+     - 6.59
+     - 10.25
+     - 6.56
+     - 10.34
+     - 6.44
+   * - 0.35
+     - 8.54
+     - 10.36
+     - 6.65
+     - 10.30
+     - 6.61
+     - 10.40
+     - 6.61
+   * - 0.40
+     - 8.58
+     - 10.41
+     - 6.70
+     - 10.36
+     - 6.66
+     - 10.45
+     - 6.69
+   * - 0.45
+     - 8.63
+     - 10.46
+     - 6.74
+     - 10.43
+     - 6.71
+     - 10.50
+     - 6.75
+   * - 0.50
+     - 8.70
+     - 10.54
+     - 6.80
+     - 10.57
+     - 6.79
+     - 10.56
+     - 6.80
+   * - 0.55
+     - 8.83
+     - 10.70
+     - 6.88
+     - 10.93
+     - 6.94
+     - 10.64
+     - 6.85
+   * - 0.60
+     - 9.12
+     - 11.09
+     - 7.03
+     - 11.71
+     - 7.25
+     - 10.79
+     - 6.93
+   * - 0.65
+     - 9.75
+     - 11.93
+     - 7.35
+     - 11.95
+     - 7.75
+     - 11.19
+     - 7.08
+   * - 0.70
+     - 10.44
+     - 12.46
+     - 7.87
+     - 6.36
+     - 8.14
+     - 12.05
+     - 7.40
+
+
+Two of the margin readings mean little. At ff_hot and 0.15 V the loop has
+17.6 dB of gain and crosses unity at 1.39 MHz. At ss_cold and 0.70 V M5 and
+M6 are deep in triode, the class AB boost fades and the crossing falls from
+11.9 MHz to 6.36 MHz, so the margin of 68.9° comes with 53.7 dB of DC gain.
+The edges of the band were found again in 10 mV steps from 0.37 V to 0.41 V
+at tt_hot, ss_hot and ff_hot and from 0.46 V to 0.52 V at ss_cold and
+tt_cold.
+
+11.3 Band and its bounds
+------------------------
+
+60 dB of DC loop gain and 55° of phase margin hold together at every corner
+from 0.40 V to 0.49 V of output, a band 90 mV wide on the 10 mV steps. The
+GBW inside it is at least 6.66 MHz, at ss_hot and 0.40 V. The band is
+narrower than the 0.3 V to 0.55 V that the second review estimated (R10).
+Neither end of the 0.2 V to 0.6 V slew step lies in it, nor does the 0.7 V
+top of the settling step. The kit's vcm of 0.4 V, where the binding loop
+rows read, sits on its lower edge, so ``dc_gain`` holds by 0.10 dB at
+ss_hot.
+
+The operating testbench at the levels of the sweep gives the drain voltage
+of the device that bounds each edge, listed below in V. The saturation
+voltage of each device moves by less than 5 mV over the levels, except
+M5's, which grows from 0.183 V to 0.224 V as M5 enters triode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Level, V
+     - M10C V_DS, ss_hot
+     - M10C V_DS,sat
+     - M5 V_SD, ss_cold
+     - M5 V_SD,sat
+     - M8C V_SD, ss_hot
+     - M8C V_SD,sat
+   * - 0.35
+     - 0.121
+     - 0.138
+     - 0.371
+     - 0.183
+     - 0.398
+     - 0.166
+   * - 0.40
+     - 0.170
+     - 0.138
+     - 0.321
+     - 0.184
+     - 0.348
+     - 0.166
+   * - 0.45
+     - 0.219
+     - 0.138
+     - 0.272
+     - 0.184
+     - 0.299
+     - 0.167
+   * - 0.50
+     - 0.269
+     - 0.138
+     - 0.222
+     - 0.185
+     - 0.250
+     - 0.167
+   * - 0.55
+     - 0.318
+     - 0.138
+     - 0.172
+     - 0.187
+     - 0.201
+     - 0.167
+   * - 0.60
+     - 0.368
+     - 0.138
+     - 0.123
+     - 0.195
+     - 0.153
+     - 0.168
+   * - 0.65
+     - 0.418
+     - 0.138
+     - 0.075
+     - 0.224
+     - 0.108
+     - 0.170
+
+The lower edge is the output stack floor at the hot corners. The gain
+crosses 60 dB between 0.39 V, where it reads 59.0 dB to 59.2 dB, and
+0.40 V, where it reads 60.1 dB to 60.3 dB, at tt_hot, ss_hot and ff_hot.
+There f2 sits at 0.23 V and M10C needs 0.138 V, so the floor V_f2 +
+V_DS,sat10C lies at 0.37 V, and M10C's output conductance at ss_hot rises
+from 1.76 uS at 0.50 V to 3.79 uS at 0.40 V and 9.12 uS at 0.35 V. At the
+cold corners f2 sits at 0.15 V and M10C needs 0.083 V, a floor of 0.23 V,
+and the gain passes 60 dB between 0.25 V and 0.30 V.
+
+The upper edge is the phase margin at ss_cold as the output nears the FVF
+ceiling. The margin falls below 55° between 0.49 V, where it reads 55.1°,
+and 0.50 V, where it reads 54.8°, and at tt_cold between 0.52 V and 0.55 V.
+M5 at ss_cold has 37 mV of drain voltage in hand at 0.50 V and none at
+about 0.54 V, the ceiling that section 4 found, so the margin gives out
+about 45 mV below the ceiling. The gain alone would hold at the hot corners
+up to about 0.60 V, where M8C at ss_hot falls out of saturation, so the top
+of the band is bound by the phase margin rather than the gain.
+
+12 Not run
 ==========
 
 No layout, extraction, DRC or LVS exists for the OTA, so the area row and
 every row on the extracted netlist are open. The sf and fs corners are not
 in the specification and were not run. The slew train runs at the step of
 the slew rows and 20 pF alone.
+
+For the followers of section 11, the sign-off run after the change ran once.
+The range sweep ran on the netlist with two-finger followers alone, and the
+netlist before the change was read only at the end levels of the two steps,
+in the sign-off run. The mismatch run with 300 samples, the sizing run, the
+pseudo-resistor runs and the 40-cycle trains of section 6 were not repeated
+after the change, so sections 2 to 10 keep the figures of the single-finger
+followers. The centroid checker cannot judge M3 and M4 until the input quad
+is drawn, and the SKY130 followers are not part of this study.

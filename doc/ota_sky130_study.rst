@@ -17,7 +17,7 @@ hold. Every figure below is simulated on the schematic netlist that
 ``make ota KIT=sky130`` writes. Nothing here is extracted, because no layout
 exists yet.
 
-Four kinds of run made the figures, and each table names its run.
+Seven kinds of run made the figures, and each table names its run.
 
 .. list-table::
    :header-rows: 1
@@ -26,17 +26,30 @@ Four kinds of run made the figures, and each table names its run.
    * - Run
      - Command
    * - sign-off
-     - ``signoff run signoff/ota_sky130.toml`` on the committed sources,
-       seven corners and 40 mismatch samples where a row asks for them
+     - ``signoff run signoff/ota_sky130.toml`` on the schematic, seven
+       corners and 40 mismatch samples where a row asks for them
    * - sizing
      - ``python3 blocks/ota/sizing.py``, which runs ``signoff sim`` on the
-       benches ``operating``, ``loop`` and ``step`` at the seven corners
+       benches ``operating``, ``loop``, ``step`` and ``transconductance``
+       at the seven corners
+   * - range sweep
+     - ``signoff sim signoff/ota_sky130.toml loop --schematic --corner C
+       --at vin=V --at cload=20p`` for V from 0.30 V to 1.10 V in steps of
+       0.05 V at the seven corners
+   * - present
+     - ``signoff sim`` with a configuration that points at a copy of the
+       present netlist, the loop testbench at 0.42 V and 0.92 V and the step
+       testbench at the seven corners
    * - mismatch
      - ``make mc KIT=sky130 N=300``, the offset and quiescent testbenches
        with 300 samples
    * - variant
      - ``signoff sim`` with a configuration that points at a copy of the
        netlist with one change, named in the text
+   * - probe
+     - ngspice on a copy of the deck that ``signoff sim`` writes for the
+       ``transconductance`` bench, with more nodes printed or more
+       frequencies, named in the text
 
 2 Circuit
 =========
@@ -71,20 +84,20 @@ The sizes of the signal path are listed below, in um.
      - Role
    * - M1, M2
      - ``pfet_01v8_lvt``
-     - 16
+     - 64
      - 0.5
-     - 4
+     - 16
      - input pair
    * - M3, M4
      - ``pfet_01v8_lvt``
-     - 4
+     - 16
      - 0.5
-     - 1
+     - 4
      - FVF followers, n = 4
    * - M5, M6
      - ``pfet_01v8_hvt``
-     - 2
-     - 2
+     - 2.25
+     - 1.5
      - 1
      - FVF shunts
    * - MF3, MF4
@@ -101,21 +114,21 @@ The sizes of the signal path are listed below, in um.
      - QFG folding sources, 2 IB
    * - M9C, M10C
      - ``nfet_01v8``
+     - 64
+     - 1
      - 16
-     - 0.5
-     - 4
      - NMOS cascodes
    * - M7, M8
      - ``pfet_01v8``
-     - 48
-     - 1
-     - 12
+     - 24
+     - 0.5
+     - 6
      - output sources
    * - M7C, M8C
      - ``pfet_01v8``
-     - 8
+     - 32
      - 0.5
-     - 2
+     - 8
      - PMOS cascodes
    * - M11, M11C
      - ``nfet_01v8``
@@ -132,8 +145,9 @@ The sizes of the signal path are listed below, in um.
 
 The bias takes the 5 uA at ``ibias`` into MB1 and mirrors IB/4 units to the
 FVF sinks, to MB2 and MBP for the PMOS bias ``vbp``, and to the two cascode
-generators MBN (``vcn``) and MBPC (``vcp``). MP11 feeds M11 with IB from
-``vbp``.
+generators MBN (``vcn``) and MBPC (``vcp``). MBN is 1 um by 4.5 um, which
+puts ``vcn`` at 0.775 V and the folding nodes at 0.200 V at tt
+(section 13). MP11 feeds M11 with IB from ``vbp``.
 
 The power-up hold answers case 1 of the second review, and it waits for the
 supply to settle. The switches MS1 and MS2 join each quasi-floating gate to
@@ -226,106 +240,128 @@ rounds below the 0.42 um edge of the smallest bin.
 3 Results on the schematic
 ==========================
 
-The sign-off run ends SIGNOFF OPEN. Every binding row and every own row of
-the power-up hold is met on the schematic at every corner and sample, and
-these rows stay open only because the layout is not drawn. The slew-train
-rows are met at tt and the three hot corners and read no value at tt_cold,
-ss_cold and ff_cold, where their testbench finds no settled level
-(section 12). The worst figure of each row is listed below.
+A full sign-off run of ``signoff/ota_sky130.toml`` on the schematic, at
+seven corners and 40 mismatch samples where the rows ask, met every binding
+row and every own row at every corner, except the three slew-train rows at
+ss_cold, where the train testbench brackets no level and prints nothing
+(section 15). The met rows stay open only because the layout is not drawn.
+The run ends SIGNOFF FAIL, through the slew-train rows at ss_cold and
+through the new rows of this change, whose pending rows for the missing
+layout were added after it. The worst figure of each row is listed below
+with its corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 18 14 12 26
+   :widths: 30 22 34 14
 
    * - Row
      - Limit
-     - Worst
+     - Worst figure
      - Unit
-     - Where
    * - ``dc_gain``
      - at least 60
-     - 62.8
+     - 68.9, ff_hot
      - dB
-     - ff_hot
    * - ``gbw``
      - at least 3
-     - 5.29
+     - 5.75, ff_hot
      - MHz
-     - ff_hot
    * - ``phase_margin``
      - at least 55
-     - 59.0
+     - 60.0, ss_cold
      - deg
-     - ss_cold
    * - ``slew_rise``
      - at least 4
-     - 5.10
+     - 4.84, ss_hot
      - V/us
-     - ss_cold
    * - ``slew_fall``
      - at least 4
-     - 5.56
+     - 4.39, ff_hot
      - V/us
-     - ff_hot
    * - ``supply_current``
      - at most 60
-     - 38.4
+     - 38.9, ff_hot
      - uA
-     - ff_hot
    * - ``supply_current_mc``
      - at most 60
-     - 43.8
+     - 44.5, ff_cold, sample 20
      - uA
-     - ff_cold, sample 20
    * - ``qfg_bias``, ``qfg_bias_mc``
      - within ±10
-     - 0.011
+     - 0.011, ss_cold, sample 36
      - mV
-     - ss_cold, sample 29
+   * - ``dc_gain_range`` (own)
+     - at least 60
+     - 62.0, ff_hot at 0.42 V
+     - dB
+   * - ``phase_margin_range`` (own)
+     - at least 55
+     - 56.0, ss_cold at 0.92 V
+     - deg
+   * - ``gbw_range`` (own)
+     - at least 3
+     - 5.29, ff_hot at 0.42 V
+     - MHz
    * - ``pair_current`` (own)
      - 2.5 to 7
-     - 4.66 to 5.47
+     - 4.91 to 6.40
      - uA
-     - ss_cold, ff_hot
    * - ``branch_current`` (own)
      - at least 2.5
-     - 3.94
+     - 4.11, ff_hot
      - uA
-     - ss_cold
+   * - ``bias_ripple`` (own)
+     - at most 1
+     - 0.0011, ff_hot
+     - mV
    * - ``powerup_release`` (own)
      - 0.1 to 6 after the ramp
      - 0.65 to 5.39
      - ms
-     - ff_cold at 100 ms, ss_hot at 10 us
    * - ``powerup_release_mc`` (own)
      - 0.1 to 6 after the ramp
      - 3.01 to 4.75
      - ms
-     - tt, 1 ms ramp
    * - ``powerup_qfg`` (own)
      - within ±10
-     - 0.052
+     - 0.061, ff_cold at 10 ms
      - mV
-     - ff_cold at 10 ms
    * - ``powerup_supply`` (own)
      - at most 60
-     - 38.4
+     - 38.9, ff_hot
      - uA
-     - ff_hot at 10 us
+   * - ``train_qfg`` (own)
+     - within ±10
+     - −9.36, ff_cold, none at ss_cold
+     - mV
+   * - ``train_slew_rise`` (own)
+     - at least 4
+     - 4.66, ss_hot, none at ss_cold
+     - V/us
+   * - ``train_slew_fall`` (own)
+     - at least 4
+     - 4.22, ff_hot, none at ss_cold
+     - V/us
 
-The supply current at tt is 37.1 uA, inside the 48 uA that the plan allows
-there. The hold's reference chain adds 1.3 uA of it. The stretch rows of
-settling (228 ns rising and 206 ns falling, both at ss_hot), CMRR (82.2 dB), PSRR on vdd (70.0 dB) and on vss (66.3 dB) are
-met. The input noise at 1 MHz is 40 nV/rtHz to 57 nV/rtHz. The offset row is
-missed, as section 7 explains, and the area row waits for the layout.
+In the same run the stretch rows of settling (197 ns rising at ss_cold and
+212 ns falling at ff_hot), CMRR (88.3 dB), PSRR on vdd (70.2 dB) and on vss
+(77.1 dB) are met. The rejection rows now read at 1 uHz, as the loop bench
+reads its gain. The stretch range rows of the settling step read the same
+levels as the slew step on this kit and give the same figures. The input
+noise at 1 MHz is 34 nV/rtHz to 47 nV/rtHz. The offset row is missed with
+−13.9 mV to 12.4 mV as mean ± 3 sigma over 40 samples (section 7), and the
+area row waits for the layout. The sizing run's operating bench reads
+36.2 uA to 38.9 uA of supply, 37.6 uA at tt, inside the 48 uA that the plan
+allows there.
 
 The aims of the architecture plan, section 4.2, are met except one. The GBW
-is at least 5.29 MHz against the aim of 4.5 MHz. The measured slew is at
-least 5.10 V/us, above the bar of 4 V/us with margin, but the true slew from
-the release swing is 5.7 V/us to 5.9 V/us (section 5), short of the aim of
-6 V/us at every corner. The output must pass the peak current of M9 through
-the M7 and M8 mirror on the rising edge, and a wider mirror costs phase
-margin at ss_cold, which is already the least at 59°.
+is at least 5.75 MHz in the sign-off run against the aim of 4.5 MHz. The
+measured slew is at least 4.33 V/us, above the bar of 4 V/us, and the true
+slew from the release swing is 4.7 V/us to 5.2 V/us (section 5), short of
+the aim of 6 V/us at every corner. The range closure of section 13 lowered
+the least rising slew from 5.10 V/us to 4.84 V/us and the least falling slew
+from 5.56 V/us to 4.39 V/us, for a higher window
+ceiling, and the falling edge at ff_hot keeps 10 % over the bar.
 
 4 Input window and step end points
 ==================================
@@ -333,8 +369,9 @@ margin at ss_cold, which is already the least at 59°.
 The sizing run tabulates both FVF bounds at each corner. The ceiling is
 where M5 leaves saturation and the floor where M3 does, first from the
 operating point and the equations of the plan, then from a DC sweep of the
-buffer in the operating bench. The stack floor is V_DS9,sat + V_DS9C,sat.
-The table below lists them in V.
+buffer in the operating bench. The stack floor is the lowest output at
+which M10C stays saturated, V_f2 + V_DS,sat10C, with f2 where the
+schematic's own ``vcn`` puts it. The table below lists them in V.
 
 .. list-table::
    :header-rows: 1
@@ -347,60 +384,65 @@ The table below lists them in V.
      - Floor, sweep
      - Stack floor
    * - tt
-     - 0.881
-     - 0.943
-     - −0.163
-     - −0.113
-     - 0.120
+     - 1.021
+     - 1.091
+     - −0.030
+     - −0.071
+     - 0.249
    * - tt_cold
-     - 0.831
-     - 0.881
-     - −0.332
-     - −0.250
-     - 0.094
+     - 0.956
+     - 1.012
+     - −0.209
+     - −0.189
+     - 0.209
    * - tt_hot
-     - 0.957
-     - 1.037
-     - 0.085
-     - 0.021
-     - 0.159
+     - 1.112
+     - 1.208
+     - 0.228
+     - 0.083
+     - 0.308
    * - ss_cold
-     - 0.754
-     - 0.790
-     - −0.435
-     - −0.370
-     - 0.094
+     - 0.884
+     - 0.924
+     - −0.305
+     - −0.298
+     - 0.212
    * - ss_hot
-     - 0.880
-     - 0.943
-     - −0.020
-     - −0.039
-     - 0.159
+     - 1.040
+     - 1.118
+     - 0.131
+     - 0.014
+     - 0.313
    * - ff_cold
-     - 0.907
-     - 0.972
-     - −0.230
-     - −0.157
-     - 0.094
+     - 1.028
+     - 1.099
+     - −0.114
+     - −0.118
+     - 0.206
    * - ff_hot
-     - 1.034
-     - 1.130
-     - 0.191
-     - 0.103
-     - 0.158
+     - 1.184
+     - 1.297
+     - 0.324
+     - 0.186
+     - 0.305
 
 The ceiling is lowest at ss_cold and the floor highest at ff_hot, as the
-plan expected. The common window is 0.103 V to 0.790 V by the sweep and
-0.191 V to 0.754 V by the equations, which take the model's V_DSsat and so
-lie inside the sweep. The step deck writes its end points as 0.28 V and
-0.78 V, inside the swept window at every corner and above the stack floor.
-A first choice of 0.30 V to 0.80 V put the top 10 mV above the ss_cold
-ceiling. Both choices passed every row, and the lower one raised the least
-M7 and M8 current at the top of the step from 3.68 uA to 3.93 uA at
-ss_cold.
+plan expected. The common window is 0.186 V to 0.924 V by the sweep and
+0.324 V to 0.884 V by the equations, which take the model's V_DSsat and so
+lie inside the sweep. The step deck writes its end points as 0.42 V and
+0.92 V. The bottom lies 107 mV above the highest stack floor (ss_hot), and
+the top 4 mV under the swept ceiling at ss_cold, where the phase margin is
+the least (section 13).
+
+The folding node f2 moves by 1.1 mV at tt and 0.6 mV at ff_hot between an
+output of 0.67 V and one of 0.42 V in the operating bench, so the stack
+floor taken at the operating point holds at the bottom of the step too. The
+run at 0.42 V is a variant run whose levels file sets ``vcm`` to 0.42 V. At
+0.42 V M10C keeps 222 mV across it at tt and 179 mV at ff_hot, against a
+V_DS,sat of 50 mV and 64 mV.
 
 The step at the two extreme corners of the window is listed below, from the
-sign-off run.
+step testbench on the present schematic (section 13).
 
 .. list-table::
    :header-rows: 1
@@ -411,41 +453,38 @@ sign-off run.
      - ff_hot
      - Unit
    * - rising slew, 10% to 90%
-     - 5.10
-     - 6.05
+     - 5.04
+     - 4.88
      - V/us
    * - falling slew, 10% to 90%
-     - 6.09
-     - 5.56
+     - 4.92
+     - 4.39
      - V/us
    * - rising settling to 0.1%
-     - 215
-     - 208
+     - 197
+     - 175
      - ns
    * - falling settling to 0.1%
-     - 184
-     - 193
+     - 168
+     - 212
      - ns
    * - M1 and M2 current at both step ends
-     - 4.66 to 4.74
-     - 5.09 to 5.47
+     - 4.91 to 5.07
+     - 5.97 to 6.40
      - uA
    * - M7 and M8 current at both step ends
-     - 3.94 to 4.78
-     - 4.80 to 6.11
+     - 4.14 to 4.72
+     - 4.11 to 6.07
      - uA
-
-The ff_hot column moved with the new pseudo-resistor, the falling slew from
-5.06 V/us to 5.56 V/us and the rising settling from 171 ns to 208 ns. Its
-conductance is half that of the old device, and at ff_hot, where the
-corner lies at 7.55 kHz, less of the boost leaks away during the 3 us of
-each step. The ss_cold column is unchanged within 1 ns and 0.01 V/us.
 
 5 Equations against simulation
 ==============================
 
 The sizing run prints the reference's equations beside the simulated
 figures at each corner. Its ranges over the seven corners are listed below.
+The simulated transconductance is that of the ``transconductance`` bench,
+which holds out and inn at ``vcm`` and reads the current into the output at
+100 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -459,28 +498,32 @@ figures at each corner. Its ranges over the seven corners are listed below.
      - 0.956 to 0.968
      - 
      - 
-   * - GBW from Gm = 2 gm1 (1 + α gm9/gm6)
-     - 8.3 to 11.0
-     - 5.3 to 7.4
+   * - Gm = 2 gm1 (1 + α gm9/gm6), equation (2)
+     - 1114 to 1448
+     - 760 to 1066
+     - uS
+   * - GBW from equation (2)
+     - 8.87 to 11.52
+     - 5.75 to 7.89
      - MHz
    * - SR, equation (5)
-     - 20.5 to 22.0
-     - 5.1 to 6.3
+     - 14.7 to 15.8
+     - 4.39 to 5.11
      - V/us
    * - M6 release swing
-     - 215 to 305
+     - 186 to 276
      - 
      - mV
    * - SR from the release swing
-     - 5.7 to 5.9
-     - 5.1 to 6.3
+     - 4.65 to 5.23
+     - 4.39 to 5.11
      - V/us
    * - 10% to 90% reading from GBW, PM and SR
-     - 5.2 to 5.5
-     - 5.1 to 6.3
+     - 4.50 to 4.87
+     - 4.39 to 5.11
      - V/us
    * - C_L bound, equation (3)
-     - 6.8 to 7.4
+     - 5.32 to 5.59
      - 
      - pF
    * - pseudo-resistor pair, conductance at rest
@@ -488,28 +531,127 @@ figures at each corner. Its ranges over the seven corners are listed below.
      - 1.27e-15 to 3.56e-8
      - S
    * - high-pass corner 1/(2π R (C_BAT + C_gg9))
-     - 2.11e-4 to 7.55e3
+     - 2.11e-4 to 7.54e3
      - 
      - Hz
 
-Equation (2) reads about 1.5 times the simulated GBW. The gm9 boost only
-acts above the pseudo-resistor's corner and below the poles of the FVF
-nodes, and the loop gain bends between them. Equation (5) reads four times
-the measured slew, because its β ratio is a strong-inversion estimate while
-M9 sits near weak inversion with a V_DSsat of 64 mV at tt. The release-swing
-form of finding R5 lands within 12% of the measured readings, the widest
-gap being the rising edge at ss_cold. The two-pole model of finding R6
-predicts the rising reading within 5% at tt, tt_cold, ss_cold and ff_cold,
-and within 14% at the three hot corners, where the circuit rises faster
-than the model. The model is symmetric, while the circuit falls faster
-than it rises at the cold and typical corners. The C_L bound stays under 10 pF, the 2× margin on
-20 pF, with C_b = 0 on the schematic. The extracted layout brings the
-bottom plate of C_BAT and narrows that margin.
+Equation (2) reads 1.30 to 1.54 times the simulated transconductance, and
+the ratio bends with the corner, least at ss_cold and most at ff_hot. The
+bend does not come from frequency. In probe runs of the
+``transconductance`` deck from 1 kHz to 1 MHz, the transconductance stays
+within 0.15 % of its 100 kHz value at tt and ss_cold. At ff_hot it is flat
+from 100 kHz to 1 MHz and falls to 649 uS at 10 kHz and 187 uS at 1 kHz,
+below the pseudo-resistor corner of 7.54 kHz, so the 100 kHz reading sees
+C_BAT closed at every corner.
+
+The cause is the flipped voltage follower. Equation (2) takes each follower
+as ideal, so that s3 follows inp one to one and s4 stays still, and each
+half of the pair then moves its current by gm1 per volt. The sizing run
+prints two factors from the ``transconductance`` bench that measure how far
+this holds, and they are listed below at each corner with the two ratios of
+the transconductance. The follower gain is v(s3)/v(inp), and the g6 swing
+is v(g6)/v(inp), which equation (2) puts at gm1/gm6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 18 18
+
+   * - Corner
+     - Follower gain
+     - g6 swing
+     - gm1/gm6
+     - Equation (2) over simulation
+     - Gm from the g6 swing over simulation
+   * - tt
+     - 0.737
+     - 2.17
+     - 2.84
+     - 1.38
+     - 1.06
+   * - tt_cold
+     - 0.748
+     - 2.13
+     - 2.67
+     - 1.32
+     - 1.06
+   * - tt_hot
+     - 0.717
+     - 2.14
+     - 2.99
+     - 1.47
+     - 1.06
+   * - ss_cold
+     - 0.747
+     - 2.17
+     - 2.68
+     - 1.30
+     - 1.05
+   * - ss_hot
+     - 0.723
+     - 2.20
+     - 2.98
+     - 1.42
+     - 1.05
+   * - ff_cold
+     - 0.747
+     - 2.10
+     - 2.68
+     - 1.36
+     - 1.06
+   * - ff_hot
+     - 0.707
+     - 2.08
+     - 3.00
+     - 1.54
+     - 1.07
+
+The follower gain is 0.707 to 0.748 and the g6 swing 0.69 to 0.81 of
+gm1/gm6, both least at the hot corners, where the output conductance of
+each device is largest against its gm. M6 carries the whole change of M1's
+current, and C_BAT passes the swing of g6 to M9, so the boosted current
+follows the g6 swing rather than gm1/gm6. The sizing run's Gm from the g6
+swing, 2 v(g6)/v(inp) (gm6 + α gm9), which is equation (2) with the
+simulated swing in place of gm1/gm6, reads 1.05 to 1.07 times the
+simulation at every corner. The flat remainder is the part of the folding
+current that the output conductance of M1 and M9 at f1, and of M2 and M10
+at f2, takes instead of the cascodes.
+
+The factors hardly moved with the range closure of section 13. A variant
+run of the ``transconductance`` bench on the netlist before it reads a
+follower gain of 0.739 and a g6 swing of 2.08 V/V against a gm1/gm6 of 2.76
+at tt, and equation (2) 1.39 times the simulated transconductance.
+
+The follower gain checks against a hand calculation from the operating
+bench at tt. M3 carries the fixed current of MF3, so its source follows inp
+only as far as the body effect and its output conductance allow, while g5
+swings by about as much as g6 and moves the drains of M3 and MF3. The gain
+is then
+a = (gm3 − (gds3 + gds_F3) v(g6)/v(inp)) / (gm3 + gmb3 + gds3). The
+operating figures gm3 = 21.85 uS, gmb3 = 3.75 uS, gds3 = 0.916 uS,
+gds_F3 = 0.146 uS and the g6 swing of 2.17 give a = 0.737, against 0.737
+simulated. Body effect alone would give gm3/(gm3 + gmb3) = 0.853.
+
+The g6 swing checks the same way against a probe run of the deck at tt
+that also prints s4, f1 and g5. g5 moves by −2.17 V/V, as g6 does the other
+way. The output being held, the boosted current drives the folding node f1
+through the source of M9C, and f1 moves by −3.57 V/V while s4 moves by
+0.087 V/V. M1's current then moves by
+gm1 (1 − 0.087) − gmb1 0.087 − gds1 (0.087 + 3.57) = 74.5 uS per volt with
+gm1 = 97.76 uS, gmb1 = 16.76 uS and gds1 = 3.65 uS, and g6 by that current
+over gm6 = 34.39 uS, 2.165 V/V against 2.172 V/V simulated.
+
+Equation (5) reads about three times the measured slew, because its β ratio
+is a strong-inversion estimate while M9 sits near weak inversion with a
+V_DSsat of 65 mV at tt. The release-swing form of finding R5 lands within
+8 % of the measured readings, except the falling edge at ff_hot, where it
+reads 19 % high. The two-pole model of finding R6 reads 0.2 % to 11 % under
+the rising reading, the widest gap being at ss_cold. The C_L bound stays
+under 10 pF, the 2× margin on 20 pF, with C_b = 0 on the schematic. The
+extracted layout brings the bottom plate of C_BAT and narrows that margin.
 
 The high-pass corner of the pseudo-resistor spans seven decades over the
-corners, from 0.21 mHz at ss_cold to 7.55 kHz at ff_hot, with 5.86 Hz at
-tt. The pair conducts half as much as the single device it replaces, so
-each corner lies an octave lower than before.
+corners, from 0.21 mHz at ss_cold to 7.54 kHz at ff_hot, with 5.86 Hz at
+tt.
 
 6 Power-up
 ==========
@@ -580,6 +722,11 @@ the quasi-floating gate therefore sets the simulated corner at the cold
 corners, and the loop bench's reading at 1 uHz lies below it at every
 corner.
 
+The table above predates the range closure of section 13. After it, the
+sign-off run of section 3 reads a release 0.65 ms to 5.39 ms after the
+ramp, gates within 0.061 mV of g11 and at most 38.5 uA in the supply over
+all four ramps.
+
 7 Offset under mismatch
 =======================
 
@@ -616,12 +763,19 @@ sigma would take about four times the gate area in all of them. The input
 devices at L = 1 um cut the phase margin to 54.1° at tt_cold in a loop run
 of the last variant, below the binding 55°, so no variant was taken.
 
+The variants above ran on the schematic before the range closure of
+section 13. With M1 and M2 four times wider and the followers in four
+fingers, the sign-off run of section 3 reads −13.8 mV to 12.3 mV as mean ± 3 sigma over
+40 samples at tt, still outside ±5 mV.
+
 8 Mismatch over 300 samples
 ===========================
 
 The mismatch run ``make mc KIT=sky130 N=300`` runs ``signoff sim`` on the
 offset testbench at tt and on the quiescent testbench at the seven corners,
-each with 300 samples. Its figures are listed below.
+each with 300 samples. On the present schematic the same two ``signoff
+sim`` commands were run after the range closure. Their figures are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -632,28 +786,28 @@ each with 300 samples. Its figures are listed below.
      - Sigma
      - Unit
    * - offset at tt
-     - −15.0 to 21.5
-     - 6.51
+     - −8.76 to 14.39
+     - 3.99
      - mV
    * - offset, mean ± 3 sigma
-     - −19.0 to 20.1
+     - −11.6 to 12.3
      - 
      - mV
    * - supply current, seven corners
-     - 30.6 to 43.8
-     - 1.40 to 1.96
+     - 31.1 to 44.5
+     - 1.41 to 1.98
      - uA
    * - QFG error, seven corners
-     - −0.0023 to 0.0117
+     - −0.0023 to 0.0116
      - 
      - mV
 
 The supply current stays under 60 uA in all 2100 samples, at most
-43.8 uA at ff_cold, and the QFG error stays within 0.012 mV of g11, the
-largest at ss_cold. The offset is that of the circuit before the new
-pseudo-resistors and hold, to the last digit. The offset sigma of 6.51 mV over 300 samples is larger
-than the 5.5 mV of the 40-sample run in section 7, and the stretch row
-stays missed.
+44.5 uA at ff_cold, and the QFG error stays within 0.012 mV of g11, the
+largest at ss_cold. The offset sigma fell from 6.51 mV before the range
+closure to 3.99 mV, since the followers and the pair have four times their
+old gate area, but 12.3 mV at 3 sigma still misses the 5 mV of the stretch
+row.
 
 9 Sizing path
 =============
@@ -679,6 +833,8 @@ worst rising slew of the 0.5 V step.
      - 4.6
    * - C_BAT 20 um × 20 um, M7 and M8 48/1
      - 5.2
+   * - Range closure of section 13, step from 0.42 V
+     - 4.84
 
 The first cut held its pair current well but slewed near 2 IB/C_L plus a
 small boost, since the release swing of a 2/1 shunt is under 100 mV. The
@@ -692,10 +848,17 @@ No layout, extraction, DRC or LVS exists for the OTA, so the area row and
 every row on the extracted netlist are open. The sf and fs corners are not
 in the specification and were only run once in the exploration, where every
 binding figure held. The power-up rows cover ramps of 10 us to 100 ms, and
-no ramp outside that range was simulated. At tt_cold, ss_cold and ff_cold
-no gate drifts far enough in a train of 40 cycles for the slew-train
-testbench to find a settled level, with the old pseudo-resistor or the new
-one (section 12).
+no ramp outside that range was simulated. At ss_cold no gate drifts far
+enough in a train of 40 cycles for the slew-train testbench to find a
+settled level (section 15). Before the range closure tt_cold and ff_cold
+gave no level either, with the old pseudo-resistor or the new one
+(section 12).
+
+On the present schematic the train and I-V runs of sections 11 and 12 have
+not been repeated, since they record the choice of the pseudo-resistor on
+the circuit before the range closure. The variants of section 13 ran the
+loop testbench at the two ends of the step and the step testbench, but no
+other row.
 
 11 Pumping of the quasi-floating gates
 ======================================
@@ -1071,3 +1234,763 @@ CPOR's cap corners (2.86 pF to 3.61 pF) and from n V_T. The gate
 capacitance of the detector mirror adds to CPOR in the decay but not in the
 trip, so the last step shortened the detector and lowered its mirror
 ratio.
+
+13 Output range closure
+=======================
+
+13.1 Failing case
+-----------------
+
+The loop testbench read its gain only at ``vcm``, 0.55 V, while the step
+testbench rested at 0.28 V and rose to 0.78 V. A buffer must hold its gain
+and its phase margin wherever its own testbenches put the output, so the
+loop testbench now takes its input level as the parameter ``vin``, and the
+own rows ``dc_gain_range``, ``phase_margin_range`` and ``gbw_range`` read it
+at both ends of the slew step with the specification's bars.
+
+A variant run of the loop testbench on the committed netlist before this
+change, with ``vcm`` at 0.55 V, gave the figures below. Each cell holds the
+DC gain in dB and the phase margin in degrees at one input level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 16 16
+
+   * - Corner
+     - 0.28 V
+     - 0.34 V
+     - 0.40 V
+     - 0.55 V
+     - 0.78 V
+   * - tt
+     - 33.4, 62.5
+     - 47.9, 62.3
+     - 59.3, 61.9
+     - 67.1, 61.3
+     - 70.3, 60.3
+   * - tt_cold
+     - 48.2, 61.1
+     - 60.0, 60.8
+     - 64.5, 60.6
+     - 68.6, 60.2
+     - 70.8, 58.9
+   * - tt_hot
+     - 28.1, 64.8
+     - 32.0, 64.5
+     - 41.9, 64.1
+     - 63.6, 63.1
+     - 69.0, 62.0
+   * - ss_cold
+     - 47.6, 60.1
+     - 60.2, 59.8
+     - 65.0, 59.6
+     - 69.4, 59.1
+     - 71.7, 55.8
+   * - ss_hot
+     - 28.6, 62.7
+     - 32.2, 62.7
+     - 41.2, 62.6
+     - 64.0, 61.7
+     - 69.8, 60.5
+   * - ff_cold
+     - 48.5, 62.3
+     - 59.5, 62.0
+     - 63.8, 61.8
+     - 67.7, 61.3
+     - 69.7, 60.5
+   * - ff_hot
+     - 27.2, 68.5
+     - 31.5, 67.3
+     - 42.2, 66.4
+     - 62.8, 64.7
+     - 68.0, 63.5
+
+The gain at the bottom of the old step is 33.4 dB at tt and 27.2 dB at
+ff_hot. The cascode bias ``vcn`` held f2 at 0.267 V at the operating point
+of 0.55 V, and the operating bench run on the old netlist with the input at
+0.28 V leaves M10C 33.6 mV across it at tt and 18.0 mV at ff_hot, against a
+V_DS,sat of 63 mV and 102 mV. The output then stands 1.0 mV above the input
+at tt and 3.9 mV at ff_hot, where the 0.1 % band of the settling rows is
+0.5 mV. The sizing run's old stack floor, V_DS9,sat + V_DS9C,sat, read
+0.12 V at tt and passed the step, because it put f2 at the saturation
+voltage of M9 rather than where ``vcn`` holds it. The sizing run now takes
+V_f2 + V_DS,sat10C (section 4).
+
+13.2 Changes
+------------
+
+The changes are listed below. One pair of step levels serves all corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 38
+
+   * - Devices
+     - Before
+     - After
+     - Effect at tt, operating bench before and after
+   * - MBN
+     - 1/12
+     - 1/4.5
+     - ``vcn`` from 0.920 V to 0.775 V, f2 from 0.267 V to 0.200 V
+   * - M9C, M10C
+     - 16/0.5, four fingers
+     - 64/1, sixteen fingers
+     - V_GS10C from 0.653 V to 0.575 V, V_DS,sat10C from 56 mV to 49 mV
+   * - M1, M2
+     - 16/0.5, four fingers
+     - 64/0.5, sixteen fingers
+     - n stays 4, gm1 from 73.9 uS to 97.8 uS
+   * - M3, M4
+     - 4/0.5, one finger
+     - 16/0.5, four fingers
+     - V_SG3 from 0.542 V to 0.455 V
+   * - M5, M6
+     - 2/2
+     - 2.25/1.5
+     - V_SD5,sat from 0.376 V to 0.324 V
+   * - M7, M8
+     - 48/1, twelve fingers
+     - 24/0.5, six fingers
+     - gate capacitance on g7 from 391 fF to 99 fF
+   * - M7C, M8C
+     - 8/0.5, two fingers
+     - 32/0.5, eight fingers
+     - 
+   * - step levels
+     - 0.28 V to 0.78 V, ``vcm`` 0.55 V
+     - 0.42 V to 0.92 V, ``vcm`` 0.67 V
+     - 
+
+Each variant below puts one group back to its old size in the present
+schematic. The loop testbench ran at 0.42 V and 0.92 V and the step
+testbench at the seven corners, and the table gives the least figure of
+each over the corners. The first row, with no group put back, is the
+present run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 14 20 16
+
+   * - Old size put back
+     - Gain at 0.42 V, dB
+     - Phase margin at 0.92 V, deg
+     - Slew rising, falling, V/us
+     - M7 and M8 current, uA
+   * - none, the present schematic
+     - 62.0
+     - 56.0
+     - 4.84, 4.39
+     - 4.11
+   * - MBN at 1/12
+     - 35.4
+     - 57.8
+     - 6.31, 5.79
+     - 4.02
+   * - M9C and M10C at 16/0.5, four fingers
+     - 61.5
+     - 60.4
+     - 2.57, 2.56
+     - 3.73
+   * - M1 and M2 at 16/0.5, four fingers, M3 and M4 at 4/0.5, one finger
+     - 61.8
+     - 52.6
+     - 4.69, 4.25
+     - 2.13
+   * - M5 and M6 at 2/2
+     - 61.9
+     - 46.5
+     - 5.41, 5.07
+     - 3.22
+   * - M7 and M8 at 48/1, twelve fingers
+     - 62.1
+     - 51.8
+     - 4.87, 4.37
+     - 4.11
+   * - M7C and M8C at 8/0.5, two fingers
+     - 61.9
+     - 56.2
+     - 4.75, 4.41
+     - 4.11
+
+Lowering ``vcn`` is what gives the bottom of the step its gain. MBN at its
+old length leaves 35.4 dB at 0.42 V at ff_hot. A lower ``vcn`` also lowers
+the folding nodes, on which M9 and M10 must carry their peak current of
+about 100 uA while the output slews, and with the old cascodes the slew
+falls to 2.57 V/us at ff_cold. The cascodes of 64/1 um need 78 mV less gate
+voltage, so f1 and f2 fall by 67 mV while ``vcn`` falls by 145 mV. Their
+longer channel raises the least gain at 0.92 V from 68.0 dB to 70.5 dB, and
+their larger gates add 0.18 pF to each folding node, which costs 4.4° of
+phase margin at 0.92 V.
+
+M11C was first widened with M9C and M10C to 64/1 um. M11 is a diode of
+8/0.5 um whose drain lies above M11C, and with the wide cascode that local
+loop rings (section 14). M11C therefore keeps its old size of 16/0.5 um.
+
+The followers get four fingers of the pair's 4 um finger width, so that
+they can share a centroid in the input quad (design review, R12), and M1
+and M2 grow with them to keep n = 4. Both changes of the FVF raise its
+ceiling. M3 and M4 lower V_SG3 by 87 mV, and M5 and M6 lower V_SD5,sat by
+52 mV, which lifts the swept ceiling at ss_cold from 0.790 V to 0.924 V.
+Near the ceiling M5 leaves saturation and the phase margin falls, so with
+either group back at its old size the phase margin at 0.92 V drops to
+52.6° or 46.5° at ss_cold. The old pair and followers also starve M7 and
+M8 to 2.13 uA at ss_cold, under the 2.5 uA of ``branch_current``. The
+shunts' smaller overdrive costs slew. The release swing of M6, 215 mV to
+305 mV before, is 186 mV to 276 mV now (section 5), and with the old shunts
+the least slews are 5.41 V/us rising and 5.07 V/us falling.
+
+M7 and M8 keep their W/L of 48 at a quarter of the gate area, which raises
+the pole of the mirror at g7. They add 4.2° of phase margin at 0.92 V at
+ss_cold, and the settling reads 197 ns rising and 212 ns falling at worst
+against 228 ns both ways with the old devices. M7C and M8C are the smallest
+of the changes. They move no loop figure at any corner by more than
+0.14 dB or 0.20°, and they raise the least rising slew from 4.75 V/us to
+4.84 V/us.
+
+The step moves up by 0.14 V. Its bottom stays 107 mV above the highest
+stack floor of section 4, and its top 4 mV under the swept ceiling at
+ss_cold. ``vcm`` sits at the middle of the step. At 0.42 V the output
+stands 0.15 mV above the input at tt and 0.27 mV at ff_hot in the operating
+bench, inside the 0.5 mV band.
+
+13.3 Figures after the change
+-----------------------------
+
+A full sign-off run of ``signoff/ota_sky130.toml`` on the schematic, at
+seven corners and 40 samples where the rows ask, gave the figures of
+section 3. Every binding row and every own row is met at every corner, the
+slew-train rows at ss_cold aside. The loop testbench reads the range rows
+below at both ends of the slew step, from the sizing run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Gain at 0.42 V, dB
+     - Gain at 0.92 V, dB
+     - Phase margin at 0.42 V, deg
+     - Phase margin at 0.92 V, deg
+     - GBW at 0.42 V, MHz
+     - GBW at 0.92 V, MHz
+   * - tt
+     - 66.5
+     - 71.6
+     - 62.9
+     - 60.2
+     - 6.83
+     - 7.16
+   * - tt_cold
+     - 67.6
+     - 71.4
+     - 62.0
+     - 59.4
+     - 7.68
+     - 7.99
+   * - tt_hot
+     - 62.6
+     - 70.9
+     - 65.7
+     - 62.3
+     - 5.56
+     - 5.94
+   * - ss_cold
+     - 68.0
+     - 71.7
+     - 61.1
+     - 56.0
+     - 7.60
+     - 8.13
+   * - ss_hot
+     - 62.8
+     - 71.2
+     - 64.0
+     - 61.2
+     - 5.66
+     - 5.93
+   * - ff_cold
+     - 67.2
+     - 71.0
+     - 63.1
+     - 60.9
+     - 7.74
+     - 8.02
+   * - ff_hot
+     - 62.0
+     - 70.5
+     - 68.4
+     - 63.6
+     - 5.29
+     - 5.92
+
+Against the schematic before the change, the least gain at ``vcm`` rose
+from 62.8 dB to 68.9 dB, the least phase margin from 59.0° to 60.0° and the
+least GBW from 5.29 MHz to 5.75 MHz, in the sizing run and the sign-off
+run alike.
+
+13.4 Output range
+-----------------
+
+The range sweep runs the loop testbench on the present schematic from
+0.30 V to 1.10 V in steps of 0.05 V at the seven corners. Its DC gain in dB
+is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Level, V
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 0.30
+     - 56.4
+     - 62.3
+     - 40.0
+     - 62.5
+     - 40.1
+     - 62.0
+     - 38.7
+   * - 0.35
+     - 62.8
+     - 65.5
+     - 53.3
+     - 65.8
+     - 53.2
+     - 65.1
+     - 52.5
+   * - 0.40
+     - 65.7
+     - 67.1
+     - 60.8
+     - 67.5
+     - 61.0
+     - 66.7
+     - 60.2
+   * - 0.45
+     - 67.4
+     - 68.2
+     - 64.4
+     - 68.5
+     - 64.7
+     - 67.7
+     - 63.9
+   * - 0.50
+     - 68.4
+     - 68.9
+     - 66.4
+     - 69.3
+     - 66.7
+     - 68.4
+     - 65.9
+   * - 0.55
+     - 69.1
+     - 69.4
+     - 67.6
+     - 69.8
+     - 68.0
+     - 69.0
+     - 67.1
+   * - 0.60
+     - 69.7
+     - 69.8
+     - 68.5
+     - 70.2
+     - 68.9
+     - 69.4
+     - 68.0
+   * - 0.65
+     - 70.2
+     - 70.2
+     - 69.1
+     - 70.6
+     - 69.5
+     - 69.8
+     - 68.7
+   * - 0.70
+     - 70.6
+     - 70.5
+     - 69.6
+     - 70.9
+     - 70.0
+     - 70.1
+     - 69.2
+   * - 0.75
+     - 70.9
+     - 70.8
+     - 70.0
+     - 71.2
+     - 70.4
+     - 70.3
+     - 69.6
+   * - 0.80
+     - 71.1
+     - 71.0
+     - 70.4
+     - 71.4
+     - 70.7
+     - 70.6
+     - 70.0
+   * - 0.85
+     - 71.3
+     - 71.2
+     - 70.6
+     - 71.6
+     - 70.9
+     - 70.8
+     - 70.2
+   * - 0.90
+     - 71.5
+     - 71.4
+     - 70.8
+     - 71.7
+     - 71.1
+     - 70.9
+     - 70.4
+   * - 0.95
+     - 71.7
+     - 71.5
+     - 70.9
+     - 71.8
+     - 71.2
+     - 71.1
+     - 70.5
+   * - 1.00
+     - 71.8
+     - 71.6
+     - 70.9
+     - 71.7
+     - 71.2
+     - 71.2
+     - 70.5
+   * - 1.05
+     - 71.8
+     - 71.6
+     - 70.5
+     - 71.6
+     - 70.9
+     - 71.3
+     - 70.1
+   * - 1.10
+     - 71.7
+     - 71.5
+     - 69.1
+     - 71.1
+     - 69.6
+     - 71.3
+     - 68.3
+
+The phase margin in degrees of the same runs is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Level, V
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 0.30
+     - 63.9
+     - 62.7
+     - 68.6
+     - 61.7
+     - 65.9
+     - 63.8
+     - 73.9
+   * - 0.35
+     - 63.4
+     - 62.4
+     - 67.0
+     - 61.5
+     - 64.9
+     - 63.4
+     - 70.9
+   * - 0.40
+     - 63.0
+     - 62.1
+     - 66.0
+     - 61.2
+     - 64.2
+     - 63.2
+     - 69.0
+   * - 0.45
+     - 62.7
+     - 61.9
+     - 65.3
+     - 61.0
+     - 63.7
+     - 62.9
+     - 67.7
+   * - 0.50
+     - 62.4
+     - 61.7
+     - 64.8
+     - 60.8
+     - 63.4
+     - 62.7
+     - 66.8
+   * - 0.55
+     - 62.2
+     - 61.5
+     - 64.4
+     - 60.6
+     - 63.0
+     - 62.5
+     - 66.1
+   * - 0.60
+     - 61.9
+     - 61.3
+     - 64.0
+     - 60.4
+     - 62.8
+     - 62.2
+     - 65.6
+   * - 0.65
+     - 61.6
+     - 61.1
+     - 63.7
+     - 60.1
+     - 62.5
+     - 62.0
+     - 65.2
+   * - 0.70
+     - 61.3
+     - 60.9
+     - 63.4
+     - 59.9
+     - 62.3
+     - 61.8
+     - 64.8
+   * - 0.75
+     - 61.1
+     - 60.6
+     - 63.1
+     - 59.6
+     - 62.0
+     - 61.6
+     - 64.5
+   * - 0.80
+     - 60.9
+     - 60.4
+     - 62.9
+     - 59.2
+     - 61.8
+     - 61.4
+     - 64.2
+   * - 0.85
+     - 60.6
+     - 60.1
+     - 62.7
+     - 58.5
+     - 61.5
+     - 61.2
+     - 64.0
+   * - 0.90
+     - 60.3
+     - 59.6
+     - 62.4
+     - 57.0
+     - 61.3
+     - 61.0
+     - 63.7
+   * - 0.95
+     - 60.0
+     - 58.8
+     - 62.2
+     - 54.0
+     - 61.0
+     - 60.6
+     - 63.5
+   * - 1.00
+     - 59.4
+     - 57.1
+     - 61.9
+     - 48.8
+     - 60.5
+     - 60.1
+     - 63.2
+   * - 1.05
+     - 58.4
+     - 53.6
+     - 61.6
+     - 41.8
+     - 59.9
+     - 59.2
+     - 63.0
+   * - 1.10
+     - 56.4
+     - 48.0
+     - 61.2
+     - 34.3
+     - 58.7
+     - 57.1
+     - 62.8
+
+The gain is least at ff_hot at every level, and it falls steeply below
+0.40 V as M10C runs out of room above f2. The phase margin is least at
+ss_cold at every level, and it falls steeply above the swept FVF ceiling of
+each corner, 0.924 V at ss_cold and 1.012 V at tt_cold. The GBW is at least
+5.21 MHz from 0.40 V to 0.95 V, and 4.58 MHz at 0.30 V at ff_hot.
+
+Runs at 0.01 V steps near the two edges, at the corner that sets each,
+read 59.1 dB at 0.39 V and 60.2 dB at 0.40 V at ff_hot, and 55.4° at
+0.93 V and 54.7° at 0.94 V at ss_cold. A DC gain of at least 60 dB and a
+phase margin of at least 55° hold at every corner for outputs from 0.40 V
+to 0.93 V, which holds the 0.42 V to 0.92 V step with 20 mV to spare at
+the bottom and 10 mV at the top.
+
+14 Ringing of the M11 loop
+==========================
+
+M11 is a diode whose drain lies above its cascode M11C, so g11, d11 and the
+two devices form a local loop with a pole at each node. While the range was
+closed (section 13), M11C grew with M9C and M10C to 64 um by 1 um in 16
+fingers. The slew-train testbench then read levels that scattered by
+±0.5 mV from cycle to cycle, and a probe of g11 found it ringing without
+decay between 0.583 V and 0.664 V at tt, while the output stayed within
+0.1 mV of its level. The loop and step rows all passed, since none of them
+looks at g11.
+
+The probe runs the circuit of the ``slewtrain`` testbench on copies of the
+netlist for three cycles from both gates forced 10 mV below g11, at reltol
+1e-3, and samples g11 every 0.25 us from 4 us to 19 us. The span of g11 over
+these samples, edges included, is listed below in mV for each size of M11C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 23 11 11 11 11 11 11 11
+
+   * - M11C, W/L in um, fingers
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 64/1, 16
+     - 80.9
+     -
+     -
+     -
+     -
+     -
+     -
+   * - 32/1, 8
+     - 1.29
+     -
+     -
+     -
+     -
+     -
+     -
+   * - 24/1, 6
+     -
+     - 1.82
+     - 0.58
+     - 1.19
+     - 0.20
+     - 3.27
+     - 0.59
+   * - 16/1, 4
+     - 0.13
+     - 0.30
+     - 0.05
+     - 0.60
+     - 0.09
+     - 0.17
+     - 0.12
+   * - 16/0.5, 4, committed
+     - 0.03
+     - 0.03
+     - 0.06
+     - 0.03
+     - 0.05
+     - 0.02
+     - 0.11
+
+The committed M11C is again 16 um by 0.5 um in 4 fingers, the size before
+the range closure. The step testbench now reads
+the swing of g11 over the last microsecond of each hold, and the project's
+own row ``bias_ripple`` holds it within 1 mV at every corner. With the wide
+cascode the step testbench read 133 mV and 135 mV at tt in one run on a
+copy of the netlist, and 62 mV to 221 mV at tt, the cold corners and ff_hot
+in a variant run of the three end corners. With the committed one it reads
+at most 0.0011 mV over the seven corners in the sign-off run of section 3.
+
+15 Slew train after the range closure
+=====================================
+
+The slew-train testbench follows the step testbench to its new levels, a
+square wave from 0.42 V to 0.92 V, and reads its trains at reltol 1e-5 and
+vntol 1e-15 (section 11 gives the method). The settled level of each gate
+against g11 and the slew rates at that level are listed below, from the
+sign-off run of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 17 17
+
+   * - Corner
+     - qfg9, mV
+     - qfg10, mV
+     - Rising, V/us
+     - Falling, V/us
+   * - tt
+     - −8.67
+     - −8.75
+     - 4.70
+     - 4.62
+   * - tt_cold
+     - −0.34
+     - −0.27
+     - 5.06
+     - 4.95
+   * - tt_hot
+     - −4.18
+     - −4.20
+     - 4.71
+     - 4.52
+   * - ss_cold
+     - no value
+     - no value
+     - no value
+     - no value
+   * - ss_hot
+     - −5.13
+     - −5.17
+     - 4.66
+     - 4.56
+   * - ff_cold
+     - −9.30
+     - −9.36
+     - 4.67
+     - 4.56
+   * - ff_hot
+     - −5.57
+     - −5.81
+     - 4.69
+     - 4.22
+
+Six corners meet the ±10 mV of ``train_qfg`` and the 4 V/us of both slew
+rows. The margin is thin at ff_cold and tt, where the levels sit 0.6 mV and
+1.2 mV inside the bar. At ss_cold every train from −30 mV to +50 mV drifts
+up by 5e-4 to 3e-3 uV per cycle, a few times the testbench's floor of 3e-4
+and all of one sign, so no level is bracketed and the testbench prints
+nothing. A drift of 3e-3 uV per cycle moves the gate by 3 mV in a million
+cycles, 6 s of the square wave. The three train rows stay in
+``signoff/pending`` for that corner.
+
+The seven corners of the testbench ran in 2 min 57 s with four runs at a
+time on this machine, in ``signoff sim signoff/ota_sky130.toml slewtrain
+--schematic -j 4``.

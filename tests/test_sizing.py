@@ -44,18 +44,27 @@ def outputs(tmp_path):
 # ----------------------------------------------------------------------------
 
 # Figures of tests/cases/ota_operating_tt.txt
-GM1   = 73.9358e-6
-ID1   = 4.90495e-6
-GM5   = 26.8184e-6
-CGS5  = 22.3063e-15
-GM6   = 26.832e-6
-ID6   = 6.1056e-6
-GM9   = 199.822e-6
-ID9   = 9.89365e-6
-CGS9  = 31.3634e-15
-CGS10 = 31.3621e-15
-CBAT  = 0.812045e-12
-ALPHA = CBAT / (CBAT + CGS9)
+GM1    = 73.9358e-6
+ID1    = 4.90495e-6
+GM5    = 26.8184e-6
+CGS5   = 22.3063e-15
+GM6    = 26.832e-6
+ID6    = 6.1056e-6
+GM9    = 199.822e-6
+ID9    = 9.89365e-6
+CGS9   = 31.3634e-15
+CGS10  = 31.3621e-15
+CBAT   = 0.812045e-12
+ALPHA  = CBAT / (CBAT + CGS9)
+V_F1   = 0.26892155845
+V_F2   = 0.26679690908
+SAT9C  = 0.0556938
+SAT10C = 0.0561481
+
+# Figures of tests/cases/ota_transconductance_tt.txt
+GM_OPEN  = 872.17770007e-6
+FOLLOWER = 0.7389476576
+SWING_G6 = 2.077105738
 
 
 def test_alpha_and_gbw(tt):
@@ -127,9 +136,27 @@ def test_window(tt):
     assert tt.ceiling == approx(0.8811, rel=0.01)
     assert tt.floor == approx(floor, rel=0.01)
     assert tt.floor == approx(-0.1635, rel=0.01)
-    assert tt.stack_floor == approx(0.0644552 + 0.0556938, rel=0.01)
     assert tt.ceiling_simulated == approx(0.9426169, rel=1e-6)
     assert tt.floor_simulated == approx(-0.1133593, rel=1e-6)
+
+
+def test_stack_floor_on_the_output_side(tt):
+    # f1 and M9C differ from f2 and M10C in the case, so the wrong side shows
+    assert sizing.stack_floor(0.267, 0.056) == approx(0.323, rel=1e-9)
+    assert tt.stack_floor == approx(V_F2 + SAT10C, rel=1e-6)
+    assert tt.stack_floor != approx(V_F1 + SAT9C, rel=1e-3)
+    assert tt.stack_floor == approx(0.3229, rel=1e-3)
+
+
+def test_follower_factors(tt):
+    assert tt.follower_gain == approx(FOLLOWER, rel=1e-6)
+    assert tt.g6_gain == approx(SWING_G6, rel=1e-6)
+    assert tt.g6_predicted == approx(GM1 / GM6, rel=0.01)
+    assert tt.g6_predicted == approx(2.76, rel=0.01)
+    assert tt.transconductance_simulated == approx(GM_OPEN, rel=1e-6)
+    assert tt.transconductance / tt.transconductance_simulated == approx(1.39, rel=0.01)
+    assert tt.transconductance_swing == approx(2 * SWING_G6 * (GM6 + ALPHA * GM9), rel=0.01)
+    assert tt.transconductance_swing / tt.transconductance_simulated == approx(1.04, rel=0.01)
 
 
 # ----------------------------------------------------------------------------
@@ -195,7 +222,8 @@ def test_tables_from_outputs(outputs, capsys):
     printed = capsys.readouterr().out
     assert printed.startswith("Corner tt at 27 °C")
     assert "GBW = Gm/(2 pi C_L)" in printed
-    assert "The 0.3 V to 0.8 V step fits." in printed
+    assert "stack floor V_f2 + V_DS,sat10C" in printed
+    assert "The 0.3 V to 0.8 V step does not fit." in printed
 
 
 def failure(arguments, capsys):
@@ -217,6 +245,15 @@ def test_garbled_line_fails(outputs, capsys):
     path.write_text(path.read_text().replace("m9_gm = 0.000199822", "m9_gm = 0.0001998.22"))
     message = failure(["--corners", "tt", "--from", str(outputs)], capsys)
     assert "figure m9_gm reads '0.0001998.22', not a number" in message
+
+
+def test_measure_with_its_place_is_read(tmp_path):
+    path = tmp_path / "tt_step.txt"
+    path.write_text("g11_high_max        =  6.327501e-01 at=  3.000250e-06\n"
+                    "ripple_mean = 1.5e-03 from=  3.000000e-06 to=  3.999000e-06\n")
+    figures = sizing.Figures(path)
+    assert figures["g11_high_max"] == approx(0.6327501, rel=1e-9)
+    assert figures["ripple_mean"] == approx(1.5e-3, rel=1e-9)
 
 
 def test_missing_figure_fails(outputs, capsys):

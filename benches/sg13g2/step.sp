@@ -5,6 +5,11 @@
 * edge and the written step size, so an output that never gets to 90 % of
 * the step prints a slew of 0. The settling band is 0.1 % of the step about
 * the output at the end of each 3 us hold.
+*
+* The bias node g11 is the gate of a diode whose drain lies above the
+* cascode M11C, a local loop that can ring on its own. Its peak-to-peak
+* swing over the last microsecond of each hold shows such a ring, which the
+* output alone hides.
 * ----------------------------------------------------------------------------
 
 .param vlow  = 0.2
@@ -21,7 +26,7 @@ Vstep size 0     {vstep}
 Xdut vdd 0 inp out out ibias ota_classab
 
 .control
-save v(out) v(inp) v(low) v(size)
+save v(out) v(inp) v(low) v(size) v(xdut.g11)
 + @n.xdut.xm1.nsg13_lv_pmos[ids] @n.xdut.xm2.nsg13_lv_pmos[ids]
 + @n.xdut.xm7.nsg13_lv_pmos[ids] @n.xdut.xm8.nsg13_lv_pmos[ids]
 tran 0.5n 7u 0 0.5n
@@ -72,6 +77,16 @@ end
 let fall_error = abs(v(out) - out_end)
 meas tran t_fall_settled when fall_error = band cross = last from = 4u to = 6.99u
 let settle_fall_ns = (t_fall_settled - 4u) / 1e-9
+
+* Ringing of the M11 loop
+meas tran g11_high_max max v(xdut.g11) from = 3u to = 3.999u
+meas tran g11_high_min min v(xdut.g11) from = 3u to = 3.999u
+meas tran g11_low_max  max v(xdut.g11) from = 6u to = 6.999u
+meas tran g11_low_min  min v(xdut.g11) from = 6u to = 6.999u
+let bias_ripple_mv = (g11_high_max - g11_high_min) / 1m
+print bias_ripple_mv
+let bias_ripple_mv = (g11_low_max - g11_low_min) / 1m
+print bias_ripple_mv
 
 let pair_current_ua = i1_low / 1e-6
 print pair_current_ua

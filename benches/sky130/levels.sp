@@ -2,4 +2,4 @@
 * levels.sp  input level of the SKY130 OTA testbenches
 * ----------------------------------------------------------------------------
 
-.param vcm = 0.55
+.param vcm = 0.67

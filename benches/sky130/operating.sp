@@ -124,7 +124,9 @@ let v_g6  = v(xdut.g6)
 let v_s3  = v(xdut.s3)
 let v_g11 = v(xdut.g11)
 let v_out = v(out)
-print v_g5 v_g6 v_s3 v_g11 v_out
+let v_f1  = v(xdut.f1)
+let v_f2  = v(xdut.f2)
+print v_g5 v_g6 v_s3 v_g11 v_out v_f1 v_f2
 
 * FVF saturation bounds of the inp side
 save all @m.xdut.xm5.msky130_fd_pr__pfet_01v8_hvt[vds] @m.xdut.xm5.msky130_fd_pr__pfet_01v8_hvt[vdsat]

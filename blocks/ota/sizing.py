@@ -17,7 +17,7 @@ KITS    = {"sky130": "sky130", "ihp-sg13g2": "sg13g2"}
 CONFIG  = "signoff/ota_{suffix}.toml"
 LIMITS  = "signoff/ota_{suffix}.limits.toml"
 OUTPUT  = str(ROOT / "build/{suffix}/ota/sizing")
-BENCHES = ("operating", "loop", "step")
+BENCHES = ("operating", "loop", "step", "transconductance")
 
 # Conditions of the benches and their rows
 LOAD        = 20e-12
@@ -57,6 +57,7 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 MISSED_ROW  = re.compile(r"^row \w+, missed on the schematic: [-+0-9.eE]+ ")
 FAULT_WORDS = re.compile(r"ERROR|no value|void|crash|time-out|timed out", re.IGNORECASE)
 NUMBER      = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+MEASURE_AT  = re.compile(r"^(\S+)\s+(at|from)=.*$")
 
 
 class Figures:
@@ -73,6 +74,11 @@ class Figures:
                 if not match:
                     continue
                 name, text = match.groups()
+
+                # A max, min or average measure prints where it was taken after its value
+                measured = MEASURE_AT.match(text)
+                if measured:
+                    text = measured.group(1)
                 if not NUMBER.fullmatch(text):
                     raise SizingError(f"{self.path}:{number}: figure {name} reads {text!r}, not a number")
                 self.values.setdefault(name, []).append(float(text))
@@ -147,8 +153,9 @@ def simulate(suffix, corner, bench, folder):
             raise SizingError(f"signoff sim {bench} at {corner} exited with {result.returncode}: {cause}")
 
     # signoff sim prints a shortened list of figures, so the full output is
-    # taken from the run's ngspice log.
-    logs = sorted((scratch / "spec" / bench).glob("*/run.log"))
+    # taken from the run's ngspice log. The range rows run the loop bench at
+    # the step's end levels too, and those runs are left out.
+    logs = sorted(log for log in (scratch / "spec" / bench).glob("*/run.log") if "_vin_" not in log.parent.name)
     if len(logs) != 1:
         raise SizingError(f"signoff sim {bench} at {corner} left {len(logs)} run logs in {scratch}, not one")
     shutil.copyfile(logs[0], target)
@@ -164,6 +171,11 @@ def battery_ratio(battery, cgs9):
 
 def transconductance(gm1, gm6, gm9, alpha):
     return 2 * gm1 * (1 + alpha * gm9 / gm6)
+
+
+def swing_transconductance(g6_gain, gm6, gm9, alpha):
+    """Equation (2) with the simulated swing of g6 in place of gm1/gm6."""
+    return 2 * g6_gain * (gm6 + alpha * gm9)
 
 
 def strong_inversion_beta(gm, current):
@@ -254,6 +266,11 @@ def step_fits(ceiling, floor, stack_floor, low, high):
     return max(floor, stack_floor) <= low and high <= ceiling
 
 
+def stack_floor(folding_node, cascode_vdsat):
+    """Lowest output for which M10C stays saturated above the folding node f2."""
+    return folding_node + cascode_vdsat
+
+
 # ----------------------------------------------------------------------------
 # One corner
 # ----------------------------------------------------------------------------
@@ -286,13 +303,22 @@ class Corner:
     floor: float
     ceiling_simulated: float
     floor_simulated: float
+    output: float
+    folding_node: float
+    cascode_vdsat: float
     stack_floor: float
     step_low: float
     step_high: float
+    follower_gain: float
+    g6_predicted: float
+    g6_gain: float
+    transconductance_simulated: float
+    transconductance_swing: float
 
 
 def evaluate(name, figures, temp, vdd, bias=BIAS["sky130"]):
     operating, loop, step = figures["operating"], figures["loop"], figures["step"]
+    opened = figures["transconductance"]
     gm1, gm5, gm6, gm9 = (operating[f"{device}_gm"] for device in ("m1", "m5", "m6", "m9"))
     i1, i6, i9 = (operating[f"{device}_id"] for device in ("m1", "m6", "m9"))
 
@@ -326,6 +352,11 @@ def evaluate(name, figures, temp, vdd, bias=BIAS["sky130"]):
     ceiling, floor = window(vdd, operating["m3_vgs"], operating["m5_vgs"],
                             operating["m3_vdsat"], operating["m5_vdsat"])
 
+    # The cascode bias vcn sets f2, so the floor of the output is f2 plus
+    # the saturation voltage of M10C, not the two saturation voltages.
+    folding_node = operating["v_f2"]
+    cascode_vdsat = operating["m10c_vdsat"]
+
     return Corner(
         name=name, temp=temp, vdd=vdd, bias=bias,
         battery=operating["cbat1"],
@@ -350,9 +381,17 @@ def evaluate(name, figures, temp, vdd, bias=BIAS["sky130"]):
         floor=floor,
         ceiling_simulated=operating["window_ceiling_v"],
         floor_simulated=operating["window_floor_v"],
-        stack_floor=operating["m9_vdsat"] + operating["m9c_vdsat"],
+        output=operating["v_out"],
+        folding_node=folding_node,
+        cascode_vdsat=cascode_vdsat,
+        stack_floor=stack_floor(folding_node, cascode_vdsat),
         step_low=step_low,
         step_high=step_high,
+        follower_gain=opened["fvf_gain"],
+        g6_predicted=gm1 / gm6,
+        g6_gain=opened["g6_gain"],
+        transconductance_simulated=opened["gm_open"],
+        transconductance_swing=swing_transconductance(opened["g6_gain"], gm6, gm9, alpha),
     )
 
 
@@ -388,7 +427,16 @@ def corner_table(corner):
         ("C_BAT1", "pF", 1e12, 3, None, corner.battery, reference("battery"), ""),
         ("alpha = C_BAT/(C_BAT + C_gs9)", "", 1, 3, corner.alpha, None, reference("alpha"), ""),
         ("Gm boost 2(1 + alpha gm9/gm6)", "", 1, 2, corner.gm_boost, None, reference("gm_boost"), ""),
-        ("Gm, equation (2)", "uS", 1e6, 1, corner.transconductance, None, None, ""),
+        ("Gm, equation (2)", "uS", 1e6, 1, corner.transconductance, corner.transconductance_simulated, None,
+         f"open loop at 100 kHz, equation over simulation "
+         f"{corner.transconductance / corner.transconductance_simulated:.2f}"),
+        ("follower gain v(s3)/v(inp)", "V/V", 1, 3, 1.0, corner.follower_gain, None,
+         "equation (2) takes the follower as ideal"),
+        ("g6 swing v(g6)/v(inp) = gm1/gm6", "V/V", 1, 2, corner.g6_predicted, corner.g6_gain, None,
+         f"simulation over equation {corner.g6_gain / corner.g6_predicted:.2f}"),
+        ("Gm from the g6 swing, 2 (g6 swing)(gm6 + alpha gm9)", "uS", 1e6, 1, corner.transconductance_swing,
+         corner.transconductance_simulated, None,
+         f"equation over simulation {corner.transconductance_swing / corner.transconductance_simulated:.2f}"),
         ("GBW = Gm/(2 pi C_L)", "MHz", 1e-6, 2, corner.gbw, corner.gbw_simulated, reference("gbw"), ""),
         ("phase margin", "deg", 1, 1, None, corner.phase_margin, reference("phase_margin"), ""),
         ("SR boost (1 + alpha sqrt(b9/b6))^2", "", 1, 2, corner.slew_boost, None, reference("slew_boost"),
@@ -405,6 +453,12 @@ def corner_table(corner):
          reference("slew_rise"), "two-pole model"),
         ("reading falling, 10% to 90%", "V/us", 1e-6, 2, corner.reading, corner.slew_fall,
          reference("slew_fall"), "two-pole model"),
+        ("output at the operating point", "V", 1, 3, None, corner.output, None, ""),
+        ("folding node V_f2", "V", 1, 3, None, corner.folding_node, None, "set by vcn"),
+        ("V_DS,sat10C", "V", 1, 3, None, corner.cascode_vdsat, None, ""),
+        ("stack floor V_f2 + V_DS,sat10C", "V", 1, 3, corner.stack_floor, None, None,
+         f"{'below' if corner.stack_floor <= corner.step_low else 'above'} the step's "
+         f"low end at {corner.step_low:g} V"),
         ("C_L bound, equation (3)", "pF", 1e12, 2, corner.load_bound, None, None,
          f"{verdict}, limit {limit * 1e12:g} pF for 2x margin on {LOAD * 1e12:g} pF, C_b = 0"),
         ("pseudo-resistor conductance", "S", 1, None, None, corner.pseudo_conductance, None,
@@ -440,7 +494,7 @@ def window_table(corners):
     count = f"{len(corners)} corners" if len(corners) > 1 else "one corner"
     lines = [f"The input window of the FVF is listed below in V over {count}, from the operating point "
              f"(equation) and from the DC sweep of the operating bench. The stack floor is "
-             f"V_DS9,sat + V_DS9C,sat.", "",
+             f"V_f2 + V_DS,sat10C at the operating point, with the schematic's own cascode bias.", "",
              table([header, origin, *body], "lrrrrr"), ""]
     low = min(corner.step_low for corner in corners)
     high = max(corner.step_high for corner in corners)

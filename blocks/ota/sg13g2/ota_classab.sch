@@ -13,7 +13,7 @@ T {bias generators} -60 -800 0 0 0.4 0.4 {}
 T {FVF input stage} 1140 -800 0 0 0.4 0.4 {}
 T {folding and output stage} 2400 -800 0 0 0.4 0.4 {}
 T {batteries and pseudo-resistors} 2510 730 0 0 0.4 0.4 {}
-T {power-up hold} 600 340 0 0 0.4 0.4 {}
+T {power-up hold} 700 1400 0 0 0.4 0.4 {}
 N -100 -60 0 -60 {lab=vss}
 N -60 -240 0 -240 {lab=ibias}
 N 0 -240 0 -200 {lab=ibias}
@@ -66,17 +66,14 @@ N 740 20 840 20 {lab=vdd}
 N 750 -620 750 -560 {lab=vcp}
 N 820 -280 920 -280 {lab=vss}
 N 840 20 840 50 {lab=vdd}
-N 840 20 1080 20 {lab=vdd}
 N 840 50 840 80 {lab=vdd}
 N 840 110 840 160 {lab=dt1}
 N 840 160 840 210 {lab=dt1}
 N 840 160 910 160 {lab=dt1}
 N 840 240 840 270 {lab=vss}
 N 840 270 840 300 {lab=vss}
-N 840 300 1080 300 {lab=vss}
 N 880 240 910 240 {lab=dt1}
 N 910 160 910 240 {lab=dt1}
-N 910 240 1040 240 {lab=dt1}
 N 920 -700 920 -650 {lab=vdd}
 N 920 -700 1260 -700 {lab=vdd}
 N 920 -650 920 -620 {lab=vdd}
@@ -90,18 +87,6 @@ N 920 -100 920 -60 {lab=vss}
 N 920 -60 1260 -60 {lab=vss}
 N 960 -130 1050 -130 {lab=g11}
 N 1050 -450 1050 -130 {lab=g11}
-N 1080 20 1080 50 {lab=vdd}
-N 1080 20 1320 20 {lab=vdd}
-N 1080 50 1080 80 {lab=vdd}
-N 1080 110 1080 160 {lab=dt2}
-N 1080 160 1080 210 {lab=dt2}
-N 1080 160 1150 160 {lab=dt2}
-N 1080 240 1080 270 {lab=vss}
-N 1080 270 1080 300 {lab=vss}
-N 1080 300 1320 300 {lab=vss}
-N 1120 80 1150 80 {lab=dt2}
-N 1150 80 1150 160 {lab=dt2}
-N 1150 80 1280 80 {lab=dt2}
 N 1160 -620 1160 -300 {lab=g5}
 N 1160 -620 1220 -620 {lab=g5}
 N 1160 -300 1260 -300 {lab=g5}
@@ -117,36 +102,13 @@ N 1260 -300 1260 -160 {lab=g5}
 N 1260 -130 1260 -100 {lab=vss}
 N 1260 -100 1260 -60 {lab=vss}
 N 1260 -60 2060 -60 {lab=vss}
-N 1320 20 1320 50 {lab=vdd}
-N 1320 20 1540 20 {lab=vdd}
-N 1320 50 1320 80 {lab=vdd}
-N 1320 110 1320 160 {lab=hold}
-N 1320 160 1320 210 {lab=hold}
-N 1320 160 1395 160 {lab=hold}
-N 1320 270 1320 300 {lab=vss}
-N 1320 300 1540 300 {lab=vss}
-N 1395 160 1470 160 {lab=hold}
-N 1470 80 1470 160 {lab=hold}
-N 1470 80 1500 80 {lab=hold}
-N 1470 160 1470 240 {lab=hold}
-N 1470 240 1500 240 {lab=hold}
 N 1500 -545 1500 -500 {lab=s3}
 N 1500 -470 1600 -470 {lab=s3}
 N 1500 -440 1500 -400 {lab=f2}
-N 1540 20 1540 50 {lab=vdd}
-N 1540 20 1780 20 {lab=vdd}
-N 1540 50 1540 80 {lab=vdd}
-N 1540 110 1540 160 {lab=holdb}
-N 1540 160 1540 210 {lab=holdb}
-N 1540 160 1625 160 {lab=holdb}
-N 1540 240 1540 270 {lab=vss}
-N 1540 270 1540 300 {lab=vss}
-N 1540 300 1780 300 {lab=vss}
-N 1625 160 1710 160 {lab=holdb}
-N 1710 80 1710 160 {lab=holdb}
-N 1710 80 1740 80 {lab=holdb}
-N 1710 160 1710 240 {lab=holdb}
-N 1710 240 1740 240 {lab=holdb}
+N 1710 80 1710 160 {lab=hold}
+N 1710 80 1740 80 {lab=hold}
+N 1710 160 1710 240 {lab=hold}
+N 1710 240 1740 240 {lab=hold}
 N 1720 -470 1820 -470 {lab=s4}
 N 1780 20 1780 50 {lab=vdd}
 N 1780 50 1780 80 {lab=vdd}
@@ -161,9 +123,7 @@ N 1820 -440 1820 -400 {lab=f1}
 N 1865 160 1950 160 {lab=por}
 N 1950 80 1950 160 {lab=por}
 N 1950 80 1980 80 {lab=por}
-N 1950 80 1980 80 {lab=por}
 N 1950 160 1950 240 {lab=por}
-N 1950 240 1980 240 {lab=por}
 N 1950 240 1980 240 {lab=por}
 N 1960 -470 2060 -470 {lab=s4}
 N 2020 20 2020 50 {lab=g11}
@@ -296,6 +256,84 @@ N 3380 610 3380 640 {lab=vss}
 N 3380 640 3380 670 {lab=vss}
 N 3580 460 3580 490 {lab=mid10}
 N 3380 550 3580 550 {lab=gate10}
+N 840 20 1080 20 {lab=vdd}
+N 1080 20 1240 20 {lab=vdd}
+N 1240 20 1420 20 {lab=vdd}
+N 1420 20 1580 20 {lab=vdd}
+N 1580 20 1780 20 {lab=vdd}
+N 840 300 1080 300 {lab=vss}
+N 1080 300 1580 300 {lab=vss}
+N 1580 300 1780 300 {lab=vss}
+N 1080 20 1080 50 {lab=vdd}
+N 1240 20 1240 50 {lab=vdd}
+N 1120 80 1160 80 {lab=ramp}
+N 1160 80 1200 80 {lab=ramp}
+N 1080 110 1080 160 {lab=ramp}
+N 1080 160 1080 210 {lab=ramp}
+N 1080 160 1160 160 {lab=ramp}
+N 1160 80 1160 160 {lab=ramp}
+N 1040 80 1080 80 {lab=ramp}
+N 1240 80 1280 80 {lab=ramp}
+N 1080 270 1080 300 {lab=vss}
+N 1240 110 1240 160 {lab=hold}
+N 1420 20 1420 50 {lab=vdd}
+N 1420 50 1420 80 {lab=vdd}
+N 1420 110 1420 160 {lab=ramp}
+N 1510 80 1510 160 {lab=por}
+N 1510 80 1540 80 {lab=por}
+N 1510 160 1510 240 {lab=por}
+N 1510 240 1540 240 {lab=por}
+N 1580 20 1580 50 {lab=vdd}
+N 1580 50 1580 80 {lab=vdd}
+N 1580 110 1580 160 {lab=keep}
+N 1580 160 1580 210 {lab=keep}
+N 1580 160 1640 160 {lab=keep}
+N 1580 240 1580 270 {lab=vss}
+N 1580 270 1580 300 {lab=vss}
+N 820 400 820 430 {lab=vdd}
+N 820 460 860 460 {lab=vdd}
+N 820 490 820 520 {lab=divide1}
+N 820 550 860 550 {lab=vdd}
+N 820 580 820 610 {lab=divide2}
+N 820 640 860 640 {lab=vdd}
+N 820 670 820 700 {lab=divide3}
+N 820 730 860 730 {lab=vdd}
+N 820 760 820 790 {lab=divide4}
+N 820 820 860 820 {lab=vdd}
+N 820 850 820 880 {lab=divide5}
+N 820 910 860 910 {lab=vdd}
+N 820 940 820 970 {lab=divide6}
+N 820 1000 860 1000 {lab=vdd}
+N 820 1030 820 1060 {lab=divide7}
+N 820 1090 860 1090 {lab=vdd}
+N 820 1120 820 1140 {lab=ref}
+N 820 1140 820 1160 {lab=ref}
+N 820 1140 880 1140 {lab=ref}
+N 880 1140 880 1190 {lab=ref}
+N 860 1190 880 1190 {lab=ref}
+N 820 1190 820 1220 {lab=vss}
+N 820 1220 820 1250 {lab=vss}
+N 1020 400 1020 430 {lab=hold}
+N 1020 460 1060 460 {lab=vss}
+N 1020 490 1020 520 {lab=sink1}
+N 1020 550 1060 550 {lab=vss}
+N 1020 580 1020 610 {lab=sink2}
+N 1020 640 1060 640 {lab=vss}
+N 1020 670 1020 700 {lab=sink3}
+N 1020 730 1060 730 {lab=vss}
+N 1020 760 1020 790 {lab=sink4}
+N 1020 820 1060 820 {lab=vss}
+N 1020 850 1020 880 {lab=sink5}
+N 1020 910 1060 910 {lab=vss}
+N 1020 940 1020 970 {lab=sink6}
+N 1020 1000 1060 1000 {lab=vss}
+N 1020 1030 1020 1060 {lab=sink7}
+N 1020 1090 1060 1090 {lab=vss}
+N 1020 1120 1020 1150 {lab=sink8}
+N 1020 1180 1060 1180 {lab=vss}
+N 1020 1210 1020 1240 {lab=sink9}
+N 1020 1270 1060 1270 {lab=vss}
+N 1020 1300 1020 1330 {lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 -130 0 1 {name=MB1
 l=2u
 w=3.33u
@@ -397,7 +435,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -470 0 0 {name=M3
 l=0.5u
 w=3.3u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -437,7 +475,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -470 0 1 {name=M4
 l=0.5u
 w=3.3u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -780,64 +818,17 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 80 0 1 {name=MPX
-l=10u
-w=6u
-ng=20
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 240 0 0 {name=MNX
-l=10u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 80 0 0 {name=MPY
-l=10u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 80 0 0 {name=MPI
+l=0.5u
 w=0.3u
 ng=1
 m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cmim.sym} 1320 240 0 0 {name=CPOR
-model=cap_cmim
-w=25u
-l=25u
-m=1
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 80 0 0 {name=MPI
-l=4u
-w=0.15u
-ng=1
-m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 240 0 0 {name=MNI
-l=4u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 80 0 0 {name=MPI2
-l=4u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 240 0 0 {name=MNI2
-l=4u
-w=0.15u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 240 0 0 {name=MNI
+l=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -867,7 +858,269 @@ C {lab_pin.sym} 740 20 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 840 300 0 0 {name=l56 lab=vss}
 C {lab_pin.sym} 800 80 0 0 {name=l47 lab=vbp}
 C {lab_pin.sym} 840 160 0 0 {name=l48 lab=dt1}
-C {lab_pin.sym} 1080 160 0 0 {name=l63 lab=dt2}
-C {lab_wire.sym} 1395 160 0 0 {name=l49 lab=hold}
-C {lab_wire.sym} 1625 160 0 0 {name=l64 lab=holdb}
 C {lab_wire.sym} 1865 160 0 0 {name=l50 lab=por}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 80 0 1 {name=MPD1
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 80 0 0 {name=MPD2
+l=2u
+w=0.5u
+ng=1
+m=4
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1080 240 0 0 {name=CPOR
+model=cap_cmim
+w=42u
+l=42u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 80 0 0 {name=MPK
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 80 0 0 {name=MPI2
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 240 0 0 {name=MNI2
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 460 0 0 {name=MPR1
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 550 0 0 {name=MPR2
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 640 0 0 {name=MPR3
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 730 0 0 {name=MPR4
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 820 0 0 {name=MPR5
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 910 0 0 {name=MPR6
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MPR7
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1090 0 0 {name=MPR8
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1190 0 1 {name=MNR
+l=10u
+w=1u
+ng=1
+m=48
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 460 0 0 {name=MNS1
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 550 0 0 {name=MNS2
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 640 0 0 {name=MNS3
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 730 0 0 {name=MNS4
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 820 0 0 {name=MNS5
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 910 0 0 {name=MNS6
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1000 0 0 {name=MNS7
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1090 0 0 {name=MNS8
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1180 0 0 {name=MNS9
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1270 0 0 {name=MNS10
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 80 0 0 {name=l103 lab=ramp}
+C {lab_pin.sym} 1280 80 0 1 {name=l104 lab=ramp}
+C {lab_pin.sym} 1240 160 0 1 {name=l105 lab=hold}
+C {lab_pin.sym} 1380 80 0 0 {name=l106 lab=keep}
+C {lab_pin.sym} 1420 160 0 1 {name=l107 lab=ramp}
+C {lab_wire.sym} 1120 160 0 0 {name=l108 lab=ramp}
+C {lab_pin.sym} 1710 160 0 0 {name=l109 lab=hold}
+C {lab_pin.sym} 1510 160 0 0 {name=l110 lab=por}
+C {lab_wire.sym} 1615 160 0 0 {name=l111 lab=keep}
+C {lab_pin.sym} 820 400 0 1 {name=l112 lab=vdd}
+C {lab_pin.sym} 780 460 0 0 {name=l113 lab=vbp}
+C {lab_pin.sym} 860 460 0 1 {name=l114 lab=vdd}
+C {lab_wire.sym} 820 505 0 0 {name=l115 lab=divide1}
+C {lab_pin.sym} 780 550 0 0 {name=l116 lab=vbp}
+C {lab_pin.sym} 860 550 0 1 {name=l117 lab=vdd}
+C {lab_wire.sym} 820 595 0 0 {name=l118 lab=divide2}
+C {lab_pin.sym} 780 640 0 0 {name=l119 lab=vbp}
+C {lab_pin.sym} 860 640 0 1 {name=l120 lab=vdd}
+C {lab_wire.sym} 820 685 0 0 {name=l121 lab=divide3}
+C {lab_pin.sym} 780 730 0 0 {name=l122 lab=vbp}
+C {lab_pin.sym} 860 730 0 1 {name=l123 lab=vdd}
+C {lab_wire.sym} 820 775 0 0 {name=l124 lab=divide4}
+C {lab_pin.sym} 780 820 0 0 {name=l125 lab=vbp}
+C {lab_pin.sym} 860 820 0 1 {name=l126 lab=vdd}
+C {lab_wire.sym} 820 865 0 0 {name=l127 lab=divide5}
+C {lab_pin.sym} 780 910 0 0 {name=l128 lab=vbp}
+C {lab_pin.sym} 860 910 0 1 {name=l129 lab=vdd}
+C {lab_wire.sym} 820 955 0 0 {name=l130 lab=divide6}
+C {lab_pin.sym} 780 1000 0 0 {name=l131 lab=vbp}
+C {lab_pin.sym} 860 1000 0 1 {name=l132 lab=vdd}
+C {lab_wire.sym} 820 1045 0 0 {name=l133 lab=divide7}
+C {lab_pin.sym} 780 1090 0 0 {name=l134 lab=vbp}
+C {lab_pin.sym} 860 1090 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 820 1250 0 0 {name=l136 lab=vss}
+C {lab_wire.sym} 880 1140 0 1 {name=l137 lab=ref}
+C {lab_pin.sym} 1020 400 0 1 {name=l138 lab=hold}
+C {lab_pin.sym} 980 460 0 0 {name=l139 lab=ref}
+C {lab_pin.sym} 1060 460 0 1 {name=l140 lab=vss}
+C {lab_wire.sym} 1020 505 0 0 {name=l141 lab=sink1}
+C {lab_pin.sym} 980 550 0 0 {name=l142 lab=ref}
+C {lab_pin.sym} 1060 550 0 1 {name=l143 lab=vss}
+C {lab_wire.sym} 1020 595 0 0 {name=l144 lab=sink2}
+C {lab_pin.sym} 980 640 0 0 {name=l145 lab=ref}
+C {lab_pin.sym} 1060 640 0 1 {name=l146 lab=vss}
+C {lab_wire.sym} 1020 685 0 0 {name=l147 lab=sink3}
+C {lab_pin.sym} 980 730 0 0 {name=l148 lab=ref}
+C {lab_pin.sym} 1060 730 0 1 {name=l149 lab=vss}
+C {lab_wire.sym} 1020 775 0 0 {name=l150 lab=sink4}
+C {lab_pin.sym} 980 820 0 0 {name=l151 lab=ref}
+C {lab_pin.sym} 1060 820 0 1 {name=l152 lab=vss}
+C {lab_wire.sym} 1020 865 0 0 {name=l153 lab=sink5}
+C {lab_pin.sym} 980 910 0 0 {name=l154 lab=ref}
+C {lab_pin.sym} 1060 910 0 1 {name=l155 lab=vss}
+C {lab_wire.sym} 1020 955 0 0 {name=l156 lab=sink6}
+C {lab_pin.sym} 980 1000 0 0 {name=l157 lab=ref}
+C {lab_pin.sym} 1060 1000 0 1 {name=l158 lab=vss}
+C {lab_wire.sym} 1020 1045 0 0 {name=l159 lab=sink7}
+C {lab_pin.sym} 980 1090 0 0 {name=l160 lab=ref}
+C {lab_pin.sym} 1060 1090 0 1 {name=l161 lab=vss}
+C {lab_wire.sym} 1020 1135 0 0 {name=l162 lab=sink8}
+C {lab_pin.sym} 980 1180 0 0 {name=l163 lab=ref}
+C {lab_pin.sym} 1060 1180 0 1 {name=l164 lab=vss}
+C {lab_wire.sym} 1020 1225 0 0 {name=l165 lab=sink9}
+C {lab_pin.sym} 980 1270 0 0 {name=l166 lab=ref}
+C {lab_pin.sym} 1060 1270 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 1020 1330 0 1 {name=l168 lab=vss}

@@ -288,7 +288,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 460 -130 0 1 {name=MBN
 W=1
-L=12
+L=4.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -345,17 +345,17 @@ C {lab_pin.sym} 1050 -450 0 1 {name=l7 lab=g11}
 C {lab_pin.sym} 920 -205 0 0 {name=l8 lab=d11}
 C {lab_pin.sym} 820 -280 0 0 {name=l9 lab=vss}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 -620 0 0 {name=M5
-W=2
-L=2
+W=2.25
+L=1.5
 nf=1
 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -470 0 0 {name=M3
-W=4
+W=16
 L=0.5
-nf=1
+nf=4
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -369,33 +369,33 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -470 0 0 {name=M2
-W=16
+W=64
 L=0.5
-nf=4
+nf=16
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 -470 0 1 {name=M1
-W=16
+W=64
 L=0.5
-nf=4
+nf=16
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2080 -620 0 1 {name=M6
-W=2
-L=2
+W=2.25
+L=1.5
 nf=1
 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -470 0 1 {name=M4
-W=4
+W=16
 L=0.5
-nf=1
+nf=4
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -425,25 +425,25 @@ C {lab_pin.sym} 1720 -470 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1500 -400 0 0 {name=l24 lab=f2}
 C {lab_pin.sym} 1820 -400 0 1 {name=l25 lab=f1}
 C {sky130_fd_pr/pfet_01v8.sym} 2540 -620 0 1 {name=M7
-W=48
-L=1
-nf=12
+W=24
+L=0.5
+nf=6
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2540 -470 0 1 {name=M7C
-W=8
+W=32
 L=0.5
-nf=2
+nf=8
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2540 -280 0 1 {name=M9C
-W=16
-L=0.5
-nf=4
+W=64
+L=1
+nf=16
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -457,25 +457,25 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2780 -620 0 0 {name=M8
-W=48
-L=1
-nf=12
+W=24
+L=0.5
+nf=6
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2780 -470 0 0 {name=M8C
-W=8
+W=32
 L=0.5
-nf=2
+nf=8
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2780 -280 0 0 {name=M10C
-W=16
-L=0.5
-nf=4
+W=64
+L=1
+nf=16
 mult=1
 model=nfet_01v8
 spiceprefix=X

@@ -172,6 +172,14 @@ run them at every locked corner. The committed netlists
 `doc/ota_sky130_study.rst` and `doc/ota_sg13g2_study.rst` report the
 schematics' figures and the runs that made them.
 
+Beside the locked rows, each OTA configuration binds rows of the project's
+own at every corner. The range rows read the loop gain, phase margin and
+GBW at both end levels of the slew step. The slew-train rows repeat the
+slew step as a square wave and read each quasi-floating gate's settled
+level and the slew rates there. The power-up rows ramp the supply in 10 us
+to 100 ms from all nodes at 0 V, and `bias_ripple` bounds the swing of g11
+at rest after each step.
+
 ## 4 Sign-off
 
 The project needs the machine's `signoff` command, which runs the kit's DRC
