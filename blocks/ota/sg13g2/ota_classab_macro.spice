@@ -1,0 +1,15 @@
+* ----------------------------------------------------------------------------
+* ota_classab_macro.spice  behavioural stand-in for the SG13G2 OTA
+* ----------------------------------------------------------------------------
+* The parameters are fitted by hand at tt to signoff run
+* signoff/ota_sg13g2.toml on the schematic: loop gain 65.43 dB, GBW
+* 8.582 MHz and phase margin 59.1 deg with 20 pF, slew 5.11 V/us rising and
+* 4.64 V/us falling on the 0.2 V to 0.6 V step, and 45.5 uA of supply with
+* the 5 uA of ibias. Load blocks/ota/ota_classab_macro.va compiled by openvaf.
+
+.subckt ota_classab vdd vss inp inn out ibias
+Nmacro vdd vss inp inn out ibias ota_macro
+.model ota_macro ota_classab_macro
++ gm     = 1.2574m   gain  = 1868     pole  = 14.32Meg
++ source = 105.8u    sink  = 95.7u    quiet = 40.5u
+.ends

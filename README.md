@@ -168,7 +168,21 @@ kit-specific ones and each kit's input level in `benches/sky130/` and
 `benches/sg13g2/`. `signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml`
 run them at every locked corner. The committed netlists
 `blocks/ota/KIT/ota_classab.spice` are written by xschem through
-`make ota-view`, and sign-off checks that each matches a fresh build.
+`make ota-view`, and sign-off checks that each matches a fresh build. The
+symbol `ota_classab.sym` beside each schematic places the OTA in a larger
+xschem sheet, with the pins in the order of the subcircuit.
+
+A behavioural model stands in for the transistors in system testbenches.
+`blocks/ota/ota_classab_macro.va` holds the transconductance, the DC gain,
+a second pole, separate slew currents for each edge, the quiescent current
+and the bias input, and `blocks/ota/KIT/ota_classab_macro.spice` gives each
+kit's parameters, fitted at tt. `tests/test_macro.py` compiles the model
+with openvaf and holds its loop gain, GBW, phase margin, slew rates and
+supply current at tt against the transistor figures of the sign-off runs.
+
+```sh
+openvaf blocks/ota/ota_classab_macro.va -o build/ota_classab_macro.osdi
+```
 `doc/ota_sky130_study.rst` and `doc/ota_sg13g2_study.rst` report the
 schematics' figures and the runs that made them.
 
