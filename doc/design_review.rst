@@ -317,8 +317,11 @@ The findings and their covering runs are listed below.
      - SKY130 schematic, sign-off run. ``bias_ripple`` reads at most
        0.0011 mV, and the step testbench on a copy of the netlist with the
        wide M11C reads 133 mV and 135 mV at tt. The SKY130 study, section 14,
-       lists the span of g11 for five sizes of M11C. SG13G2 schematic,
-       sign-off run. ``bias_ripple`` reads at most 0.0003 mV.
+       lists the span of g11 for five sizes of M11C. The planted fault
+       ``cascode_ring`` widens M11C again in a copy of the schematic, and
+       ``bias_ripple`` catches it with 220.7 mV at ff_cold, 10 of 14
+       readings outside the bar. SG13G2 schematic, sign-off run.
+       ``bias_ripple`` reads at most 0.0003 mV.
 
 2 Cases of the second review
 ============================

@@ -1927,6 +1927,10 @@ cascode the step testbench read 133 mV and 135 mV at tt in one run on a
 copy of the netlist, and 62 mV to 221 mV at tt, the cold corners and ff_hot
 in a variant run of the three end corners. With the committed one it reads
 at most 0.0011 mV over the seven corners in the sign-off run of section 3.
+The planted fault ``cascode_ring`` of ``signoff/ota_sky130.toml`` widens
+M11C to 64/1 in a copy of the schematic, and a sign-off run of a scratch
+copy of the configuration found ``bias_ripple`` at 220.7 mV at ff_cold,
+with 10 of 14 readings outside the bar.
 
 15 Slew train after the range closure
 =====================================
