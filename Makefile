@@ -74,6 +74,10 @@ OTA_BUILD   = $(BUILD)/$(SUFFIX)/ota
 OTA_NETLIST = $(OTA_BUILD)/ota_classab.spice
 OTA_PORTS   = .subckt ota_classab vdd vss inp inn out ibias
 
+# Layout of each kit that is drawn so far
+OTA_LAYOUT_sky130 = $(OTA_BUILD)/ota_classab.gds
+OTA_LAYOUT        = $(OTA_LAYOUT_$(KIT))
+
 OTA_HEADER  = \
   '* ota_classab.spice  netlist written by xschem from ota_classab.sch' \
   '* ----------------------------------------------------------------------------' \
@@ -82,7 +86,7 @@ OTA_HEADER  = \
 
 .PHONY: ota ota-view
 
-ota: $(OTA_NETLIST)
+ota: $(OTA_NETLIST) $(OTA_LAYOUT)
 
 # The committed netlist is renewed only through this target, so that the
 # rebuilt check of sign-off compares it with a fresh build.
@@ -100,6 +104,17 @@ $(OTA_NETLIST): $(OTA_DIR)/ota_classab.sch $(OTA_DIR)/xschemrc
 	printf '%s\n' $(OTA_HEADER) > $@
 	sed 's|^\*\* sch_path: .*/blocks/|** sch_path: blocks/|' \
 	    $(OTA_BUILD)/ota_classab.xschem.spice >> $@
+
+# ----------------------------------------------------------------------------
+# OTA layout from the committed netlist
+# ----------------------------------------------------------------------------
+
+# The layout reads its sizes from the committed netlist, which the rebuilt
+# check of sign-off holds to the schematic.
+$(OTA_BUILD)/ota_classab.gds: blocks/ota/layout.py $(OTA_DIR)/ota_classab.spice $(wildcard onager/*.py) \
+                              onager/kits/$(KIT).toml $(VENV)/installed
+	mkdir -p $(OTA_BUILD)
+	$(PYTHON) blocks/ota/layout.py --kit $(KIT) -o $(OTA_BUILD)
 
 # ----------------------------------------------------------------------------
 # Mismatch runs of the OTA schematic

@@ -16,12 +16,15 @@ severity, the fix that the plan took, and the test or run that covers it. The
 rows of the review keep its order, which is by severity.
 
 The repository builds the kit tables of both kits, the transistor drawer,
-``mirror``, ``diff_pair`` and ``guard_ring`` with the mirror and pair
-testbenches, and the OTA schematic on both kits with its testbenches and
-``sizing.py``. No OTA layout exists yet. R1 to R7 are covered on both
+``mirror``, ``diff_pair``, ``guard_ring``, ``mim_array`` and
+``pseudo_resistor`` with their testbenches, the OTA schematic on both kits
+with its testbenches and ``sizing.py``, and the OTA layout on SKY130 (SKY130
+study, section 16). The rows name schematic runs unless they say
+otherwise. R1 to R7 are covered on both
 schematics by the runs named in their rows, R8 by the primitive test cells
 of both kits, and R9 to R13 on the SKY130 schematic, each row naming what
-its SG13G2 part has reached. An open entry reads "open, issue to come" and
+its SG13G2 part has reached. R14 and R15 record attempts on the SG13G2
+schematic that are not committed. An open entry reads "open, issue to come" and
 names the run that is planned for it.
 
 The runs named below are the sign-off runs ``signoff run
@@ -322,6 +325,42 @@ The findings and their covering runs are listed below.
        ``bias_ripple`` catches it with 220.7 mV at ff_cold, 10 of 14
        readings outside the bar. SG13G2 schematic, sign-off run.
        ``bias_ripple`` reads at most 0.0003 mV.
+   * - R14
+     - high
+     - At ff_hot M3 sits at the edge of saturation at the bottom of the
+       step, where the FVF floor is 0.286 V, so g5 cannot rise above s3 on
+       the falling edge and M5's release is clipped. ``slew_fall`` reads
+       3.29 V/us at ff_hot and 3.998 V/us at tt_hot on the SG13G2
+       schematic.
+     - A level shift from g5 down to M3's own drain, a triode
+       ``sg13_lv_nmos`` of 0.15/3.5 with its gate on vdd fed by a PMOS from
+       ``vbp``, with MF3 1.65 um, M5 and M6 5.25 um and MBN 1/1.4. It lowers
+       the floor to 0.162 V. On the inp side alone it meets the row, but
+       MF3 then sits at the edge of triode while MF4 is saturated, and PSRR
+       falls to 28.7 dB and CMRR to 51.4 dB. On both sides it holds the
+       rejection rows but fails either the power-up run at ss_cold or
+       ``train_qfg``. Not committed, and ``slew_fall`` stays pending.
+     - SG13G2 study, sections 13 and 16. A sign-off run of the one-sided
+       variant on a copy of the schematic meets ``slew_fall`` with at least
+       4.01 V/us and ``train_slew_fall`` with 4.13 V/us, ``dc_gain`` with
+       60.17 dB and the phase margin with 56.35°. A sign-off run of the
+       symmetric variant stops in the power-up testbench at ss_cold with
+       the 1 ms ramp.
+   * - R15
+     - medium
+     - The SG13G2 GBW spreads by a factor of 1.57 over the corners, from
+       10.45 MHz to 6.66 MHz. With the wider sink stack that the falling
+       slew asks for, the phase margin falls to 47.99° at ff_cold.
+     - A bias that tracks temperature, triode shunts from ``ibias`` to vss
+       beside a narrower MB1, with the ``ibias`` port and its 5 uA kept.
+       Three attempts cut the spread to 1.38 to 1.43 within −17.8 % to
+       +3.0 % of the bias current, but drop the falling slew at the cold
+       corners to 3.81 V/us, 3.92 V/us with the level shift. Not committed.
+       The attempts also found that the power-up hold has two DC states at
+       ff_hot, and the loop testbench's operating point landed on the held
+       one with the tracking bias.
+     - SG13G2 study, section 14. The loop, step and quiescent testbenches
+       at seven corners on each variant, on copies of the schematic.
 
 2 Cases of the second review
 ============================

@@ -58,6 +58,9 @@ run.
        seven corners with ``--at cload=20p`` and ``--at vin=`` from 0.15 V
        to 0.70 V, and the ``operating`` testbench with ``--at vcm=`` at the
        same levels, on the netlist with followers of two fingers
+   * - levers
+     - ``signoff sim build/issue13/i13.toml`` on copies of the schematic
+       netlist with one lever or combination each, listed in section 12.1
 
 2 Circuit
 =========
@@ -1998,7 +2001,903 @@ about 45 mV below the ceiling. The gain alone would hold at the hot corners
 up to about 0.60 V, where M8C at ss_hot falls out of saturation, so the top
 of the band is bound by the phase margin rather than the gain.
 
-12 Not run
+12 Levers for the falling slew
+==============================
+
+12.1 Runs
+---------
+
+Sections 12 to 16 try three levers on the falling slew at the hot corners,
+which the step run on the schematic of section 11 reads as 3.29 V/us at
+ff_hot and 3.998 V/us at tt_hot. The levers are a level shift between M3's
+drain and M5's gate, a bias unit that rises with temperature, and a wider
+sink stack. Each lever and each combination ran on a copy of the
+schematic netlist, written by the script ``build/issue13/nets.py`` into
+``build/issue13/net/NAME.spice``, before anything was drawn. The scratch
+configuration ``build/issue13/i13.toml`` includes the locked limits and the
+project's testbenches and points the schematic at
+``build/issue13/net/$net.spice``. The commands are listed below, with NAME
+for the netlist and C for the seven corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Run
+     - Command
+   * - step
+     - ``signoff sim build/issue13/i13.toml step --schematic -D net=NAME
+       --corner C --at cload=20p --at vstep=0.4 -j 2``
+   * - loop
+     - ``signoff sim build/issue13/i13.toml loopscan --schematic -D net=NAME
+       --corner C --at cload=20p --at vin=0.4,0.2,0.6 -j 2``, where
+       ``loopscan`` is the loop testbench with the operating point of the
+       power-up hold and the loop gain at ten frequencies printed beside
+       its own figures
+   * - budget
+     - ``signoff sim build/issue13/i13.toml quiescent --schematic -D net=NAME
+       --corner ff_cold,ff_hot --samples 40 -j 2``
+   * - operating
+     - ``signoff sim build/issue13/i13.toml operating --schematic -D net=NAME
+       --corner C --at vcm=0.4,0.2,0.6 -j 2``
+   * - train
+     - ``signoff sim build/issue13/i13.toml slewtrain --schematic -D
+       net=NAME --corner C --at cload=20p --at vstep=0.4 -j 2``
+
+The netlists of the sections are listed below. Each row names its change
+against the schematic of section 11, called ``base``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Netlist
+     - Change
+   * - ``ls10``, ``ls20``
+     - ideal 0.1 V or 0.2 V source from M3's drain up to g5 and from M4's
+       drain up to g6, exploration only
+   * - ``s1``
+     - level shift of section 13 on both sides, MLR 0.36/10 with a 20 um
+       ``cap_cmim`` across it, MF3 and MF4 1.5 um
+   * - ``s2``
+     - ``s1`` with MF3 and MF4 1.65 um
+   * - ``s2n``
+     - ``s2`` without the capacitor
+   * - ``s3p``
+     - ``s2n`` with an ``rppd`` resistor 0.5 um by 220 um in place of MLR
+   * - ``s3h``
+     - ``s2n`` with an ``rhigh`` resistor 0.5 um by 42 um in place of MLR
+   * - ``s3i``
+     - ``s2n`` with an ideal 115 kΩ in place of MLR, exploration only
+   * - ``s4``, ``s4b``
+     - ``s2n`` with MLR 0.15/4.2 or 0.15/3.5
+   * - ``g1`` to ``g3``
+     - ``c1`` with MLR's gate on s3 or s4 and MLR 0.15/1, 0.3/1 or 0.6/1
+   * - ``b1``
+     - MBR1 0.15/10 from ``ibias`` to vss with its gate on vdd, MB1 2.99 um
+   * - ``b3``
+     - MBR1 and MBR2 0.15/7.5 in series, MB1 2.96 um
+   * - ``b4``
+     - MBR1 and MBR2 0.15/10 in series, MB1 3.0 um
+   * - ``w``
+     - M9 and M10 144/0.5, M11 72/0.5, MF3 and MF4 2.75 um, M3 and M4
+       18.2/0.5 with 4 fingers, M1 and M2 20/0.5 with 8 fingers, M5 and M6
+       3.5/1
+   * - ``wa``
+     - ``w`` with M9 and M10 96/0.5 and M11 48/0.5
+   * - ``wb3``, ``wab3``
+     - ``w`` and ``wa`` with the bias of ``b3``
+   * - ``c1``
+     - ``s4b`` with M5 and M6 5.5 um
+   * - ``c1n1``, ``c1s``
+     - ``c1`` with MBN 1/1.3, or with MB1, MB2, MNP, MF3 and MF4 twice as wide
+   * - ``c3``
+     - ``s4b`` with the bias of ``b4``
+   * - ``c1h``
+     - ``c1`` with the shift on the inp side alone, MF4 back to 1 um
+   * - ``c1q``
+     - ``c1h`` with M5 and M6 5.25 um
+   * - ``c1qn``
+     - ``c1q`` with MBN 1/1.4, the one-sided variant of section 16
+   * - ``sy1``
+     - ``c1`` with M5 and M6 5.25 um and MBN 1/1.4, the shift on both sides
+   * - ``sy3``
+     - ``sy1`` with MLR6 0.15/2
+   * - ``sy4``, ``sy4m``
+     - ``sy1`` with MB2 and MNP 2 um, MF3 and MF4 3.3 um and MB1 7.2 um or
+       7.0 um
+
+12.2 Current budget
+-------------------
+
+The greatest supply current over 40 mismatch samples, from the budget run,
+is listed below for each lever and combination, with the row's limit of
+60 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 52 16 16
+
+   * - Netlist
+     - Lever
+     - ff_cold, uA
+     - ff_hot, uA
+   * - ``base``
+     - none
+     - 53.30
+     - 51.22
+   * - ``s2``
+     - level shift, both sides, with capacitor
+     - 55.08
+     - 52.98
+   * - ``s2n``
+     - level shift, both sides
+     - 55.08
+     - 52.78
+   * - ``s4b``
+     - level shift, both sides, short MLR
+     - 55.10
+     - 52.84
+   * - ``b1``
+     - tracking bias, one shunt
+     - 38.75
+     - 47.73
+   * - ``b3``
+     - tracking bias, two shunts of 7.5 um
+     - 45.12
+     - 50.45
+   * - ``b4``
+     - tracking bias, two shunts of 10 um
+     - 47.79
+     - 51.24
+   * - ``w``
+     - wider sink stack
+     - 58.16
+     - 56.00
+   * - ``wa``
+     - wider sink stack, M9 and M10 twice as wide
+     - 59.73
+     - 56.94
+   * - ``wb3``
+     - wider sink stack and tracking bias
+     - 49.03
+     - 55.27
+   * - ``wab3``
+     - ``wa`` and tracking bias
+     - 50.31
+     - 54.57
+   * - ``c1``
+     - level shift, both sides, M5 and M6 5.5 um
+     - 55.12
+     - 52.86
+   * - ``c1n1``
+     - ``c1`` with MBN 1/1.3
+     - 55.09
+     - 52.87
+   * - ``c1qn``
+     - one-sided shift of section 16, from a run at all seven corners
+     - 54.19
+     - 51.99
+   * - ``sy4``
+     - level shift on both sides, bias units at half density, from a run
+       at all seven corners
+     - 55.60
+     - 53.28
+
+The level shift costs about 1.8 uA with a shifter on each side and 0.9 uA
+with one, the current of MLS3, which MF3 sinks beside M3's IB/4. The
+one-sided variant costs 0.89 uA at ff_cold and leaves 5.81 uA of the budget. The wider
+stack costs 4.9 uA at ff_cold, since MF3 and MF4 carry 2.75 times IB/4, and
+leaves 1.84 uA to 0.27 uA of the budget. The tracking bias lowers the
+current at the cold corners.
+
+13 Level shift at the shunt gate
+================================
+
+13.1 Circuit
+------------
+
+M3's drain moves from g5 to a node of its own, ``d3``, which MF3 sinks. A
+thin-oxide PMOS MLS3 of 0.5 um by 2 um from ``vbp`` feeds about 0.9 uA into
+g5, and a thin-oxide NMOS MLR3 with its gate on vdd carries that current
+down to ``d3`` in triode. g5 therefore sits above M3's drain by the drop of
+MLR3, and M3 stays in saturation while g5 rises above s3 on the falling
+edge. MF3 grows from 1 um to 1.65 um so that M3 keeps its IB/4. The
+attempts of this section repeat the shift on the inn side with MLS6, MLR6
+and ``d6``, and the one-sided variant keeps the inp side alone (section 16). The
+FVF loop is unchanged in sign, since more current in M3 still lifts g5.
+
+The drop follows the mobility of MLR3's channel, which falls as the
+temperature rises, so the shift is largest where g5 sits highest. On the
+one-sided variant the operating testbench at 0.4 V reads g5 − d3 as 0.059 V to
+0.060 V at the cold corners, 0.082 V at tt and 0.130 V to 0.132 V at the hot
+ones. The kit's resistors do not follow g5. ``rhigh`` falls by about 20%
+from 27 °C to 125 °C and gives the largest shift at the cold corners, where
+g5 sits at 0.20 V to 0.31 V and MF3 has little drain voltage to spare. With
+``rhigh`` in place of MLR (``s3h``) the falling slew reads 2.85 V/us at
+ss_cold and 3.84 V/us at ff_hot. ``rppd`` needs 220 um of length for the
+drop of MLR. The reference names diode-connected devices and resistors
+biased by DC currents as level shifts that cost quiescent power ("Enhanced
+Single-Stage Folded Cascode OTA Suitable for Large Capacitive Loads",
+Section II.B), and this one costs the current of MLS3.
+
+13.2 Attempts
+-------------
+
+Ideal sources showed first what a shift can do. A fixed 0.1 V lifts the
+falling slew at ff_hot from 3.29 V/us to 3.81 V/us and keeps the phase
+margin at 56.97° at ff_cold, but takes the slew at tt from 4.64 V/us to
+4.47 V/us. A fixed 0.2 V leaves 2.86 V/us at ss_cold, because MF3 then
+leaves saturation at the cold corners and the pair current falls to
+2.57 uA. The shift must therefore be small at the cold corners, as MLR3
+makes it.
+
+The three recorded attempts with kit devices are listed below, each as the
+worst figure over the seven corners from the step and loop runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Attempt
+     - ``slew_fall``, V/us
+     - ``phase_margin``, °
+     - ``dc_gain``, dB
+     - Verdict
+   * - LS1, ``s2``, MLR 0.36/10 with 0.6 pF across it
+     - 3.81 at ss_hot
+     - 50.14 at ff_cold
+     - 58.19 at ss_hot
+     - slew gained at the hot corners but lost at ss_hot
+   * - LS2, ``s2n``, the same without the capacitor
+     - 4.18 at ss_hot
+     - 46.26 at ff_cold
+     - 58.19 at ss_hot
+     - margin lost
+   * - LS3, ``s4b``, MLR 0.15/3.5
+     - 4.08 at ss_hot
+     - 54.78 at ff_cold
+     - 58.71 at ss_hot
+     - kept for section 16
+
+In LS1 the pair current first fell by 13%, since M3 gave part of its IB/4
+to MLS3 (``s1``, with MF3 at 1.5 um, 3.64 V/us at ff_hot). MF3 at 1.65 um
+restored it. Without the capacitor LS2 gains slew at every corner, but the
+channel of a 10 um device spreads its gate capacitance along its
+resistance, and that pole inside the FVF loop costs the margin. An
+``rppd`` of 220 um in its place (``s3p``) reads 51.08° at ff_cold and
+3.98 V/us at ff_hot, and an ideal 115 kΩ (``s3i``) reads 55.40°, so the
+loss lies in the capacitance that a long resistor brings. The time constant
+of a triode channel scales with the square of its length, so LS3 shortens
+MLR to 3.5 um at the kit's least width and keeps the resistance. A fourth
+form, with MLR's gate on s3 so that the shift grows at the bottom of the
+step (``g1`` to ``g3``), has a second operating point with g5 at vdd and
+M3 off, in which the operating testbench found it at 20 of 24 points over
+three sizes, and was dropped.
+
+13.3 Window and falling slew
+----------------------------
+
+The window bounds of the operating testbench, at which M5 and M3 of the inp
+side leave saturation, are listed below in V, without the shift and with
+the shift of LS1 and of the one-sided variant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Ceiling, ``base``
+     - Ceiling, ``s2``
+     - Ceiling, ``c1qn``
+     - Floor, ``base``
+     - Floor, ``s2``
+     - Floor, ``c1qn``
+   * - tt
+     - 0.583
+     - 0.582
+     - 0.584
+     - 0.039
+     - −0.023
+     - −0.015
+   * - tt_cold
+     - 0.582
+     - 0.579
+     - 0.581
+     - −0.019
+     - −0.064
+     - −0.060
+   * - tt_hot
+     - 0.603
+     - 0.606
+     - 0.606
+     - 0.184
+     - 0.059
+     - 0.073
+   * - ss_cold
+     - 0.536
+     - 0.528
+     - 0.531
+     - −0.076
+     - −0.145
+     - −0.140
+   * - ss_hot
+     - 0.554
+     - 0.560
+     - 0.557
+     - 0.096
+     - −0.009
+     - −0.002
+   * - ff_cold
+     - 0.631
+     - 0.636
+     - 0.637
+     - 0.043
+     - 0.003
+     - 0.008
+   * - ff_hot
+     - 0.655
+     - 0.664
+     - 0.663
+     - 0.286
+     - 0.149
+     - 0.162
+
+The shift lowers the floor at ff_hot by 0.12 V to 0.14 V and costs the
+ceiling at ss_cold 5 mV to 8 mV. The falling slew of the step run is listed
+below in V/us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Netlist
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``base``
+     - 4.64
+     - 4.65
+     - 3.998
+     - 4.53
+     - 4.23
+     - 4.71
+     - 3.29
+   * - ``s2``, LS1
+     - 4.48
+     - 4.54
+     - 4.04
+     - 4.48
+     - 3.81
+     - 4.45
+     - 3.91
+   * - ``s2n``, LS2
+     - 4.66
+     - 4.63
+     - 4.46
+     - 4.59
+     - 4.18
+     - 4.51
+     - 4.35
+   * - ``s4b``, LS3
+     - 4.58
+     - 4.61
+     - 4.27
+     - 4.56
+     - 4.08
+     - 4.51
+     - 4.17
+   * - ``c1qn``, one-sided
+     - 4.37
+     - 4.31
+     - 4.18
+     - 4.18
+     - 4.01
+     - 4.35
+     - 4.39
+
+13.4 Gain at the hot corners
+----------------------------
+
+Every shift costs DC gain at ss_hot, where the schematic had 0.10 dB in
+hand. With the shift MF3's drain at ss_hot sits at 0.18 V against a
+saturation voltage of 0.21 V (``c1`` and ``c1qn``, operating testbench at
+0.4 V). The FVF loop then has less gain, s3 follows inn less closely and
+degenerates M2, and the loop gain at 1 uHz, where C_BAT is open and only
+2 gm1 acts, falls. The bias point alone does not explain it, since gm1 at
+ss_hot falls by 3.4% with LS3's longer form (``s4``) while the gain falls
+by 2.1 dB. The loss is 1.91 dB for LS1, 1.39 dB for LS3 and 0.27 dB with
+the shift on the inp side alone and shunts of 5.5 um (``c1h``). Running
+every bias unit at half its current density gives MF3 its drain voltage
+back, so that MF3 at ss_hot sits 6 mV rather than 35 mV below its
+saturation voltage (``sy4``, section 16).
+
+14 Bias that tracks temperature
+===============================
+
+14.1 Circuit
+------------
+
+A thin-oxide NMOS in triode, its gate on vdd, shunts part of the 5 uA of
+``ibias`` from the gate of MB1 to vss, and MB1 is narrowed so that the hot
+corners keep today's bias unit. The shunt takes V_GS1 / R. V_GS1 falls by 61
+mV from tt_cold to tt_hot in the operating testbench, and R rises as the
+channel's mobility falls, so MB1 keeps more of the port current as the
+temperature rises. The port and its 5 uA stay as they are. The attempts
+differ in the shunt's length and MB1's width, and are listed below as the
+change of the nominal supply current against ``base``, from the quiescent
+testbench at the seven corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Netlist
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``b1``, %
+     - −16.6
+     - −27.2
+     - −6.8
+     - −25.0
+     - −6.5
+     - −27.7
+     - −6.6
+   * - ``b3``, %
+     - −7.6
+     - −15.0
+     - −1.0
+     - −13.0
+     - −0.4
+     - −15.9
+     - +2.7
+   * - ``b4``, %
+     - −4.4
+     - −9.9
+     - +0.5
+     - −8.2
+     - +1.1
+     - −10.7
+     - +0.3
+
+Without the 5 uA of the port, the bias unit itself moves by −17.8% to
++3.0% in ``b3`` and by −12.0% to +1.2% in ``b4``. ``b1`` leaves the band of
+−16% to +20% at four corners and was dropped. ``b3`` passes the lower edge
+at ff_cold by the bias unit's own current and meets it by the supply
+current.
+
+14.2 GBW and slew
+-----------------
+
+The GBW of the loop run at 0.4 V is listed below in MHz, before and after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Netlist
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``base``
+     - 8.58
+     - 10.41
+     - 6.70
+     - 10.35
+     - 6.66
+     - 10.45
+     - 6.69
+   * - ``b3``
+     - 7.95
+     - 8.97
+     - 6.63
+     - 9.13
+     - 6.63
+     - 8.91
+     - 1.81
+   * - ``b4``
+     - 8.22
+     - 9.47
+     - 6.73
+     - 9.59
+     - 6.73
+     - 9.43
+     - 6.71
+
+The spread over the corners falls from 1.57 to 1.38 with ``b3``, leaving
+out ff_hot, and to 1.43 with ``b4``. The phase margin at the cold corners
+rises by 0.8° to 1.7°, to at least 57.68° with ``b3`` and 57.17° with
+``b4``. The falling slew at the cold corners drops with the bias unit, to
+3.81 V/us at tt_cold and ff_cold with ``b3`` and 4.10 V/us with ``b4``,
+while ff_hot stays at 3.23 V/us and 3.31 V/us. With the shift of LS3 the
+bias of ``b4`` leaves 3.92 V/us at ff_cold (``c3``). The lever holds the
+GBW within its band but cannot pay for itself at the cold corners, so it
+was left out of the one-sided variant.
+
+The 1.81 MHz of ``b3`` at ff_hot is not a figure of the circuit. The
+loop testbench's operating point there has the power-up hold asserted,
+with ``hold`` at 1.199 V and ``por`` at 0 V, so MS1 and MS2 join both gates
+to g11 and the class AB boost is gone. ``wb3`` reads the asserted hold
+and 4.34 MHz there. ``b4`` prints the asserted hold from the operating
+point of ``loopscan`` while its loop figures at ff_hot read 6.71 MHz and
+61.75°, as those of ``base`` do, and ``base`` reads ``hold`` at 0.057 V.
+The hold's DC state at ff_hot is therefore not unique, and a change of the
+bias branch can move ngspice to the asserted one.
+
+15 Wider sink stack
+===================
+
+The set of the earlier search, ``w``, was run with the locked step of
+0.2 V to 0.6 V. The attempts on it are listed below, as the worst figure
+over the seven corners from the step and loop runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Attempt
+     - ``slew_fall``, V/us
+     - ``phase_margin``, °
+     - ``dc_gain``, dB
+     - ``supply_current_mc``, uA
+   * - W1, ``w``
+     - 3.77 at ss_hot
+     - 47.99 at ff_cold
+     - 60.15 at ss_hot
+     - 58.16
+   * - W2, ``wa``, M9 and M10 twice as wide
+     - 3.49 at ss_hot
+     - 53.84 at ff_cold
+     - 60.12 at ss_hot
+     - 59.73
+   * - W3, ``wab3``, ``wa`` with the bias of ``b3``
+     - 3.49 at ss_hot
+     - 56.26 at ff_cold
+     - 60.20 at ss_hot
+     - 50.31
+
+Single changes to W1, each run in the loop testbench at ff_cold and 0.4 V,
+show where its margin goes. M9 and M10 twice rather than three times as
+wide give 53.84°, M5 and M6 of 5 um give 53.23°, a pair of 10 um over
+followers of 9.1 um gives 53.37°, M9C and M10C of 128 um give 49.50° and
+M9C and M10C of 0.5 um length give 49.86°. The margin is therefore set by
+the gates of M5 and M6, where M9's gate hangs on g6 through C_BAT and the
+narrow M6 has little gm. W1 with the bias of ``b3`` (``wb3``) reads
+3.77 V/us at ss_hot and 50.50° at ff_cold.
+
+The wider stack cannot take the level shift. Its FVF current of 2.75 times
+IB/4 through M5 of 3.5 um pulls g5 down to 0.06 V to 0.27 V, and MF3 is
+already at the edge of saturation. An ideal shift of 0.1 V on W1 leaves
+1.98 V/us at ss_cold, and 0.15 V leaves 1.40 V/us. Each fix of W1's margin
+cost slew at ss_hot, and no attempt met both, so the wider stack was left
+out of the one-sided variant.
+
+16 One-sided level shift
+========================
+
+The one-sided variant ``c1qn`` below meets ``slew_fall`` and
+``train_slew_fall`` at every corner, but it is not committed. Its shift on
+the inp side alone leaves MF3 at the edge of triode while MF4 is
+saturated, which breaks the symmetry of the input stage and takes PSRR to
+28.7 dB and CMRR to 51.4 dB (section 16.2). The symmetric form holds the
+rejection rows but not both the power-up and the train rows. No variant
+holds every row, so the committed schematic stays as in section 11, and
+``slew_fall`` stays in the pending list with the attempts of sections 13
+to 16.
+
+16.1 Steps
+----------
+
+The one-sided variant takes LS3 and pays for its margin and gain with changes
+that cost no current beyond the shift's own. The steps are listed below, as
+the worst figure over the seven corners from the step and loop runs, with
+the input-referred rejection of vdd at ss_hot from the ``rejection``
+testbench, ``signoff sim build/issue13/i13.toml rejection --schematic -D
+net=NAME``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 19
+
+   * - Netlist
+     - ``slew_fall``, V/us
+     - ``phase_margin``, °
+     - ``dc_gain``, dB
+     - PSRR of vdd at ss_hot, dB
+   * - ``base``
+     - 3.29 at ff_hot
+     - 56.39 at ss_cold
+     - 60.10 at ss_hot
+     - 63.29
+   * - ``s4b``, LS3
+     - 4.08 at ss_hot
+     - 54.78 at ff_cold
+     - 58.71 at ss_hot
+     - 52.25
+   * - ``c1``, M5 and M6 5.5 um
+     - 4.02 at ss_hot
+     - 55.92 at ff_cold
+     - 59.22 at ss_hot
+     - 54.58
+   * - ``c1h``, shift on the inp side alone
+     - 4.02 at ss_hot
+     - 56.88 at ff_cold
+     - 59.83 at ss_hot
+     -
+   * - ``c1q``, M5 and M6 5.25 um
+     - 4.06 at ss_hot
+     - 56.31 at ff_cold
+     - 59.67 at ss_hot
+     -
+   * - ``c1qn``, MBN 1/1.4, one-sided
+     - 4.01 at ss_hot
+     - 56.35 at ff_cold
+     - 60.17 at ss_hot
+     - 28.66
+
+Wider shunts move the pole at the gates of M5 and M6 up, at the cost of
+release swing. The shift is kept on the inp side alone, since the falling
+edge rests on the release of g5, and a shift on the inn side lowers MF4's
+drain too and costs 0.61 dB at ss_hot (``c1`` against ``c1h``). MBN of
+1 um by 1.4 um lowers vcn by 10 mV to 12 mV and f2 by 7 mV to 9 mV, which
+gives M10C 6 mV to 10 mV more drain voltage at 0.4 V and costs some of the
+sink's headroom at the bottom of the step. MBN of 1/1.3 on ``c1``
+(``c1n1``) gives 60.14 dB at ss_hot but 3.91 V/us, so vcn trades the gain
+at 0.4 V against the falling slew at 0.2 V through the same output stack
+floor that section 11.3 found. Raising the step in a copy of the step deck
+does not help. With vlow at 0.21 V or 0.22 V ``c1n1`` gains 0.02 V/us to
+0.04 V/us at ss_hot, while M7 and M8 fall to 2.44 uA and 1.53 uA at the top
+of the step at ss_cold, so the levels of 0.2 V and 0.6 V stay.
+
+The devices that changed are listed below, in um. Every other device keeps
+its size, and M6 takes the width of M5 so that the two shunts stay matched.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 12 12 38
+
+   * - Device
+     - Model
+     - W
+     - L
+     - Connection
+   * - M3
+     - ``sg13_lv_pmos``
+     - 3.3
+     - 0.5
+     - drain on ``d3``
+   * - MF3
+     - ``sg13_lv_nmos``
+     - 1.65
+     - 2
+     - ``d3`` to vss, gate on ``ibias``
+   * - MLS3
+     - ``sg13_lv_pmos``
+     - 0.5
+     - 2
+     - vdd to g5, gate on ``vbp``
+   * - MLR3
+     - ``sg13_lv_nmos``
+     - 0.15
+     - 3.5
+     - g5 to ``d3``, gate on vdd, bulk on vss
+   * - M5, M6
+     - ``sg13_hv_pmos``
+     - 5.25
+     - 1
+     - FVF shunts
+   * - MBN
+     - ``sg13_hv_nmos``
+     - 1
+     - 1.4
+     - diode of ``vcn``
+
+16.2 Rejection and the symmetric form
+-------------------------------------
+
+With the shift on one side the two FVFs are no longer alike, and the
+rejection rows, which are stretch rows, fall. A supply step moves ``d3``
+and g6 alike, but MF3 under the shift works at the edge of triode and MF4
+in saturation, so the two sinks answer with different currents and the
+difference reaches the input as an offset. The ``rejection`` testbench reads
+the rows as listed below in dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Row
+     - ``base``, tt
+     - ``base``, ss_hot
+     - ``c1qn``, tt
+     - ``c1qn``, ss_hot
+     - ``sy4``, tt
+     - ``sy4``, ss_hot
+   * - CMRR
+     - 91.51
+     - 84.42
+     - 68.65
+     - 70.69
+     - 92.76
+     - 92.76
+   * - PSRR of vdd
+     - 65.46
+     - 63.29
+     - 47.15
+     - 28.66
+     - 65.75
+     - 62.08
+   * - PSRR of vss
+     - 90.92
+     - 68.80
+     - 47.50
+     - 28.82
+     - 88.73
+     - 55.05
+
+A shorter MLR6 on the inn side (``sy3``) leaves the same fault, 30.53 dB at
+ss_hot. The symmetric form was therefore tried as well. With the shift on
+both sides (``sy1``) the inn side's degeneration takes the gain at ss_hot to
+59.48 dB. ``sy4`` runs MB1, MB2, MNP, MF3 and MF4 at half their former
+current density, which lowers the saturation voltage of the sinks. With MB1
+at twice its width, 6.66 um, the mirrored currents rise by about 10%
+(``c1s``), so MB1 is 7.2 um wide and takes most of that back. ``sy4`` holds
+the rejection rows. Its sign-off run, with ``--out
+build/issue13/signoff_sy4``, met every binding row except the power-up rows
+at ss_cold with the 1 ms ramp, where ngspice stopped 3.13 ms after the end
+of the ramp, just after the hold lets go (3.03 ms to 3.04 ms in ``c1qn`` and
+``sy4m``), with its time step too small at node ``ibias``. Its worst figures
+in that run were 4.03 V/us of falling slew at ss_hot, 55.90° at ff_cold,
+60.35 dB at ss_hot, 2.69 uA of branch current at ss_cold and 9.61 mV of
+train level at ss_cold. With MB1 of 7.0 um (``sy4m``) the power-up testbench
+runs through all 28 ramps and the 40 samples at tt, but the train level at
+ss_cold reaches 10.16 mV against 10 mV. Neither width holds both rows, and
+the two rows leave no margin between them. The one-sided variant keeps the
+shift on the inp side and gives up the rejection rows.
+
+16.3 Figures at seven corners
+-----------------------------
+
+The rows of the sign-off run on ``c1qn``, ``signoff run
+signoff/ota_sg13g2.toml -j 2 --out build/issue13/signoff_c1qn`` on the
+netlist written by xschem from a copy of the schematic with the one-sided
+shift drawn in, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 23 11 11 11 11 11 11 11
+
+   * - Row
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``slew_rise``, V/us
+     - 4.93
+     - 4.91
+     - 4.87
+     - 4.88
+     - 4.75
+     - 4.87
+     - 5.22
+   * - ``slew_fall``, V/us
+     - 4.37
+     - 4.31
+     - 4.18
+     - 4.18
+     - 4.01
+     - 4.35
+     - 4.39
+   * - ``dc_gain``, dB
+     - 65.33
+     - 65.26
+     - 60.62
+     - 65.34
+     - 60.17
+     - 64.89
+     - 60.46
+   * - ``gbw``, MHz
+     - 8.31
+     - 10.08
+     - 6.44
+     - 9.91
+     - 6.03
+     - 10.05
+     - 6.47
+   * - ``phase_margin``, °
+     - 58.55
+     - 56.35
+     - 60.51
+     - 56.68
+     - 61.43
+     - 56.35
+     - 60.74
+   * - ``pair_current``, least, uA
+     - 4.35
+     - 4.31
+     - 4.35
+     - 4.22
+     - 4.29
+     - 4.23
+     - 4.28
+   * - ``branch_current``, least, uA
+     - 7.11
+     - 6.92
+     - 7.77
+     - 3.37
+     - 6.47
+     - 8.73
+     - 8.30
+   * - ``train_qfg``, mV
+     - 2.07
+     - 2.29
+     - 0.71
+     - 9.00
+     - 3.58
+     - −0.04
+     - −4.58
+   * - ``train_slew_rise``, V/us
+     - 5.01
+     - 5.02
+     - 4.90
+     - 5.27
+     - 4.87
+     - 4.87
+     - 5.05
+   * - ``train_slew_fall``, V/us
+     - 4.45
+     - 4.40
+     - 4.20
+     - 4.53
+     - 4.13
+     - 4.35
+     - 4.25
+   * - ``supply_current_mc``, uA
+     - 51.59
+     - 52.69
+     - 50.74
+     - 51.28
+     - 49.46
+     - 54.19
+     - 51.99
+
+The train level is that of the gate further from g11 at each corner. The
+pair current is at most 5.18 uA, at ff_hot. The falling slew holds 4 V/us
+at every corner, by 0.011 V/us at ss_hot, and the DC gain holds by 0.17 dB
+at ss_hot.
+
+The run ends SIGNOFF FAIL on ``spec``. The pending rows
+``slew_fall/schematic`` and ``train_slew_fall/schematic`` have nothing under
+them now, and the range rows miss as before, ``dc_gain_range`` with 23.47 dB
+at ff_hot at 0.2 V and ``phase_margin_range`` with 43.62° at ss_cold at 0.6
+V, at 4 of 14 points against 5 before. Every other binding row is met. The
+power-up rows read a release 0.62 ms to 4.68 ms after every ramp and 2.64 ms
+to 4.22 ms after a 1 ms ramp over 40 samples at tt, the quasi-floating gates
+within 0.0052 mV after the release and 0.041 mV over 40 samples, and the
+supply current at most 47.6 uA. Of the stretch rows, CMRR reads 51.41 dB at
+ff_hot, PSRR 28.66 dB on vdd and 28.82 dB on vss at ss_hot, settling after a
+falling 0.5 V step 255.9 ns at ss_cold, settling after a rising step at most
+1332.6 ns at tt_cold, the input noise 29.8 nV/rtHz to 47.7 nV/rtHz and the
+offset 16.3 mV at 3 sigma over 40 samples at tt. The offset testbench
+without mismatch reads 0.89 mV at tt against 0.29 mV before.
+
+17 Not run
 ==========
 
 No layout, extraction, DRC or LVS exists for the OTA, so the area row and
@@ -2011,6 +2910,14 @@ The range sweep ran on the netlist with two-finger followers alone, and the
 netlist before the change was read only at the end levels of the two steps,
 in the sign-off run. The mismatch run with 300 samples, the sizing run, the
 pseudo-resistor runs and the 40-cycle trains of section 6 were not repeated
-after the change, so sections 2 to 10 keep the figures of the single-finger
+after the change, so sections 4 to 10 keep the figures of the single-finger
 followers. The centroid checker cannot judge M3 and M4 until the input quad
 is drawn, and the SKY130 followers are not part of this study.
+
+For sections 12 to 16, each lever ran as a copy of the schematic netlist
+through ``signoff sim``, and the sign-off run ran once on the one-sided variant,
+``c1qn``, and once on ``sy4``. The mismatch run with 300 samples, the sizing
+run, the pseudo-resistor runs and the range sweep of section 11 were not
+repeated on it, and the release swing of M5 was not read
+from a transient on any lever. The wider sink stack was joined with ideal
+shifts only, and the tracking bias with LS3 alone (``c3``).

@@ -1998,3 +1998,615 @@ cycles, 6 s of the square wave. The three train rows stay in
 The seven corners of the testbench ran in 2 min 57 s with four runs at a
 time on this machine, in ``signoff sim signoff/ota_sky130.toml slewtrain
 --schematic -j 4``.
+
+16 Layout
+=========
+
+16.1 Scope
+----------
+
+This section describes the first layout of ``ota_classab`` on SKY130. It
+is drawn by ``blocks/ota/layout.py`` from the library's primitives, with
+every device size read from the committed netlist
+``blocks/ota/sky130/ota_classab.spice``. ``make ota KIT=sky130`` writes the
+layout into ``build/sky130/ota/`` and nothing of it is committed. The
+figures come from the runs listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Run
+     - Command
+   * - build
+     - ``make ota KIT=sky130``, which writes ``ota_classab.gds``, the pin
+       file ``ota_classab.json``, the drawn netlist
+       ``ota_classab.layout.spice`` and the three views of every group in
+       ``groups/``
+   * - layout
+     - ``signoff run build/issue15/ota_layout.toml --only drc,lvs,pex -v``,
+       with a scratch copy of ``signoff/ota_sky130.toml``
+       whose layout is the built GDS and whose cell has
+       ``parasitics = "rc"``
+   * - capacitance
+     - ``signoff run build/issue15/ota_layout_c.toml --only pex``, the same
+       copy with ``parasitics = "c"``
+   * - post-layout
+     - ``signoff sim build/issue15/ota_layout_c.toml loop --corner C --at
+       cload=20p`` and ``quiescent --corner C --samples 0`` at each of the
+       seven corners on the netlist of the capacitance run, the loop also
+       with ``--schematic``, and the loop at tt with
+       ``build/issue15/ota_layout.toml`` on the netlist of ``rc``
+   * - step
+     - ``signoff sim build/issue15/ota_layout_step.toml step --corner C
+       --at cload=20p --at vstep=0.5`` at each corner, extracted and with
+       ``--schematic``, where the scratch configuration takes a copy of
+       ``benches/sky130/step.sp`` without its device-current probes
+       (section 16.5), and the same at tt with ``parasitics = "rc"``
+   * - variant
+     - ``signoff sim`` with ``--schematic`` on a copy of the schematic
+       netlist with the capacitors named in the text added
+   * - own checks
+     - ``onager check centroid`` and ``onager check rings`` on the three
+       views of each group in ``build/sky130/ota/groups/``
+   * - picture
+     - ``build/venv/bin/python blocks/ota/picture.py
+       build/sky130/ota/ota_classab.gds doc/ota_sky130_layout.png --width
+       800`` on the GDS of the build run
+
+16.2 Floorplan
+--------------
+
+The groups are stacked in ten rows, numbered from 0 at the batteries
+upward, in ``ROWS`` of ``blocks/ota/layout.py``. The signal path sits on
+the axis x = 0, and every group on the axis is a primitive that is
+symmetric about its own centre. The bias generators and the inverter of the
+power-up hold sit left of the axis, and the chain mirrors, the ramp
+detector and CPOR right of it. The positions in the table below are the
+centre of each group in x and its lower edge in y, in um, with the axis at
+x = 0 and the foot of the batteries at y = 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 34 8 8 8
+
+   * - Group
+     - Devices
+     - Drawn by
+     - Size, um
+     - x
+     - y
+   * - psource
+     - M7, M8
+     - ``transistors``, ABBA three times, ntap ring
+     - 14.05 × 7.54
+     - 0.00
+     - 142.44
+   * - pcascode
+     - M7C, M8C
+     - ``diff_pair``, split, ABBA
+     - 20.53 × 8.34
+     - 0.00
+     - 132.10
+   * - shunt
+     - M5, M6
+     - ``transistors``, AB, ntap ring
+     - 9.69 × 6.24
+     - 0.00
+     - 123.87
+   * - quad
+     - M1, M2, M3, M4
+     - ``diff_pair``, split, ABBA, 4 followers, two rows
+     - 27.82 × 17.05
+     - 0.00
+     - 104.82
+   * - ncascode
+     - M9C, M10C
+     - ``diff_pair``, split, ABBA/BAAB
+     - 31.68 × 15.24
+     - 0.00
+     - 87.58
+   * - nbias
+     - MB1, MB2, MF3, MNT1, MF4, MNP
+     - ``mirror`` 4:1:1:1:1:1, one row
+     - 31.71 × 6.04
+     - 0.00
+     - 79.53
+   * - fold
+     - M9, M10, M11
+     - ``transistors``, AABBCCEEDD
+     - 11.26 × 8.62
+     - 0.00
+     - 68.91
+   * - switch
+     - MS1, MS2
+     - ``diff_pair``, bulk on source, ntap ring on g11
+     - 5.09 × 4.41
+     - 0.00
+     - 62.47
+   * - pseudo
+     - MR1A, MR1B, MR2A, MR2B
+     - ``pseudo_resistor``, pair
+     - 10.41 × 5.45
+     - 0.00
+     - 55.02
+   * - battery
+     - CBAT1, CBAT2
+     - ``mim_array`` 1:1, 4 units of 10 × 10 each, dummy ring
+     - 67.68 × 53.02
+     - 0.00
+     - 0.00
+   * - m11c
+     - M11C
+     - ``transistors``
+     - 6.58 × 7.03
+     - 14.00
+     - 68.91
+   * - pbias
+     - MBP, MPN, MP11
+     - ``mirror`` 1:1:4, one row
+     - 23.30 × 4.96
+     - −34.00
+     - 87.58
+   * - mbpc
+     - MBPC
+     - ``transistors``
+     - 10.54 × 4.16
+     - −34.00
+     - 104.82
+   * - mbn
+     - MBN
+     - ``transistors``
+     - 6.93 × 4.04
+     - −30.00
+     - 68.91
+   * - mni, mpi
+     - MNI, MPI
+     - ``transistors``
+     - 6.18 × 3.44, 6.29 × 3.56
+     - −30.00
+     - 62.47, 55.02
+   * - mpt, mpt1
+     - MPT1, MPT2
+     - ``mirror`` 20:1 and ``transistors`` of 20 units
+     - 65.91 × 4.55, 52.42 × 4.16
+     - 72.00
+     - 104.82, 123.87
+   * - mnt, mnt1 to mnt3
+     - MNT2, MNT3
+     - ``mirror`` 20:1 and three ``transistors`` of 20 units
+     - 65.80 × 4.45, 52.31 × 4.04
+     - 72.00
+     - 62.47, 68.91, 79.53, 87.58
+   * - ramp
+     - MPD1, MPD2
+     - ``mirror`` 1:10, one row
+     - 63.51 × 4.04
+     - 72.00
+     - 55.02
+   * - cpor
+     - CPOR
+     - ``mim_array`` 1:1, 2 units of 20 × 20 each, no dummies
+     - 41.76 × 46.81
+     - 62.00
+     - 0.00
+
+Every MOS group has a guard ring of its body's type, so every diffusion lies
+inside a closed tap ring, at most 8 um from it in the quad and less
+elsewhere, within the 15 um of LU.2 and LU.3. The switches MS1 and MS2 sit
+in an n-well of their own on g11, with an ntap ring on g11. The block
+measures 152.60 um × 149.97 um, 22,887 um², inside the 30,000 um² of the
+stretch row ``area``.
+
+Four choices follow from the primitives as they are. M9 and M10 have twice
+the fingers of M11, and ``transistors`` gives each letter of its pattern the
+same count, so M9 is drawn as letters A and D and M10 as B and E, which
+puts all three centroids on the row's centre. The kit devices with ``mult``
+are drawn as that many single-finger units. MPT1 takes two rows of 20 and
+MNT2 four rows of 20, the first row of each in a ``mirror`` with the output
+unit at its centre, and MPD2 takes ten units around MPD1 in the ramp
+mirror. Each C_BAT of 20 um × 20 um is four units of a
+quarter, as the sign-off test cell ``mim_cbat``, and CPOR of 40 um × 40 um
+is the two halves of a 1:1 array in parallel, since ``mim_array`` draws no
+single capacitor. A one-finger device of its own row has no end dummies,
+because the row ends on its drain and a dummy there would stay a device.
+
+The layout of the build run is shown below. The picture leaves out implants,
+markers and cuts.
+
+.. image:: ota_sky130_layout.png
+   :width: 100%
+
+16.3 Wiring
+-----------
+
+All wiring between the groups runs in Metal2, Metal3 and Metal4, above the
+groups' own Metal1 and Metal2. Each port leaves its group on the Metal2 bus
+that the primitive gives it, run on past the group's edge on the side that
+the floorplan names, and climbs by a via onto a vertical Metal3 column. The
+columns end on horizontal Metal4 lanes, one or more for each net, and the
+lanes of one net are joined by a Metal3 spine left of the block. A ring
+reaches its supply lane through a via stack on the ring side that faces the
+lane. The wire sizes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Item
+     - Value
+     - Note
+   * - column and lane width
+     - 0.40 um
+     - one via of 0.2 um at each end
+   * - column and lane pitch
+     - 0.80 um
+     - at least the space of m3.2 and m4.2 between them
+   * - gutter beside a group
+     - 0.60 um
+     - from the group's edge to its first column
+   * - shortest column
+     - 0.80 um
+     - for the least Metal3 area of m3.6
+
+The lanes are written out in ``LANES`` as a net, a row and a slot, and the
+mirrored nets f1 and f2, g5 and g6, s3 and s4, d7 and d8, qfg9 and qfg10
+share one slot on either side of the axis. Each exit takes the first
+column outward from its group that keeps its space to every other net's
+wire, and the two exits of a mirrored pair in one group take the first
+column step that both can use. Their columns therefore lie at mirror
+positions about the axis, within the 5 nm by which a group of an odd
+number of grid steps sits off it. A Metal2 bus whose neighbour leaves on
+the same side can't take its via beside it, because the via's enclosure of
+0.28 um is wider than the bus of 0.26 um, so its column starts from a short
+Metal2 jog away from the neighbour. The primitives stack their buses in an
+order that is not mirrored, so the two exits of a pair may leave at
+different heights.
+
+The ports are labelled on their Metal4 lanes in the top cell, as listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Lane
+   * - ``vdd``
+     - across the whole block, at rows 6 and 9
+   * - ``vss``
+     - across the whole block, at rows 1 and 3
+   * - ``inp``, ``inn``
+     - at the quad, to the left and right edges
+   * - ``out``
+     - at the NMOS cascodes, to the right edge
+   * - ``ibias``
+     - at the NMOS bias mirror, to the left edge
+
+16.4 Checks
+-----------
+
+The layout run passes DRC on the kit's KLayout deck and on Magic's full
+rules, LVS with the six ports and the device sizes, and extraction. The
+results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 58 22
+
+   * - Check
+     - Result
+     - Time
+   * - ``drc``
+     - no violation
+     - 5 s to 18 s
+   * - ``lvs``
+     - 44 devices and 6 ports match, port order as the configuration's
+     - 1 s to 2 s
+   * - ``pex``, ``rc``
+     - 1,793 fF and 32,528 resistors of wiring, five sixths of the
+       resistors on ``vss``
+     - 6 s to 16 s
+   * - ``pex``, ``c``
+     - 1,793 fF of wiring
+     - 2 s
+   * - ``ota_classab.area_um2``
+     - 22,887
+     -
+
+The own checkers pass on the quad, where M1 and M2 and M3 and M4 each share
+a centroid, on the folding row, where M9, M10 and M11 share one, on both
+cascode pairs, on the output sources and on the batteries, each with no
+difference at the checker's resolution of 0.1 nm. The ring checker finds a
+closed ring with every gate inside on each of the 24 groups. The checkers
+first read no gate that is longer than wide, since they took the diffusion
+to lie beside the gate's shorter sides, and left the bias mirrors, the
+single bias devices, the chain mirrors and the ramp detector unmeasured.
+They now probe both pairs of sides, ``tests/test_check.py`` holds a long
+gate on both kits, and both checkers pass on all 24 groups. The command
+below runs both on every group.
+
+.. code-block:: sh
+
+   for intent in build/sky130/ota/groups/*.json; do
+       build/venv/bin/python -m onager check centroid ${intent%.json}.gds $intent
+       build/venv/bin/python -m onager check rings ${intent%.json}.gds $intent
+   done
+
+16.5 Post-layout figures
+------------------------
+
+The testbenches ran on the netlist of the capacitance run at the seven
+corners, with the schematic beside it in the same runs. The figures are
+listed below as schematic and extracted, at 20 pF and at the mid level of
+the loop testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - DC gain, dB
+     - 70.3, 70.3
+     - 70.3, 70.3
+     - 69.4, 69.4
+     - 70.7, 70.8
+     - 69.7, 69.7
+     - 69.9, 69.8
+     - 68.9, 68.9
+   * - GBW, MHz
+     - 7.01, 3.85
+     - 7.82, 4.29
+     - 5.81, 3.28
+     - 7.74, 4.31
+     - 5.82, 3.31
+     - 7.89, 4.25
+     - 5.75, 3.24
+   * - phase margin, deg
+     - 61.5, 32.1
+     - 61.0, 32.1
+     - 63.6, 33.4
+     - 60.0, 31.0
+     - 62.4, 32.0
+     - 62.0, 33.4
+     - 65.0, 35.2
+   * - rising slew, V/us
+     - 5.05, 4.54
+     - 5.08, 4.56
+     - 4.85, 4.40
+     - 5.04, 4.64
+     - 4.84, 4.46
+     - 5.11, 4.46
+     - 4.88, 4.36
+   * - falling slew, V/us
+     - 4.95, 4.61
+     - 4.96, 4.67
+     - 4.66, 4.33
+     - 4.92, 4.78
+     - 4.73, 4.47
+     - 4.97, 4.52
+     - 4.39, 4.01
+   * - rising settling, ns
+     - 166, 799
+     - 162, 648
+     - 180, 909
+     - 197, 764
+     - 183, 924
+     - 160, 643
+     - 175, 887
+   * - falling settling, ns
+     - 173, 703
+     - 167, 638
+     - 198, 802
+     - 168, 713
+     - 193, 907
+     - 166, 640
+     - 212, 690
+   * - supply current, uA, extracted
+     - 37.6
+     - 37.3
+     - 38.0
+     - 37.1
+     - 37.9
+     - 37.5
+     - 38.2
+
+The loop testbench at tt on the netlist of ``rc`` gives 70.29 dB, 3.84 MHz
+and 32.3°, within 0.2° of the netlist of ``c``, so the wiring resistance
+adds little to the figures above.
+
+After extraction the DC gain, the slew rates, the supply current and
+``qfg_bias`` (at most 0.013 mV) still meet their rows at every corner, the
+falling slew with 0.3 % to spare at ff_hot. The phase margin misses at every corner,
+with 31.0° to 35.2° against 55°, and 28.2° at ss_cold at the upper step
+level of 0.92 V. The GBW falls by 43 % to 46 % and keeps 3.18 MHz at least,
+at ff_hot at 0.42 V, against 3 MHz. The settling rows miss as the phase
+margin does.
+
+The cause is the parasitic capacitance of the batteries on the FVF nodes
+and on the quasi-floating gates. Of the 244 fF that the extraction puts on
+g5, 120 fF lie to ``vss``, mostly between the Metal3 bottom plates and the
+dummy units and lines around them, and 57 fF to g6, whose bottom-plate
+lines run beside those of g5 in every column of the common-centroid array.
+Each quasi-floating gate carries 61 fF to ``vss`` and 31 fF to the other.
+The array alone accounts for nearly all of it, since the extraction in
+``tests/test_capacitor.py`` gives the test cell ``mim_cbat``, drawn alike,
+97 fF from each bottom plate and 51 fF from each top plate to ``vss``.
+Added to the schematic as six capacitors, these give the figures below at
+tt in the variant runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Capacitors added to the schematic
+     - GBW, MHz
+     - Phase margin, deg
+   * - none
+     - 7.01
+     - 61.5
+   * - 120 fF from each of g5 and g6 to vss
+     - 5.75
+     - 44.6
+   * - 57 fF between g5 and g6
+     - 5.81
+     - 45.2
+   * - both of the above
+     - 4.93
+     - 37.3
+   * - 61 fF from each QFG to vss and 31 fF between them
+     - 5.54
+     - 49.3
+   * - all six
+     - 4.17
+     - 35.5
+
+The six capacitors account for most of the drop, and either node alone
+takes the phase margin below 55°. A scratch build of the same array without
+its dummy ring moves 98 fF of g5's capacitance to vss off the node but couples g5 more to
+g6 and to the quasi-floating gates, and gives 34.0° at tt.
+
+The testbench ``step`` reads the currents of M1, M2, M7 and M8 through
+``@m.xdut.xm1...`` and the like, which name schematic devices. In an
+extracted netlist the devices are renumbered, so every figure of the deck,
+the slew rates among them, is void there. The slew and settling figures
+above come from a copy of the deck without those four probes, and
+``pair_current`` and ``branch_current`` have no post-layout figure.
+
+16.6 Open points
+----------------
+
+The layout is DRC and LVS clean and extracted, and the points below stand
+open.
+
+1. The FVF nodes and the quasi-floating gates take only a few tens of fF
+   before the phase margin misses, and the battery array puts 240 fF and
+   120 fF on them. The levers are in the schematic and in ``mim_array``,
+   for example an FVF that drives more capacitance, a plate order that
+   keeps the Metal3 plates off g5 and g6, or bottom-plate lines that do not
+   run beside the other capacitor's.
+2. With ``parasitics = "rc"`` the extracted netlist holds 32,528
+   resistors. The three loop runs at tt took 7 min 45 s side by side,
+   some 6 CPU minutes each, and the step run at tt reached the 30-minute
+   time-out of ``signoff sim`` without finishing, against seconds for each
+   run on the netlist of ``c``. A run of every row at seven corners and 40
+   samples on ``rc`` does not fit the CI budget of 60 minutes on 2 cores,
+   and the step rows can't be judged on it at all.
+3. The pair and branch currents are read by device name in the testbench
+   ``currents.sp``, which the extracted netlist does not keep, so
+   ``pair_current`` and ``branch_current`` have no figure after extraction.
+   The step testbench no longer reads them, so its slew, settling and
+   ``bias_ripple`` figures hold after extraction.
+
+16.7 Sign-off run on the layout
+-------------------------------
+
+``signoff run signoff/ota_sky130.toml`` ran once with the built GDS named
+in ``[library]`` and ``parasitics = "c"`` on the cell. DRC, LVS and
+extraction passed, the area reads 22,887 um2, and every row ran on the
+extracted netlist at seven corners and 40 samples. The worst figure of each
+row is listed below beside the schematic run of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 24 26
+
+   * - Row
+     - Schematic
+     - Extracted
+     - Verdict
+   * - ``dc_gain``
+     - 68.9, ff_hot
+     - 68.9, ff_hot
+     - met
+   * - ``gbw``
+     - 5.75, ff_hot
+     - 3.24, ff_hot
+     - met
+   * - ``phase_margin``
+     - 60.0, ss_cold
+     - 31.0, ss_cold
+     - missed at all seven corners
+   * - ``slew_rise``
+     - 4.84, ss_hot
+     - 4.36, ff_hot
+     - met
+   * - ``slew_fall``
+     - 4.39, ff_hot
+     - 4.01, ff_hot
+     - met
+   * - ``supply_current``
+     - 38.9, ff_hot
+     - 38.2, ff_hot
+     - met
+   * - ``supply_current_mc``
+     - 44.5, ff_cold
+     - 42.6, ff_cold
+     - met
+   * - ``qfg_bias``, ``qfg_bias_mc``
+     - 0.011, ss_cold
+     - 0.013, ss_cold
+     - met
+   * - ``pair_current``, ``branch_current``
+     - 4.11 to 6.40
+     - no figure
+     - probes by device name
+   * - ``bias_ripple``
+     - 0.0011, ff_hot
+     - 0.0003, ff_hot
+     - met
+   * - ``powerup_release``
+     - 0.65 to 5.39
+     - 1.59 to 6.18
+     - missed at ss_hot, 10 us ramp
+   * - ``powerup_release_mc``
+     - 3.01 to 4.75
+     - 3.43 to 6.38
+     - missed by one sample
+   * - ``powerup_qfg``
+     - 0.061
+     - −0.135, ff_cold
+     - met
+   * - ``dc_gain_range``
+     - 62.0, ff_hot
+     - 62.1, ff_hot
+     - met
+   * - ``phase_margin_range``
+     - 56.0, ss_cold
+     - 28.2, ss_cold
+     - missed at every reading
+   * - ``gbw_range``
+     - 5.29, ff_hot
+     - 3.18, ff_hot
+     - met
+   * - ``train_qfg``
+     - −9.36, ff_cold
+     - −21.0, ss_hot
+     - missed at ss_hot and tt_hot, no figure at four corners
+   * - ``train_slew_rise``, ``train_slew_fall``
+     - 4.66, 4.22
+     - 3.90, 3.78
+     - missed at ss_hot and ff_hot, no figure at four corners
+
+Besides the phase margin, the extracted netlist moves the release of the
+power-up hold by up to 1.6 ms, past the 6 ms bar at ss_hot after the 10 us
+ramp and in one sample of 40 at tt. The slew train stops at four corners,
+where the time step collapses on the input source at the start of a train,
+and at the three others the gates settle lower than on the schematic,
+−10.1 mV and −12.0 mV at tt_hot and −17.3 mV and −21.0 mV at ss_hot.
+The run took 22 min 32 s on this machine and 99 CPU
+minutes, most of them in the slew train on the extracted netlist, against
+about 14 CPU minutes for the schematic. The planted faults of the configuration
+change the schematic, which the layout does not follow, so none of them
+was caught in this run.
+
+For these reasons ``signoff/ota_sky130.toml`` does not name the layout yet.
+CI builds the layout through ``make ota KIT=sky130`` and runs its tests,
+and the pending list gives each row's figure from this run.

@@ -158,12 +158,16 @@ def gates(design):
         box = polygon.bbox()
         centre = box.center()
 
-        # Diffusion lies across the gate's short side
-        if box.width() <= box.height():
-            probes = (db.Point(box.left - step, centre.y), db.Point(box.right + step, centre.y))
-        else:
-            probes = (db.Point(centre.x, box.bottom - step), db.Point(centre.x, box.top + step))
-        nets = frozenset(name(l2n.probe_net(sides, point)) for point in probes)
+        # Diffusion lies on two opposite sides of the gate. Which two can't be
+        # told from the box alone, since a long gate is wider than it is tall.
+        across = (db.Point(box.left - step, centre.y), db.Point(box.right + step, centre.y))
+        along = (db.Point(centre.x, box.bottom - step), db.Point(centre.x, box.top + step))
+        nets = frozenset()
+        for probes in (across, along):
+            touched = [name(l2n.probe_net(sides, point)) for point in probes]
+            if None not in touched:
+                nets = frozenset(touched)
+                break
         found.append(Gate(box, polygon.area(), name(l2n.probe_net(poly, centre)), nets))
     return found
 

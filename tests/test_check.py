@@ -90,6 +90,16 @@ def test_drawn_matched_cells_pass(sky130, sg13g2, tmp_path, cell):
         assert any(line.startswith("dummies") for line in lines)
 
 
+def test_long_gates_are_read(sky130, sg13g2, tmp_path):
+    # Gates longer than wide, as in the OTA's bias chains, lie wider than tall
+    for kit, device in ((sky130, "nfet_01v8"), (sg13g2, "sg13_lv_nmos")):
+        drawn = mirror(kit, device, ratio="1:2", w=1.0, l=4.0, fingers=1)
+        lines = check_centroid(*write(drawn, tmp_path))
+        assert figures(lines, "matched") and all(dx == 0 and dy == 0 for dx, dy in figures(lines, "matched").values())
+        rings = check_rings(*write(drawn, tmp_path))
+        assert rings
+
+
 @pytest.mark.parametrize("shift, passes", [(20, True), (22, False)])
 @pytest.mark.parametrize("axis", ["x", "y"])
 def test_centroid_just_past_the_limit(sky130, tmp_path, axis, shift, passes):

@@ -10,6 +10,9 @@
 * cascode M11C, a local loop that can ring on its own. Its peak-to-peak
 * swing over the last microsecond of each hold shows such a ring, which the
 * output alone hides.
+*
+* The device currents of the same step are read by currents.sp, since the
+* extracted netlist renumbers the devices and its probes would void this run.
 * ----------------------------------------------------------------------------
 
 .param vlow  = 0.42
@@ -27,30 +30,16 @@ Xdut vdd 0 inp out out ibias ota_classab
 
 .control
 save v(out) v(inp) v(low) v(size) v(xdut.g11)
-+ @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xm7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xm8.msky130_fd_pr__pfet_01v8[id]
 tran 0.5n 7u 0 0.5n
 
 meas tran vlow_v  find v(low)  at = 0.5u
 meas tran step_size find v(size) at = 0.5u
 let band  = 1e-3 * step_size
-let i1    = @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
-let i2    = @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
-let i7    = abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8[id])
-let i8    = abs(@m.xdut.xm8.msky130_fd_pr__pfet_01v8[id])
 
-* Settled levels and pair current at both step ends
+* Settled levels at both step ends
 meas tran out_low  find v(out) at = 0.999u
 meas tran out_high find v(out) at = 3.999u
 meas tran out_end  find v(out) at = 6.999u
-meas tran i1_low   find i1     at = 0.999u
-meas tran i2_low   find i2     at = 0.999u
-meas tran i1_high  find i1     at = 3.999u
-meas tran i2_high  find i2     at = 3.999u
-meas tran i7_low   find i7     at = 0.999u
-meas tran i8_low   find i8     at = 0.999u
-meas tran i7_high  find i7     at = 3.999u
-meas tran i8_high  find i8     at = 3.999u
 
 * Rising edge
 let rise_10 = out_low + 0.1 * step_size
@@ -88,22 +77,6 @@ print bias_ripple_mv
 let bias_ripple_mv = (g11_low_max - g11_low_min) / 1m
 print bias_ripple_mv
 
-let pair_current_ua = i1_low / 1e-6
-print pair_current_ua
-let pair_current_ua = i2_low / 1e-6
-print pair_current_ua
-let pair_current_ua = i1_high / 1e-6
-print pair_current_ua
-let pair_current_ua = i2_high / 1e-6
-print pair_current_ua
-let branch_current_ua = i7_low / 1e-6
-print branch_current_ua
-let branch_current_ua = i8_low / 1e-6
-print branch_current_ua
-let branch_current_ua = i7_high / 1e-6
-print branch_current_ua
-let branch_current_ua = i8_high / 1e-6
-print branch_current_ua
 print slew_rise slew_fall settle_rise_ns settle_fall_ns
 .endc
 

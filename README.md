@@ -152,12 +152,15 @@ and the values it may take, before any file is written.
 ## 3 OTA
 
 The class AB folded-cascode OTA lives in `blocks/ota/`. On SKY130 and on
-SG13G2 it exists as an xschem schematic with its on-chip bias, and its
-layout comes later. The commands below build its netlist, run the mismatch
-study and print the sizing equations beside simulation, for either kit.
+SG13G2 it exists as an xschem schematic with its on-chip bias. On SKY130 it
+also has a layout, drawn by `blocks/ota/layout.py` from the library's
+primitives with every size read from the committed netlist, and signed off
+on its extracted netlist. The commands below build the netlist and the
+layout, run the mismatch study and print the sizing equations beside
+simulation, for either kit.
 
 ```sh
-make ota KIT=sky130                             # build/sky130/ota/ota_classab.spice
+make ota KIT=sky130                             # build/sky130/ota/ota_classab.spice and .gds
 make ota KIT=ihp-sg13g2                         # build/sg13g2/ota/ota_classab.spice
 make mc KIT=sky130 N=300                        # offset and quiescent testbenches, N samples
 python3 blocks/ota/sizing.py --kit ihp-sg13g2   # equations and input window, seven corners
@@ -219,8 +222,8 @@ SKY130. `tests/test_magic_sg13g2.py` records this by extracting one drawn
 transistor of each oxide and comparing its model, width and length.
 
 `.ci/run` installs what it uses, runs `make test`, builds the cells of both
-kits and runs both checkers on each, builds the OTA netlists, runs the two
-primitive configurations side by side and then
+kits and runs both checkers on each, builds the OTA netlists and the SKY130
+OTA layout, runs the two primitive configurations side by side and then
 `signoff run` on every other configuration in `signoff/`, and prints
 `signoff/pending`.
 
