@@ -611,6 +611,13 @@ and flips ``pair_current``, ``dc_gain`` and both slew rows.
 3.3 Entries for the layout
 --------------------------
 
+The three faults are planted on both schematics as ``[[fault]]`` entries of
+the OTA configurations, each a patch of the xschem sheet that
+``signoff run`` applies to a copy of the project. ``cbat_short`` is caught
+by ``gbw`` on SKY130 and by ``qfg_bias`` on SG13G2, ``qfg_tied`` by
+``slew_rise`` and ``fvf_widened`` by ``pair_current`` on both. Their layout
+forms wait until a configuration names the layout.
+
 On both kits the rows that each fault flips with a value are listed
 below, at every corner unless the text above names a voided run. They are the candidates for the ``[[fault]]`` entries
 that come with the layout. ``spec:supply_current`` is flipped by none of
