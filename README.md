@@ -263,6 +263,17 @@ They are listed in the table below.
 | `ring_deleted` | takes the ring out of the layout of `mirror_n_w2_f2` | the ring checker |
 | `broken_centroid` | draws every pair row as AABB, both rows of the quad alike | the centroid checker on `quad_p` |
 
+Both OTA configurations plant faults in the xschem sheet of their schematic
+in the same way, each caught by one spec row on the schematic, as the table
+below lists. Each fault's row alone runs again on the planted copy.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| `cbat_short` | joins each C_BAT's top plate to its bottom plate | `gbw` on SKY130, `qfg_bias` on SG13G2 |
+| `qfg_tied` | ties the quasi-floating gates to g11 | `slew_rise` |
+| `fvf_widened` | makes the followers M3 and M4 four times wider | `pair_current` |
+| `cascode_ring` | widens M11C to 64/1 um on SKY130, where the M11 loop rings | `bias_ripple` |
+
 ## 6 Build benchmark
 
 `make bench` builds every test cell of both kits, each in a process of its
