@@ -1,10 +1,11 @@
 * transconductance.sp  open-loop transconductance and FVF factors
 * ----------------------------------------------------------------------------
-* The amplifier runs open, with out and inn held at vcm and an AC volt on inp
-* alone. Each reading is taken at 100 kHz, above the pseudo-resistor corner at
-* every corner and far below the GBW, where C_BAT passes the swing of g5 and
-* g6 to the quasi-floating gates. gm_open is the current into the held output,
-* fvf_gain the share of the input that reaches s3 through the follower M3, and
+* The amplifier runs open, with out and inn tied to vcm by sources and an AC
+* volt on inp alone. Each reading is taken at 100 kHz, above the
+* pseudo-resistor corner at every corner and far below the GBW, where C_BAT
+* passes the swing of g5 and g6 to the quasi-floating gates. gm_open is the
+* current into the source on out, fvf_gain the share of the input that
+* reaches s3 through the follower M3, and
 * g6_gain the swing of g6 per volt of input.
 * ----------------------------------------------------------------------------
 

@@ -11,8 +11,8 @@ import pytest
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests/cases"
 SOURCE  = ROOT / "blocks/ota/ota_classab_macro.va"
-LEVELS  = {"sky130": {"vdd": 1.8, "vstep": 0.5, "vlow": 0.42},
-           "sg13g2": {"vdd": 1.2, "vstep": 0.4, "vlow": 0.2}}
+LEVELS  = {"sky130": {"vdd": 1.8, "vstep": 0.5},
+           "sg13g2": {"vdd": 1.2, "vstep": 0.4}}
 
 def targets():
     rows = []
@@ -49,7 +49,7 @@ def simulate(folder, model, kit, bench):
     levels = LEVELS[kit]
     (folder / ".spiceinit").write_text(f"osdi {model}\nset num_threads = 1\n")
     header = [f"* {bench.name} on the {kit} behavioural model",
-              f".param vdd = {levels['vdd']} cload = 20p vstep = {levels['vstep']} vlow = {levels['vlow']}",
+              f".param vdd = {levels['vdd']} cload = 20p vstep = {levels['vstep']}",
               f'.include "{ROOT}/benches/{kit}/levels.sp"',
               f'.include "{ROOT}/blocks/ota/{kit}/ota_classab_macro.spice"']
     deck = folder / f"{bench.stem}.sp"

@@ -5,8 +5,6 @@
 * schematic only, since extraction renumbers the devices.
 * ----------------------------------------------------------------------------
 
-.param vlow  = 0.2
-
 Vdd   vdd  0     {vdd}
 Ibias vdd  ibias 5u
 Vin   inp  0     pwl(0 {vlow} 1u {vlow} 1.001u {vlow + vstep} 4u {vlow + vstep} 4.001u {vlow} 7u {vlow})

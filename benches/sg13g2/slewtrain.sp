@@ -42,7 +42,6 @@
 .option klu    itl1  = 500
 .option vntol  = 1e-12  abstol = 1e-18
 
-.param    vlow     = 0.2
 .csparam  vstep    = {vstep}
 
 * g11 level in V, first a guess, and gate offsets in mV

@@ -51,7 +51,6 @@
 .option klu    itl1  = 500
 .option reltol = 1e-5  vntol = 1e-15  abstol = 1e-18
 
-.param    vlow     = 0.42
 .csparam  vstep    = {vstep}
 
 * g11 level in V, first a guess, and gate offsets in mV

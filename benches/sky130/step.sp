@@ -1,6 +1,7 @@
 * step.sp  large-signal step of the unity-gain buffer
 * ----------------------------------------------------------------------------
-* The input rests at vlow, steps up by vstep at 1 us and back down at 4 us.
+* The input rests at vlow of levels.sp, steps up by vstep at 1 us and back
+* down at 4 us.
 * The 10 % and 90 % levels are taken from the settled output before each
 * edge and the written step size, so an output that never gets to 90 % of
 * the step prints a slew of 0. The settling band is 0.1 % of the step about
@@ -14,8 +15,6 @@
 * The device currents of the same step are read by currents.sp, since the
 * extracted netlist renumbers the devices and its probes would void this run.
 * ----------------------------------------------------------------------------
-
-.param vlow  = 0.42
 
 Vdd   vdd  0     {vdd}
 Ibias vdd  ibias 5u
