@@ -226,10 +226,11 @@ off, so every other testbench sees the bare circuit.
 
 The sink current comes from its own chain of unit devices of 1 um by
 10 um. Eight thin-oxide PMOS units in series from ``vbp``, MPR1 to MPR8, feed
-the diode MNR of 48 thick-oxide units in parallel, and ten thick-oxide units
+the diode MNR of 48 thick-oxide fingers, and ten thick-oxide units
 in series, MNS1 to MNS10, copy it out of ``hold``. The division thus rests
 on counts of equal units, which hold over the corners, and not on one long
-device. The devices of the hold are listed below, in um.
+device. The devices of the hold are listed below, in um, with the width
+of one finger for MPD2 and MNR.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +246,7 @@ device. The devices of the hold are listed below, in um.
      - ``sg13_hv_pmos``
      - 0.5
      - 2
-     - 1, 4
+     - 1, 4 fingers
      - ramp diode and its mirror, well on ``ramp``
    * - CPOR
      - ``cap_cmim``
@@ -263,7 +264,7 @@ device. The devices of the hold are listed below, in um.
      - ``sg13_hv_nmos``
      - 1
      - 10
-     - 48 in parallel
+     - 48 fingers
      - reference diode
    * - MNS1 to MNS10
      - ``sg13_hv_nmos``

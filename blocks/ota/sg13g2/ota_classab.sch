@@ -867,10 +867,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 1220 80 0 0 {name=MPD2[3:0]
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 80 0 0 {name=MPD2
 l=2u
-w=0.5u
-ng=1
+w=2u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -970,10 +970,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1190 0 1 {name=MNR[47:0]
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1190 0 1 {name=MNR
 l=10u
-w=1u
-ng=1
+w=48u
+ng=48
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
