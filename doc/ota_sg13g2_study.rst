@@ -2088,6 +2088,8 @@ against the schematic of section 11, called ``base``.
      - ``w`` with M9 and M10 96/0.5 and M11 48/0.5
    * - ``wb3``, ``wab3``
      - ``w`` and ``wa`` with the bias of ``b3``
+   * - ``ws``
+     - ``w`` with the shift of ``s4b`` and MF3 and MF4 3.4 um
    * - ``c1``
      - ``s4b`` with M5 and M6 5.5 um
    * - ``c1n1``, ``c1s``
@@ -2417,6 +2419,89 @@ every bias unit at half its current density gives MF3 its drain voltage
 back, so that MF3 at ss_hot sits 6 mV rather than 35 mV below its
 saturation voltage (``sy4``, section 16).
 
+13.5 Release swing
+------------------
+
+The release swing is the rise of g5 on the falling edge of the step, which
+turns M5 off and lets the FVF sink pull the output down. The testbench
+``build/issue13/stepswing.sp`` is a copy of the step testbench that also
+reads g5 just before the falling edge, its greatest value in the 1 us after
+it, and s3. It ran as ``signoff sim build/issue13/i13swing.toml stepswing
+--schematic -D net=NAME --corner C --at cload=20p --at vstep=0.4 -j 2``
+with NAME as ``base``, ``s4b`` and ``c1qn`` at the seven corners. Its falling
+slew for ``base`` at tt, 4.6417 V/us, equals that of the unchanged step
+testbench. The swing and the headroom, the least of s3 minus g5 over the
+edge, are listed below in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Swing, ``base``
+     - Swing, ``s4b``
+     - Swing, ``c1qn``
+     - Headroom, ``base``
+     - Headroom, ``s4b``
+     - Headroom, ``c1qn``
+   * - tt
+     - 154
+     - 156
+     - 153
+     - 172
+     - 173
+     - 167
+   * - tt_cold
+     - 135
+     - 135
+     - 131
+     - 256
+     - 263
+     - 259
+   * - tt_hot
+     - 180
+     - 200
+     - 199
+     - 47
+     - −21
+     - −28
+   * - ss_cold
+     - 150
+     - 151
+     - 147
+     - 355
+     - 371
+     - 366
+   * - ss_hot
+     - 191
+     - 199
+     - 202
+     - 110
+     - 88
+     - 78
+   * - ff_cold
+     - 128
+     - 124
+     - 124
+     - 155
+     - 152
+     - 148
+   * - ff_hot
+     - 168
+     - 190
+     - 188
+     - 22
+     - −117
+     - −116
+
+Without the shift g5 stays below s3 on every edge, by 22 mV at ff_hot and
+47 mV at tt_hot, so the swing there is cut short where M3 leaves
+saturation. With the shift g5 rises 117 mV above s3 at ff_hot and 21 mV at
+tt_hot, and the swing grows by about 20 mV at the hot corners and not at
+the cold ones. This is the edge that the shift was meant to free, and the
+falling slew at ff_hot rises with it from 3.29 V/us to 4.17 V/us (``s4b``)
+and 4.39 V/us (``c1qn``).
+
 14 Bias that tracks temperature
 ===============================
 
@@ -2585,6 +2670,77 @@ already at the edge of saturation. An ideal shift of 0.1 V on W1 leaves
 1.98 V/us at ss_cold, and 0.15 V leaves 1.40 V/us. Each fix of W1's margin
 cost slew at ss_hot, and no attempt met both, so the wider stack was left
 out of the one-sided variant.
+
+The real shift LS3 was then joined to W1 as the netlist ``ws``, written by
+``python3 build/issue13/nets.py 'write("ws", shift(wide(base),
+resistor=("0.15u", "3.5u"), sink="3.4u", bypass=None))'``. It moves the
+drains of M3 and M4 to d3 and d6 and adds the shift devices of ``s4b``, with
+MF3 and MF4 widened by the same 0.65 um that ``s4b`` adds to them, to
+3.4 um. The step, loop and budget runs of section 12.1 gave the figures
+below, the loop at 0.4 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 17 17 16
+
+   * - Corner
+     - ``slew_fall``, V/us
+     - ``slew_rise``, V/us
+     - ``phase_margin``, °
+     - ``dc_gain``, dB
+     - GBW, MHz
+   * - tt
+     - 3.76
+     - 4.06
+     - 58.2
+     - 64.8
+     - 5.97
+   * - tt_cold
+     - 4.40
+     - 4.71
+     - 55.6
+     - 65.9
+     - 8.13
+   * - tt_hot
+     - 2.92
+     - 3.40
+     - 59.0
+     - 58.9
+     - 4.18
+   * - ss_cold
+     - 2.49
+     - 2.55
+     - 65.5
+     - 63.2
+     - 5.31
+   * - ss_hot
+     - 2.02
+     - 2.29
+     - 63.7
+     - 57.1
+     - 3.17
+   * - ff_cold
+     - 5.19
+     - 5.68
+     - 44.5
+     - 68.0
+     - 11.97
+   * - ff_hot
+     - 3.85
+     - 4.65
+     - 54.0
+     - 60.5
+     - 5.60
+
+The joined form misses every binding row it touches. The falling slew
+falls to 2.02 V/us at ss_hot, the rising slew to 2.29 V/us there, the phase
+margin to 44.5° at ff_cold and the gain to 57.1 dB at ss_hot, and the
+greatest supply current over 40 samples is 60.16 uA at ff_cold against
+60 uA. The release swing of the same run is 66 mV to 144 mV, against 128 mV
+to 191 mV for ``base``, because g5 rests 100 mV to 120 mV lower with the
+FVF current of W1 through the shift. This is the fourth attempt on the
+wider stack and the worst, and it confirms that the stack and the shift
+compete for the same headroom at g5.
 
 16 One-sided level shift
 ========================
@@ -2919,6 +3075,6 @@ For sections 12 to 16, each lever ran as a copy of the schematic netlist
 through ``signoff sim``, and the sign-off run ran once on the one-sided variant,
 ``c1qn``, and once on ``sy4``. The mismatch run with 300 samples, the sizing
 run, the pseudo-resistor runs and the range sweep of section 11 were not
-repeated on it, and the release swing of M5 was not read
-from a transient on any lever. The wider sink stack was joined with ideal
-shifts only, and the tracking bias with LS3 alone (``c3``).
+repeated on it, and the release swing was read for ``base``, ``s4b`` and ``c1qn`` alone
+(section 13.5). The wider sink stack was joined with LS3 once (``ws``,
+section 15), and the tracking bias with LS3 alone (``c3``).
