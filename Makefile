@@ -74,9 +74,12 @@ OTA_BUILD   = $(BUILD)/$(SUFFIX)/ota
 OTA_NETLIST = $(OTA_BUILD)/ota_classab.spice
 OTA_PORTS   = .subckt ota_classab vdd vss inp inn out ibias
 
-# Layout of each kit that is drawn so far
-OTA_LAYOUT_sky130 = $(OTA_BUILD)/ota_classab.gds
-OTA_LAYOUT        = $(OTA_LAYOUT_$(KIT))
+# Layout and extracted netlist of each kit that is drawn so far
+OTA_LAYOUT_sky130    = $(OTA_BUILD)/ota_classab.gds
+OTA_LAYOUT           = $(OTA_LAYOUT_$(KIT))
+OTA_EXTRACTED_sky130 = $(OTA_BUILD)/ota_classab.extracted.spice
+OTA_EXTRACTED        = $(OTA_EXTRACTED_$(KIT))
+MAGICRC_sky130       = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 OTA_HEADER  = \
   '* ota_classab.spice  netlist written by xschem from ota_classab.sch' \
@@ -86,7 +89,7 @@ OTA_HEADER  = \
 
 .PHONY: ota ota-view
 
-ota: $(OTA_NETLIST) $(OTA_LAYOUT)
+ota: $(OTA_NETLIST) $(OTA_LAYOUT) $(OTA_EXTRACTED)
 
 # The committed netlist is renewed only through this target, so that the
 # rebuilt check of sign-off compares it with a fresh build.
@@ -115,6 +118,18 @@ $(OTA_BUILD)/ota_classab.gds: blocks/ota/layout.py $(OTA_DIR)/ota_classab.spice 
                               onager/kits/$(KIT).toml $(VENV)/installed
 	mkdir -p $(OTA_BUILD)
 	$(PYTHON) blocks/ota/layout.py --kit $(KIT) -o $(OTA_BUILD)
+
+# Magic writes m for merged fingers. The rename gives each merged device that
+# matches one schematic device its name, for the testbenches' current probes,
+# and adds mult beside m, which the kit's mismatch models read.
+$(OTA_BUILD)/ota_classab.extracted.spice: $(OTA_BUILD)/ota_classab.gds blocks/ota/extract.tcl \
+                                          onager/extraction.py $(OTA_DIR)/ota_classab.spice
+	rm -f $(OTA_BUILD)/ota_classab.magic.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT)) blocks/ota/extract.tcl \
+	    $(abspath $<) $(abspath $(OTA_BUILD)) > $(OTA_BUILD)/extract.log 2>&1
+	grep -qx '$(OTA_PORTS)' $(OTA_BUILD)/ota_classab.magic.spice
+	$(PYTHON) -m onager.extraction $(OTA_BUILD)/ota_classab.magic.spice $(OTA_DIR)/ota_classab.spice \
+	    -o $@ --title 'ota_classab.extracted.spice  written by make ota from the GDS'
 
 # ----------------------------------------------------------------------------
 # Mismatch runs of the OTA schematic

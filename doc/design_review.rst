@@ -615,8 +615,13 @@ The three faults are planted on both schematics as ``[[fault]]`` entries of
 the OTA configurations, each a patch of the xschem sheet that
 ``signoff run`` applies to a copy of the project. ``cbat_short`` is caught
 by ``gbw`` on SKY130 and by ``qfg_bias`` on SG13G2, ``qfg_tied`` by
-``slew_rise`` and ``fvf_widened`` by ``pair_current`` on both. Their layout
-forms wait until a configuration names the layout.
+``slew_rise`` and ``fvf_widened`` by ``pair_current`` on SG13G2. Since
+``signoff/ota_sky130.toml`` names the layout, the SKY130 entries build
+with ``make ota-view ota``, which draws and extracts the layout again from
+the planted netlist, and each row runs on the planted extraction. There
+``cbat_short`` is caught by ``gbw``, ``qfg_tied`` by ``slew_rise`` and
+``fvf_widened`` by ``gbw``, 2.85 MHz at ff_hot against 3 MHz. The SG13G2
+layout forms wait for the SG13G2 layout.
 
 On both kits the rows that each fault flips with a value are listed
 below, at every corner unless the text above names a voided run. They are the candidates for the ``[[fault]]`` entries

@@ -46,9 +46,13 @@ Each unit is its cap layer over a bottom plate that encloses it by the
 plate enclosure, with a strip along its lower edge for one row of vias down
 to the metal below. Each column of units carries one vertical line on the
 top metal and one on the metal below for every capacitor, with a dummy line
-at both ends, all of one width. A line has vias only on the units of its
-own net. The top-plate lines end on buses above the array and the
-bottom-plate lines on buses below it, both on the plate metal, and the
+at both ends. Each line is drawn at the least width that holds its row of
+vias and the metal's width rule, and the lines of a column are spread across
+the unit with equal gaps of at least the metal's space. A line of another
+net under or over a plate couples to it by the area that it covers, so the
+gaps take what the lines leave of the unit. A line has vias only on the
+units of its own net. The top-plate lines end on buses above the array and
+the bottom-plate lines on buses below it, both on the plate metal, and the
 columns of the right half take the lines in mirrored order. The dummy lines
 on the top metal reach the inner dummy bus below the array as well, which
 joins the dummies' two plates.
@@ -106,19 +110,25 @@ um, as the drawer takes them from the kit tables.
    * - unit pitch in x and y
      - 11.48, 11.745
      - 19.80, 20.04
-   * - top-plate line width and space
-     - 2.275, 0.30
-     - 3.27, 1.64 (TM1.b)
-   * - bottom-plate line width and space
-     - 2.395, 0.14
-     - 4.32, 0.24 (M4.e)
+   * - top-plate line width and least space
+     - 0.48, 0.30 (m4.2)
+     - 1.64 (TM1.a), 1.64 (TM1.b)
+   * - top-plate line gap as drawn
+     - 2.69
+     - 3.81
+   * - bottom-plate line width and least space
+     - 0.37, 0.14 (m2.2)
+     - 0.29, 0.21 (M4.b)
+   * - bottom-plate line gap as drawn
+     - 2.84
+     - 5.61
 
 The dummy lines at both ends of a column and the dummy buses at both ends of
 each bus stack keep the two capacitors of a pair alike. A first SG13G2
 drawing, with one dummy bus next to the array and the dummy line at one end
 of each column, gave 59.3 fF from ``ta`` to the dummy net and 31.7 fF from
 ``tb``. The drawing described here gives the two capacitors' plates equal
-figures within 0.6 fF on both kits, as section 5 lists.
+figures within 0.3 fF on both kits, as section 5 lists.
 
 3 Test cells
 ============
@@ -185,17 +195,17 @@ results of the capacitance run are listed below, per capacitor of
      - Difference
    * - SKY130
      - 830.4 fF
-     - 835.5 fF
-     - 835.5 fF
-     - +0.6%
+     - 831.3 fF
+     - 831.3 fF
+     - +0.11%
    * - SG13G2
      - 1955.5 fF
-     - 1957.9 fF
-     - 1957.9 fF
-     - +0.12%
+     - 1956.8 fF
+     - 1956.8 fF
+     - +0.07%
 
 The extracted figure holds the wiring between the two plates of a capacitor,
-11.3 fF on SKY130 and 2.4 fF on SG13G2. The SKY130 model that sign-off
+7.1 fF on SKY130 and 1.3 fF on SG13G2. The SKY130 model that sign-off
 simulates, ``sky130_fd_pr__cap_mim_m3_1`` of
 ``combined/continuous/models_capacitors.spice``, has no perimeter term and
 grows each side by ``sw_cap_mim_dw`` = 0.15 um instead, which gives
@@ -221,30 +231,40 @@ it, and in a block where ``vss`` is the substrate tie the two columns add.
      - SG13G2, substrate
      - SG13G2, ``vss``
    * - ``ta``
-     - 1.29
-     - 51.45
-     - 3.96
-     - 57.34
+     - 1.17
+     - 27.34
+     - 6.95
+     - 40.58
    * - ``tb``
-     - 1.33
-     - 51.96
-     - 4.00
-     - 57.84
+     - 1.21
+     - 27.49
+     - 7.07
+     - 40.85
    * - ``ba``
-     - 10.40
-     - 97.35
-     - 15.60
-     - 211.17
+     - 14.90
+     - 40.14
+     - 21.60
+     - 65.66
    * - ``bb``
-     - 10.65
-     - 97.40
-     - 15.91
-     - 211.18
+     - 15.05
+     - 40.16
+     - 21.79
+     - 65.44
 
-The same netlists couple the two capacitors with 28.5 fF from ``ta`` to
-``tb`` and 55.1 fF from ``ba`` to ``bb`` on SKY130, and with 51.8 fF and
-152.8 fF on SG13G2, since the lines of each capacitor pass over and under
+The same netlists couple the two capacitors with 13.0 fF from ``ta`` to
+``tb`` and 24.8 fF from ``ba`` to ``bb`` on SKY130, and with 37.5 fF and
+53.0 fF on SG13G2, since the lines of each capacitor pass over and under
 the other's units.
+
+An earlier drawing made every line as wide as the plate allowed. It gave
+97.4 fF from each bottom plate and 51.5 fF to 52.0 fF from each top plate to
+``vss`` on SKY130, and 211.2 fF and 57.3 fF to 57.8 fF on SG13G2, with
+28.5 fF and 55.1 fF between the capacitors on SKY130 and 51.8 fF and
+152.8 fF on SG13G2. The narrow lines cover less of each plate, which lowers
+these figures, but they also leave more of the plates open to the
+substrate. Each bottom plate gains 4.4 fF to 4.5 fF to the substrate on
+SKY130 and 5.9 fF to 6.0 fF on SG13G2, and each top plate on SG13G2 gains
+3.0 fF to 3.1 fF.
 
 6 Mismatch
 ==========
@@ -272,11 +292,11 @@ The mismatch run gave the figures below for the ratio error of A over B in
      - Sigma
      - Row
    * - SKY130
-     - −0.0729% to 0.0569%
-     - 0.0306%
+     - −0.0721% to 0.0584%
+     - 0.0308%
      - met
    * - SG13G2
-     - −0.0562% to 0.0882%
+     - −0.0567% to 0.0879%
      - 0.0323%
      - met
 

@@ -2053,6 +2053,19 @@ figures come from the runs listed below.
      - ``build/venv/bin/python blocks/ota/picture.py
        build/sky130/ota/ota_classab.gds doc/ota_sky130_layout.png --width
        800`` on the GDS of the build run
+   * - sign-off
+     - ``taskset -c 2,3 signoff run signoff/ota_sky130.toml`` on the build
+       run's GDS and extraction, sections 16.4, 16.5 and 16.7
+   * - comparison
+     - ``signoff sim`` of the loop and currents testbenches at the seven
+       corners on a scratch copy of ``signoff/ota_sky130.toml`` with
+       Magic's netlist of ``signoff`` and with the project's, section 16.8
+   * - attempts
+     - the loop and step testbenches, run with ngspice on the decks of
+       ``signoff sim``, with the cells replaced by a copy of the schematic
+       netlist with the change and the wiring capacitors of an extraction,
+       and ``signoff run --only drc,lvs,pex`` and ``signoff sim loop`` on
+       the drawn attempts, section 16.6
 
 16.2 Floorplan
 --------------
@@ -2286,9 +2299,9 @@ below.
 16.4 Checks
 -----------
 
-The layout run passes DRC on the kit's KLayout deck and on Magic's full
-rules, LVS with the six ports and the device sizes, and extraction. The
-results are listed below.
+The sign-off run of section 16.7 passes DRC on the kit's KLayout deck and
+on Magic's full rules, LVS with the six ports and the device sizes, and
+extraction. The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -2299,17 +2312,14 @@ results are listed below.
      - Time
    * - ``drc``
      - no violation
-     - 5 s to 18 s
+     - 3 s to 18 s
    * - ``lvs``
      - 44 devices and 6 ports match, port order as the configuration's
      - 1 s to 2 s
-   * - ``pex``, ``rc``
-     - 1,793 fF and 32,528 resistors of wiring, five sixths of the
-       resistors on ``vss``
-     - 6 s to 16 s
    * - ``pex``, ``c``
-     - 1,793 fF of wiring
-     - 2 s
+     - 1,450 fF of wiring with the narrow plate lines of section 16.6,
+       against 1,793 fF in the first drawing
+     - 1 s to 2 s
    * - ``ota_classab.area_um2``
      - 22,887
      -
@@ -2336,9 +2346,9 @@ below runs both on every group.
 16.5 Post-layout figures
 ------------------------
 
-The testbenches ran on the netlist of the capacitance run at the seven
-corners, with the schematic beside it in the same runs. The figures are
-listed below as schematic and extracted, at 20 pF and at the mid level of
+The sign-off run of section 16.7 judged every row on the project's
+extraction of section 16.8. Its figures are listed below beside those of
+the schematic, as schematic and extracted, at 20 pF and at the mid level of
 the loop testbench.
 
 .. list-table::
@@ -2362,53 +2372,53 @@ the loop testbench.
      - 69.9, 69.8
      - 68.9, 68.9
    * - GBW, MHz
-     - 7.01, 3.85
-     - 7.82, 4.29
-     - 5.81, 3.28
-     - 7.74, 4.31
-     - 5.82, 3.31
-     - 7.89, 4.25
-     - 5.75, 3.24
+     - 7.01, 4.70
+     - 7.82, 5.22
+     - 5.81, 3.98
+     - 7.74, 5.26
+     - 5.82, 4.02
+     - 7.89, 5.17
+     - 5.75, 3.92
    * - phase margin, deg
-     - 61.5, 32.1
-     - 61.0, 32.1
-     - 63.6, 33.4
-     - 60.0, 31.0
-     - 62.4, 32.0
-     - 62.0, 33.4
-     - 65.0, 35.2
+     - 61.5, 36.6
+     - 61.0, 36.7
+     - 63.6, 38.1
+     - 60.0, 35.4
+     - 62.4, 36.5
+     - 62.0, 38.0
+     - 65.0, 40.2
    * - rising slew, V/us
-     - 5.05, 4.54
-     - 5.08, 4.56
-     - 4.85, 4.40
-     - 5.04, 4.64
-     - 4.84, 4.46
-     - 5.11, 4.46
-     - 4.88, 4.36
+     - 5.05, 4.69
+     - 5.08, 4.67
+     - 4.85, 4.57
+     - 5.04, 4.74
+     - 4.84, 4.61
+     - 5.11, 4.59
+     - 4.88, 4.54
    * - falling slew, V/us
-     - 4.95, 4.61
-     - 4.96, 4.67
-     - 4.66, 4.33
-     - 4.92, 4.78
-     - 4.73, 4.47
-     - 4.97, 4.52
-     - 4.39, 4.01
+     - 4.95, 5.02
+     - 4.96, 5.10
+     - 4.66, 4.66
+     - 4.92, 5.24
+     - 4.73, 4.85
+     - 4.97, 4.90
+     - 4.39, 4.25
    * - rising settling, ns
-     - 166, 799
-     - 162, 648
-     - 180, 909
-     - 197, 764
-     - 183, 924
-     - 160, 643
-     - 175, 887
+     - 166, 548
+     - 162, 448
+     - 180, 624
+     - 197, 533
+     - 183, 637
+     - 160, 443
+     - 175, 604
    * - falling settling, ns
-     - 173, 703
-     - 167, 638
-     - 198, 802
-     - 168, 713
-     - 193, 907
-     - 166, 640
-     - 212, 690
+     - 173, 475
+     - 167, 434
+     - 198, 542
+     - 168, 493
+     - 193, 614
+     - 166, 436
+     - 212, 461
    * - supply current, uA, extracted
      - 37.6
      - 37.3
@@ -2418,101 +2428,116 @@ the loop testbench.
      - 37.5
      - 38.2
 
-The loop testbench at tt on the netlist of ``rc`` gives 70.29 dB, 3.84 MHz
-and 32.3°, within 0.2° of the netlist of ``c``, so the wiring resistance
-adds little to the figures above.
+After extraction the DC gain, the GBW, both slew rates, the supply
+current, ``qfg_bias``, the pair and branch currents and ``bias_ripple``
+meet their rows at every corner. The phase margin misses at every corner,
+with 35.4° to 40.2° against 55°, and the settling rows miss as it does.
+The first drawing, with plate lines as wide as the plates, gave 31.0° to
+35.2°. The power-up hold lets go 1.4 ms to 5.95 ms after a ramp at the seven
+corners and 3.3 ms to 6.4 ms over 40 samples at tt, past the 6 ms bar in 3
+samples, where the schematic's worst is 4.75 ms. The slew train settles
+the gates far lower than on the schematic (section 16.7).
 
-After extraction the DC gain, the slew rates, the supply current and
-``qfg_bias`` (at most 0.013 mV) still meet their rows at every corner, the
-falling slew with 0.3 % to spare at ff_hot. The phase margin misses at every corner,
-with 31.0° to 35.2° against 55°, and 28.2° at ss_cold at the upper step
-level of 0.92 V. The GBW falls by 43 % to 46 % and keeps 3.18 MHz at least,
-at ff_hot at 0.42 V, against 3 MHz. The settling rows miss as the phase
-margin does.
+16.6 Phase margin after extraction
+----------------------------------
 
-The cause is the parasitic capacitance of the batteries on the FVF nodes
-and on the quasi-floating gates. Of the 244 fF that the extraction puts on
-g5, 120 fF lie to ``vss``, mostly between the Metal3 bottom plates and the
+The cause of the lost margin is the capacitance on the FVF nodes g5 and g6.
+In the first drawing the extraction put 244 fF on g5, 120 fF of it to
+``vss``, mostly between the Metal3 bottom plates of the batteries and the
 dummy units and lines around them, and 57 fF to g6, whose bottom-plate
-lines run beside those of g5 in every column of the common-centroid array.
-Each quasi-floating gate carries 61 fF to ``vss`` and 31 fF to the other.
-The array alone accounts for nearly all of it, since the extraction in
-``tests/test_capacitor.py`` gives the test cell ``mim_cbat``, drawn alike,
-97 fF from each bottom plate and 51 fF from each top plate to ``vss``.
-Added to the schematic as six capacitors, these give the figures below at
-tt in the variant runs.
+lines ran under the plates of g5 in every column of the common-centroid
+array. Each quasi-floating gate carried 61 fF to ``vss`` and 31 fF to the
+other. The loop testbench on the schematic with each node's wiring
+capacitors of the extraction added, as ``C`` elements between the same
+nets, reads 51.8° at ss_cold where the extraction itself reads 51.3°, and
+47.0° at 0.92 V against 45.9°, so this model stands in for the layout in
+the attempts below. Taking out the capacitors of g5 and g6 alone, about
+56 fF a node of wiring once the batteries no longer hang on them, gives
+12° back. The node is so sensitive because it is the high-impedance node of
+the FVF loop, whose unity-gain frequency, gm5 gm3 / ((gm2 + gm3) C_g5),
+comes to about 13 MHz by hand on the schematic, with gm5 near 25 uS,
+gm3 / (gm2 + gm3) near 0.2 and 60 fF at g5, about twice the GBW, and
+because the class AB path through C_BAT carries most of the GBW.
+
+The attempts are listed below, each with the worst phase margin of the
+loop testbench over the seven corners and both step levels and the worst
+slew rate of the step testbench on the schematic. The attempts marked
+as drawn ran on an extraction, the others on the model. The
+scratch scripts live in ``build/s18/``, and none of the changes but the
+first is committed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 40 20 20 20
 
-   * - Capacitors added to the schematic
-     - GBW, MHz
+   * - Attempt
      - Phase margin, deg
-   * - none
-     - 7.01
-     - 61.5
-   * - 120 fF from each of g5 and g6 to vss
-     - 5.75
-     - 44.6
-   * - 57 fF between g5 and g6
-     - 5.81
-     - 45.2
-   * - both of the above
-     - 4.93
-     - 37.3
-   * - 61 fF from each QFG to vss and 31 fF between them
-     - 5.54
-     - 49.3
-   * - all six
-     - 4.17
-     - 35.5
+     - Slew, V/us
+     - Supply at tt, uA
+   * - none, first drawing, drawn
+     - 28.2
+     - 4.39
+     - 37.6
+   * - A1, bottom-plate and top-plate lines of ``mim_array`` at their
+       floor width and spread across the unit, drawn and committed
+     - 31.9
+     - 4.39
+     - 37.6
+   * - A2, source followers MSF5 and MSF6, ``pfet_01v8_lvt`` 8/0.35 in
+       wells of their own, drive the bottom plates from g5 and g6 at
+       5 uA each, drawn with the first plate lines
+     - 45.9
+     - 2.95
+     - 47.5
+   * - A3, A2 with 10 fF to 30 fF from g5 to s3 and from g6 to s4,
+       followers at 5 uA or 10 uA, and M5 and M6 of 2.25 um or 3.4 um,
+       12 sets
+     - 42.2 to 57.0
+     - 3.13 to 4.00
+     - not run
+   * - A4, the sets of A3 with M3 and M4 of 32 um and MF3 and MF4 of
+       2 um, twice the FVF current
+     - 50.0 to 64.2
+     - 2.66 to 3.47
+     - 50.4, with followers at 5 uA
+   * - A5, first drawing with M5 and M6 of 3.4 um to 6.75 um, and with
+       the FVF of A4
+     - 34.6 to 49.5
+     - 2.69 to 3.79
+     - not run
 
-The six capacitors account for most of the drop, and either node alone
-takes the phase margin below 55°. A scratch build of the same array without
-its dummy ring moves 98 fF of g5's capacitance to vss off the node but couples g5 more to
-g6 and to the quasi-floating gates, and gives 34.0° at tt.
+No set holds 55° and 4 V/us together. A1 halves the coupling of the plates
+to the dummy net and to each other, 120 fF to 67 fF from g5 to ``vss`` and
+57 fF to 26 fF from g5 to g6, and brings 4° back. A2 lifts the margin of
+the schematic to 72.9° and that of the extraction to 51.3° at the mid level,
+but takes the slew rates to 3.27 V/us and 2.95 V/us on the schematic.
+Without the batteries' load the FVF loop rings at about 50 MHz through
+every edge, g5 swinging from 0.03 V to 0.58 V at tt, while the output
+slews. Capacitance from g5 to s3 damps the ring and gives the slew back,
+4.50 V/us and 3.99 V/us with 20 fF, but it loads g5 again and costs as much
+margin as it restores. Wider shunts M5 and M6 lower the class AB gain,
+gm10 / gm5, and with it the GBW and the slew, and a larger FVF current
+raises gm3 / (gm2 + gm3) at some 2.8 uA of supply.
 
-The testbench ``step`` reads the currents of M1, M2, M7 and M8 through
-``@m.xdut.xm1...`` and the like, which name schematic devices. In an
-extracted netlist the devices are renumbered, so every figure of the deck,
-the slew rates among them, is void there. The slew and settling figures
-above come from a copy of the deck without those four probes, and
-``pair_current`` and ``branch_current`` have no post-layout figure.
-
-16.6 Open points
-----------------
-
-The layout is DRC and LVS clean and extracted, and the points below stand
-open.
-
-1. The FVF nodes and the quasi-floating gates take only a few tens of fF
-   before the phase margin misses, and the battery array puts 240 fF and
-   120 fF on them. The levers are in the schematic and in ``mim_array``,
-   for example an FVF that drives more capacitance, a plate order that
-   keeps the Metal3 plates off g5 and g6, or bottom-plate lines that do not
-   run beside the other capacitor's.
-2. With ``parasitics = "rc"`` the extracted netlist holds 32,528
-   resistors. The three loop runs at tt took 7 min 45 s side by side,
-   some 6 CPU minutes each, and the step run at tt reached the 30-minute
-   time-out of ``signoff sim`` without finishing, against seconds for each
-   run on the netlist of ``c``. A run of every row at seven corners and 40
-   samples on ``rc`` does not fit the CI budget of 60 minutes on 2 cores,
-   and the step rows can't be judged on it at all.
-3. The pair and branch currents are read by device name in the testbench
-   ``currents.sp``, which the extracted netlist does not keep, so
-   ``pair_current`` and ``branch_current`` have no figure after extraction.
-   The step testbench no longer reads them, so its slew, settling and
-   ``bias_ripple`` figures hold after extraction.
+The bound is the capacitance at g5. The FVF loop needs some 50 fF to
+100 fF there to stay damped while the output slews, which the schematic
+gets from the batteries, and the class AB path needs it below about 60 fF
+to keep its pole above twice the GBW. The wiring of the layout alone puts
+56 fF there. Only a larger gm5 moves the bound, and M5's overdrive of
+0.5 V, which keeps g5 within M3's window, fixes gm5 for a given current.
+``phase_margin`` and ``phase_margin_range`` therefore stay in the pending
+list with their figures after extraction.
 
 16.7 Sign-off run on the layout
 -------------------------------
 
-``signoff run signoff/ota_sky130.toml`` ran once with the built GDS named
-in ``[library]`` and ``parasitics = "c"`` on the cell. DRC, LVS and
-extraction passed, the area reads 22,887 um2, and every row ran on the
-extracted netlist at seven corners and 40 samples. The worst figure of each
-row is listed below beside the schematic run of section 3.
+``signoff/ota_sky130.toml`` names the built GDS and, as the cell's
+extraction, the netlist that ``make ota`` writes (section 16.8). The run
+``taskset -c 2,3 signoff run signoff/ota_sky130.toml`` took 8 min 11 s on
+two cores and 14.5 CPU minutes. DRC, LVS and extraction passed, the area
+reads 22,887 um², and every row ran on the extraction at seven corners and
+40 samples. The worst figure of each row is listed below beside the
+schematic run of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -2528,19 +2553,19 @@ row is listed below beside the schematic run of section 3.
      - met
    * - ``gbw``
      - 5.75, ff_hot
-     - 3.24, ff_hot
+     - 3.92, ff_hot
      - met
    * - ``phase_margin``
      - 60.0, ss_cold
-     - 31.0, ss_cold
+     - 35.4, ss_cold
      - missed at all seven corners
    * - ``slew_rise``
      - 4.84, ss_hot
-     - 4.36, ff_hot
+     - 4.54, ff_hot
      - met
    * - ``slew_fall``
      - 4.39, ff_hot
-     - 4.01, ff_hot
+     - 4.25, ff_hot
      - met
    * - ``supply_current``
      - 38.9, ff_hot
@@ -2548,31 +2573,35 @@ row is listed below beside the schematic run of section 3.
      - met
    * - ``supply_current_mc``
      - 44.5, ff_cold
-     - 42.6, ff_cold
+     - 41.9, ff_cold
      - met
    * - ``qfg_bias``, ``qfg_bias_mc``
      - 0.011, ss_cold
      - 0.013, ss_cold
      - met
-   * - ``pair_current``, ``branch_current``
+   * - ``pair_current``
      - 4.11 to 6.40
-     - no figure
-     - probes by device name
+     - 5.06 to 6.31
+     - met
+   * - ``branch_current``
+     - 4.11 to 6.40
+     - 4.02 to 5.99
+     - met
    * - ``bias_ripple``
      - 0.0011, ff_hot
      - 0.0003, ff_hot
      - met
    * - ``powerup_release``
      - 0.65 to 5.39
-     - 1.59 to 6.18
-     - missed at ss_hot, 10 us ramp
+     - 1.42 to 5.95
+     - met
    * - ``powerup_release_mc``
      - 3.01 to 4.75
-     - 3.43 to 6.38
-     - missed by one sample
+     - 3.31 to 6.42
+     - missed in 3 of 40 samples
    * - ``powerup_qfg``
      - 0.061
-     - −0.135, ff_cold
+     - −0.142, ff_cold
      - met
    * - ``dc_gain_range``
      - 62.0, ff_hot
@@ -2580,33 +2609,67 @@ row is listed below beside the schematic run of section 3.
      - met
    * - ``phase_margin_range``
      - 56.0, ss_cold
-     - 28.2, ss_cold
+     - 31.9, ss_cold
      - missed at every reading
    * - ``gbw_range``
      - 5.29, ff_hot
-     - 3.18, ff_hot
+     - 3.81, ff_hot
      - met
    * - ``train_qfg``
      - −9.36, ff_cold
-     - −21.0, ss_hot
-     - missed at ss_hot and tt_hot, no figure at four corners
+     - −40.9, tt
+     - missed at tt, ss_hot and tt_hot, no figure at the three cold corners
    * - ``train_slew_rise``, ``train_slew_fall``
      - 4.66, 4.22
-     - 3.90, 3.78
-     - missed at ss_hot and ff_hot, no figure at four corners
+     - 3.12, 3.34, tt
+     - missed at tt and ss_hot, no figure at the three cold corners
 
-Besides the phase margin, the extracted netlist moves the release of the
-power-up hold by up to 1.6 ms, past the 6 ms bar at ss_hot after the 10 us
-ramp and in one sample of 40 at tt. The slew train stops at four corners,
-where the time step collapses on the input source at the start of a train,
-and at the three others the gates settle lower than on the schematic,
-−10.1 mV and −12.0 mV at tt_hot and −17.3 mV and −21.0 mV at ss_hot.
-The run took 22 min 32 s on this machine and 99 CPU
-minutes, most of them in the slew train on the extracted netlist, against
-about 14 CPU minutes for the schematic. The planted faults of the configuration
-change the schematic, which the layout does not follow, so none of them
-was caught in this run.
+At tt_cold and ff_cold a gate drifts down by up to 0.06 uV and 0.54 uV
+per cycle from every start from −30 mV to +30 mV, and a start at −50 mV,
+where M9 starves, fails the forced point, so that no train brackets its
+level and the testbench prints none. Its level lies below −30 mV there. At
+ss_cold the forced point fails at every start on the extraction, so that
+no train runs from a held level. At tt
+the gates settle at −27.9 mV and −40.9 mV, at ss_hot at −17.6 mV and
+−22.2 mV, and at tt_hot at −9.4 mV and −11.5 mV, against about −9 mV on
+the schematic. The extraction couples each gate to both FVF nodes, 7 fF to
+each, and the rectified kick of each edge pumps the gates lower than the
+batteries alone do on the schematic.
 
-For these reasons ``signoff/ota_sky130.toml`` does not name the layout yet.
-CI builds the layout through ``make ota KIT=sky130`` and runs its tests,
-and the pending list gives each row's figure from this run.
+The configuration's faults are planted in the schematic, and their build,
+``make ota-view ota KIT=sky130``, draws and extracts the planted copy's
+layout. ``cbat_short`` and ``fvf_widened`` are caught by ``gbw``, and
+``qfg_tied`` by ``slew_rise``. The patches of ``cbat_short``,
+``fvf_widened`` and ``cascode_ring`` also move a group or a lane of the
+floorplan, since the planted netlist would not fit it otherwise.
+``cascode_ring`` is not caught, because on the extraction the wiring damps
+the loop of M11 and M11C that rang on the schematic, and ``bias_ripple``
+reads 0.0003 mV. It stands in the pending list.
+
+16.8 Project extraction
+-----------------------
+
+Magic's extraction that ``signoff`` makes holds one device for every finger
+and every dummy, 340 devices against 44 in the schematic, and the spec took
+99 CPU minutes on it, 8 CPU minutes for each corner of the slew train
+alone. ``make ota`` therefore runs Magic itself through
+``blocks/ota/extract.tcl``, with the same GDS and the kit's tech file, and
+has ``ext2spice`` merge parallel devices into one with a multiplier. The
+result holds 82 devices, 24 of them MIM units, and 1,416 fF of wiring, and
+a train corner takes 1.7 CPU minutes. ``python -m onager.extraction`` then
+gives each merged device that matches one schematic device alone, by model,
+length and nets, the schematic's name, with its drain and source as the
+schematic has them, so that the current probes of ``currents.sp`` read it,
+and it adds ``mult`` beside every ``m``, which the kit's mismatch models
+read. 37 of the 41 schematic transistors take their names. The
+pseudo-resistors keep Magic's, since their middle nets carry no label. Each
+inner net with a lane is labelled on Metal4 in the top cell, which gives
+the extraction the schematic's net names for the testbenches' probes.
+
+The two extractions were compared once with the loop testbench at the
+seven corners and both step levels, ``signoff sim`` on a scratch
+configuration with each netlist. The worst phase margin reads 35.42° on
+the project's netlist and 35.48° on Magic's netlist of ``signoff``, the
+least GBW 3.92 MHz and 3.90 MHz, and the worst margin at 0.92 V 31.94° and
+32.04°. The pair current at tt reads 5.58 uA on both the extraction and the
+schematic, and 5.21 uA against 5.06 uA at ss_cold.

@@ -107,16 +107,18 @@ def grid_order(counts):
 # ----------------------------------------------------------------------------
 
 def lines(k, metal, low, high, count, run, floor):
-    """Left and right edges of count lines of one width that fill low to high, with the space their width wants."""
-    space = k.rule(f"{metal}.space")
-    for _ in range(3):
-        width = k.down((high - low - (count - 1) * space) // count)
-        space = max(space, metal_space(k, metal, width, run))
-    width = k.down((high - low - (count - 1) * space) // count)
-    if width < floor:
+    """Left and right edges of count lines at the floor width, spread evenly from low to high with equal gaps.
+
+    A line of another net under or over a plate couples to it by area, so the lines stay as narrow as their
+    vias allow and take the rest of the span as space.
+    """
+    space = metal_space(k, metal, floor, run)
+    room = high - low - count * floor
+    gap = k.down(room // (count - 1)) if count > 1 else space
+    if room < 0 or gap < space:
         return None
-    start = k.down(low + (high - low - count * width - (count - 1) * space) // 2)
-    return [(start + index * (width + space), start + index * (width + space) + width) for index in range(count)]
+    start = k.down(low + (room - (count - 1) * gap) // 2)
+    return [(start + index * (floor + gap), start + index * (floor + gap) + floor) for index in range(count)]
 
 
 def cuts(cell, layer, box, size, space):
@@ -190,8 +192,9 @@ def mim_array(k, dev, w, l, ratio="1:1", units=2, dummies=1, dummy_net="vss", ri
 
     A ring of dummy units of the same size surrounds the grid, both plates of each on dummy_net. Each
     column carries one top-plate line on the top metal and one bottom-plate line on the metal below for
-    every capacitor and for the dummies, with vias only on that net's units. The top lines join buses above
-    the array and the bottom lines buses below it, both on the plate metal.
+    every capacitor and for the dummies, each as narrow as its vias allow and spread evenly across the
+    unit, with vias only on that net's units. The top lines join buses above the array and the bottom lines
+    buses below it, both on the plate metal.
     """
     device = mim_device(k, dev)
     stack = Stack(**device.stack)

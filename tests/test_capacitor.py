@@ -14,7 +14,7 @@ import pytest
 
 import onager.capacitor
 from onager import Kit, OnagerError, mim_array
-from onager.capacitor import Stack, enclosure, grid_order
+from onager.capacitor import Plan, Stack, enclosure, grid_order, metal_space
 from onager.check import CheckError, check_centroid, check_rings
 from onager.testcells import MIMS
 
@@ -145,6 +145,27 @@ def test_plates_keep_their_space_and_the_caps_their_enclosure(kit):
     between, beside = (k.rule(key) for key in PLATE_SPACES[k.name])
     assert plates.space_check(between).is_empty()
     assert plates.separation_check(buses, beside).is_empty()
+
+
+def test_lines_keep_their_floor_width_and_spread_across_the_unit(kit):
+    k, dev = kit
+    cell = mim_array(k, dev, 12.0, 12.0, ratio="1:2", units=2)
+    s = Stack(**k.device(dev).stack)
+    plan = Plan(k, s, 12.0, 12.0)
+    caps = region(cell, s.cap)
+    middle = caps.bbox().center().y
+
+    # Four lines over each of the three inner columns, one over each dummy column
+    for metal, floor in ((s.top, plan.top_floor), (s.below, plan.below_floor)):
+        band = region(cell, metal) & db.Region(db.Box(caps.bbox().left, middle, caps.bbox().right, middle + 1))
+        edges = sorted((piece.bbox().left, piece.bbox().right) for piece in band.each())
+        assert len(edges) == 3 * 4 + 2
+        assert {right - left for left, right in edges} == {floor}
+        gaps = [after[0] - before[1] for before, after in zip(edges, edges[1:])]
+        assert min(gaps) >= metal_space(k, metal, floor, plan.l)
+        inner = [gap for index, gap in enumerate(gaps[1:-1]) if index % 4 != 3]
+        low, high = plan.span(metal)
+        assert max(inner) == min(inner) and 4 * floor + 3 * min(inner) > high - low - 3 * k.grid
 
 
 def test_subcircuit_has_one_instance_per_unit_top_plate_first(kit):

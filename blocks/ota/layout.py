@@ -684,6 +684,15 @@ def build(kit, netlist):
     lanes = route(cell, parts, rows)
     for port in PORTS:
         cell.pin(port, port, "metal4", lanes[port])
+
+    # Inner nets are labelled on their first lane, so that an extraction of the GDS names them as the
+    # schematic does and the testbenches can probe them
+    for net, box in sorted(lanes.items()):
+        if net not in PORTS:
+            centre = box.center()
+            text = db.Text(net, db.Trans(kit.snap(centre.x), kit.snap(centre.y)))
+            cell.top.shapes(cell.index("metal4", "label")).insert(text)
+
     # The checkers read each group's own views in groups/, so the block's intent lists the floorplan apart
     floorplan = [{"name": group.name, "role": group.role, "devices": group.devices,
                   "box": [round(value / 1000, 3) for value in (group.box.left, group.box.bottom,

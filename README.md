@@ -118,11 +118,14 @@ for capacitors A, B and so on.
 Each column of units carries one vertical line on the top metal (Metal4 or
 TopMetal1) and one on the metal below the plates (Metal2 or Metal4) for
 every capacitor, with a dummy line at both ends of the column, and each line
-has vias only on its own net's units. The top-plate lines join horizontal
-buses above the array and the bottom-plate lines buses below it, all on the
-plate metal, with a dummy bus at both ends of each stack. The kit table
-names this stack for each MIM device, and every space, via and enclosure
-comes from the table by its rule name. The subcircuit has one instance per
+has vias only on its own net's units. Each line is as narrow as its row of
+vias and the metal's width rule allow, and the lines of a column are spread
+evenly across the unit, since a line of another net couples to a plate by
+the area it covers. The top-plate lines join horizontal buses above the
+array and the bottom-plate lines buses below it, all on the plate metal,
+with a dummy bus at both ends of each stack. The kit table names this stack
+for each MIM device, and every space, via and enclosure comes from the
+table by its rule name. The subcircuit has one instance per
 unit, top plate first, and leaves out the dummies, whose plates are shorted.
 `STEM.json` names each capacitor's units as a centroid group and lists every
 dummy unit. The datasheet "MIM arrays on SKY130 and SG13G2" gives the
@@ -160,11 +163,18 @@ layout, run the mismatch study and print the sizing equations beside
 simulation, for either kit.
 
 ```sh
-make ota KIT=sky130                             # build/sky130/ota/ota_classab.spice and .gds
+make ota KIT=sky130                             # build/sky130/ota/ota_classab.spice, .gds and .extracted.spice
 make ota KIT=ihp-sg13g2                         # build/sg13g2/ota/ota_classab.spice
 make mc KIT=sky130 N=300                        # offset and quiescent testbenches, N samples
 python3 blocks/ota/sizing.py --kit ihp-sg13g2   # equations and input window, seven corners
 ```
+
+On SKY130 `make ota` also extracts the layout with Magic through
+`blocks/ota/extract.tcl`, which merges parallel fingers into one device
+with a multiplier, and `python -m onager.extraction` gives each merged
+device that matches one schematic device alone its schematic name, so that
+the testbenches' current probes find it. `signoff/ota_sky130.toml` names
+this netlist as the cell's extraction, and every row runs on it.
 
 The testbenches are plain ngspice decks in `benches/`, with the
 kit-specific ones and each kit's input level in `benches/sky130/` and
@@ -264,15 +274,19 @@ They are listed in the table below.
 | `broken_centroid` | draws every pair row as AABB, both rows of the quad alike | the centroid checker on `quad_p` |
 
 Both OTA configurations plant faults in the xschem sheet of their schematic
-in the same way, each caught by one spec row on the schematic, as the table
-below lists. Each fault's row alone runs again on the planted copy.
+in the same way, each meant for one spec row, as the table below lists.
+Each fault's row alone runs again on the planted copy. On SKY130 the copy's
+layout is drawn and extracted again from the planted netlist, and where the
+larger device leaves it no room, the patch also moves a group of the
+floorplan, so the row runs on the planted extraction. On SG13G2 it runs on
+the planted schematic.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | `cbat_short` | joins each C_BAT's top plate to its bottom plate | `gbw` on SKY130, `qfg_bias` on SG13G2 |
 | `qfg_tied` | ties the quasi-floating gates to g11 | `slew_rise` |
-| `fvf_widened` | makes the followers M3 and M4 four times wider | `pair_current` |
-| `cascode_ring` | widens M11C to 64/1 um on SKY130, where the M11 loop rings | `bias_ripple` |
+| `fvf_widened` | makes the followers M3 and M4 four times wider | `gbw` on SKY130, `pair_current` on SG13G2 |
+| `cascode_ring` | widens M11C to 64/1 um on SKY130, where the M11 loop rang on the schematic | not caught on the extraction, where `bias_ripple` reads 0.0003 mV; in `signoff/pending` |
 
 ## 6 Build benchmark
 
