@@ -2264,15 +2264,21 @@ lane. The wire sizes are listed below.
 
 The lanes are written out in ``LANES`` as a net, a row and a slot, and the
 mirrored nets f1 and f2, g5 and g6, s3 and s4, d7 and d8, qfg9 and qfg10
-share one slot on either side of the axis. Each exit takes the first
-column outward from its group that keeps its space to every other net's
-wire, and the two exits of a mirrored pair in one group take the first
-column step that both can use. Their columns therefore lie at mirror
-positions about the axis, within the 5 nm by which a group of an odd
-number of grid steps sits off it. A Metal2 bus whose neighbour leaves on
-the same side can't take its via beside it, because the via's enclosure of
-0.28 um is wider than the bus of 0.26 um, so its column starts from a short
-Metal2 jog away from the neighbour. The primitives stack their buses in an
+share one slot on either side of the axis. The column of each exit is
+written out in ``COLUMNS`` as a step of one pitch outward from its group's
+gutter and the jog of its pad, the via stack of each ring in ``RINGS`` as a
+step along the ring's side, and the spine of each supply in ``SPINES``. The
+script draws each at its place and stops with an error where a wire would
+come within its space of another net's, so nothing is searched. The two
+exits of a mirrored pair in one group take the same step, so that their
+columns lie at mirror positions about the axis, within the 5 nm by which a
+group of an odd number of grid steps sits off it. A Metal2 bus whose
+neighbour leaves on the same side can't take its via beside it, because
+the via's enclosure of 0.28 um is wider than the bus of 0.26 um, so its
+column starts from a short Metal2 jog away from the neighbour. The steps
+are the first clear ones, which a search in an earlier version of the
+script found, and the drawing with them is the same, shape for shape, as
+that search's. The primitives stack their buses in an
 order that is not mirrored, so the two exits of a pair may leave at
 different heights.
 
@@ -2639,9 +2645,8 @@ batteries alone do on the schematic.
 The configuration's faults are planted in the schematic, and their build,
 ``make ota-view ota KIT=sky130``, draws and extracts the planted copy's
 layout. ``cbat_short`` and ``fvf_widened`` are caught by ``gbw``, and
-``qfg_tied`` by ``slew_rise``. The patches of ``cbat_short``,
-``fvf_widened`` and ``cascode_ring`` also move a group or a lane of the
-floorplan, since the planted netlist would not fit it otherwise.
+``qfg_tied`` by ``slew_rise``. Each patch also moves the groups, lanes or
+columns of the floorplan that the planted netlist would not fit otherwise.
 ``cascode_ring`` is not caught, because on the extraction the wiring damps
 the loop of M11 and M11C that rang on the schematic, and ``bias_ripple``
 reads 0.0003 mV. It stands in the pending list.

@@ -57,9 +57,8 @@ def test_every_multiplier_gets_mult():
 
 
 def test_two_merged_groups_of_one_device_keep_their_names():
-    split = MERGED.replace("X2 f2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt ad=0.56 pd=4.28 as=1.14 ps=8.57 w=4 l=0.5 M=4",
-                           "X2 f2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt ad=0.56 pd=4.28 as=1.14 ps=8.57 w=4 l=0.5 M=2\n"
-                           "X9 tail inn f2 vdd sky130_fd_pr__pfet_01v8_lvt ad=0.56 pd=4.28 as=1.14 ps=8.57 w=4 l=0.5 M=2")
+    card2 = "X2 f2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt ad=0.56 pd=4.28 as=1.14 ps=8.57 w=4 l=0.5"
+    split = MERGED.replace(card2 + " M=4", card2 + " M=2\n" + card2.replace("X2 f2 inn tail", "X9 tail inn f2") + " M=2")
     text, named = name_devices(split, SCHEMATIC)
     assert "XM2" not in named
     assert card(text, "X2") and card(text, "X9")

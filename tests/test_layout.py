@@ -3,13 +3,17 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import os
 import re
+import shutil
+import subprocess
 from collections import Counter
 from pathlib import Path
 
 import pytest
 
 from onager import OnagerError
+from onager.extraction import name_devices
 
 ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "blocks/ota/sky130/ota_classab.spice"
@@ -100,3 +104,54 @@ def test_unequal_pair_refused(layout, sky130, tmp_path):
     changed.write_text(text)
     with pytest.raises(OnagerError, match="M2 differs from M1"):
         layout.build(sky130, changed)
+
+
+# ----------------------------------------------------------------------------
+# Extraction
+# ----------------------------------------------------------------------------
+
+def test_extraction_names_the_probed_devices_and_nets(built, tmp_path):
+    assert shutil.which("magic"), "magic is not on PATH"
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the SKY130 tech file can't be found"
+    cell, _ = built
+    cell.write(tmp_path / "ota_classab")
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
+                           str(Path(root) / "sky130A/libs.tech/magic/sky130A.magicrc"),
+                           str(ROOT / "blocks/ota/extract.tcl"), str(tmp_path / "ota_classab.gds"), str(tmp_path)],
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    text, named = name_devices((tmp_path / "ota_classab.magic.spice").read_text(), NETLIST.read_text())
+
+    # currents.sp reads these by name, and the other testbenches probe these nets
+    assert {"XM1", "XM2", "XM7", "XM8"} <= set(named)
+    nets = {word for line in text.splitlines() if line[:1] in "XC" for word in line.split()[1:5]}
+    assert {"f1", "f2", "g5", "g6", "g11", "qfg9", "qfg10", "por", "ramp", "s3"} <= nets
+    assert sum(1 for line in text.splitlines() if line.startswith("X")) < 100
+
+
+# ----------------------------------------------------------------------------
+# Written-out columns
+# ----------------------------------------------------------------------------
+
+def test_an_exit_without_a_column_is_refused(layout, sky130, monkeypatch):
+    columns = {group: dict(ports) for group, ports in layout.COLUMNS.items()}
+    del columns["shunt"]["g5"]
+    monkeypatch.setattr(layout, "COLUMNS", columns)
+    with pytest.raises(OnagerError, match="COLUMNS gives shunt.g5 no column"):
+        layout.build(sky130, NETLIST)
+
+
+def test_a_column_on_another_net_is_refused(layout, sky130, monkeypatch):
+    columns = {group: dict(ports) for group, ports in layout.COLUMNS.items()}
+    columns["shunt"]["g5"] = columns["shunt"]["s3"]
+    monkeypatch.setattr(layout, "COLUMNS", columns)
+    with pytest.raises(OnagerError, match="column of shunt.g5 .g5. at step 0 meets another wire"):
+        layout.build(sky130, NETLIST)
+
+
+def test_a_ring_without_a_column_is_refused(layout, sky130, monkeypatch):
+    rings = {group: step for group, step in layout.RINGS.items() if group != "quad"}
+    monkeypatch.setattr(layout, "RINGS", rings)
+    with pytest.raises(OnagerError, match="RINGS gives the ring of quad no column"):
+        layout.build(sky130, NETLIST)

@@ -399,6 +399,47 @@ LANES = [
 # Lanes of the ports reach the edge of the block on the given side
 EDGES = {"inp": "left", "inn": "right", "out": "right", "ibias": "left", "vdd": "both", "vss": "both"}
 
+# Column of each exit, as the step of PITCH out from the group's gutter, and the Metal2 jog of its pad in
+# pitches, up for a positive one. The two exits of a mirrored pair in one group take the same step.
+COLUMNS = {
+    "quad":     {"sa": (0, 0), "sb": (0, 1), "ga": (1, 0), "gb": (1, 0), "dd": (2, -1), "dc": (2, 0),
+                 "db": (3, 0), "da": (3, 0)},
+    "shunt":    {"s4": (0, 0), "s3": (0, 0), "g5": (1, 0), "g6": (1, 0)},
+    "fold":     {"f2": (0, 1), "f1": (0, 0), "d11": (1, -1), "qfg9": (2, 0), "qfg10": (2, 0), "g11": (1, 0)},
+    "ncascode": {"db": (2, -1), "da": (2, -1), "ga": (2, 0), "gb": (2, 0), "sb": (1, 1), "sa": (1, 1)},
+    "m11c":     {"d11": (1, 1), "g11": (0, -1), "vcn": (0, 0)},
+    "psource":  {"d8": (0, 0), "d7": (0, 0), "g7": (1, 0)},
+    "pcascode": {"sb": (0, 1), "sa": (0, 1), "db": (0, -1), "da": (0, -2), "ga": (1, 0), "gb": (1, 0)},
+    "battery":  {"tb": (0, 0), "ta": (0, 0), "vss": (1, 0), "ba": (2, 0), "bb": (2, 0)},
+    "pseudo":   {"b1": (0, -1), "b2": (0, 1), "a2": (3, -1), "a1": (3, 1)},
+    "switch":   {"ga": (0, 0), "gb": (0, 0), "db": (0, -1), "da": (0, -2), "s": (1, 1)},
+    "nbias":    {"out1": (2, 1), "out4": (3, -1), "out2": (3, 0), "ref": (2, 0), "out5": (4, 0), "out3": (4, 0)},
+    "pbias":    {"out1": (0, 0), "ref": (0, -1), "out2": (1, 1)},
+    "mbn":      {"vcn": (0, 0)},
+    "mbpc":     {"vcp": (0, 0)},
+    "mpi":      {"hold": (0, 0), "por": (0, 0)},
+    "mni":      {"por": (0, 0), "hold": (0, 0)},
+    "mpt":      {"ref": (0, 0), "out1": (0, 0)},
+    "mpt1":     {"dt1": (0, 0)},
+    "mnt":      {"ref": (0, 0), "out1": (0, 0)},
+    "mnt1":     {"dt2": (0, 0)},
+    "mnt2":     {"dt2": (1, 0)},
+    "mnt3":     {"dt2": (1, 0)},
+    "ramp":     {"ref": (0, 0), "out1": (0, 0)},
+    "cpor":     {"tb": (0, 0), "ta": (0, 0), "ba": (2, 0), "bb": (2, 0)},
+}
+
+# Column of each ring's via stack, as the step along the ring's side from its centre: 0, +1, -1, +2 and so on
+RINGS = {
+    "quad": 0, "shunt": 0, "fold": 0, "ncascode": 0, "m11c": 0, "psource": 0,
+    "pcascode": 0, "pseudo": 0, "nbias": 0, "pbias": 0, "mbn": 0, "mbpc": 0,
+    "mpi": 1, "mni": 0, "mpt": 0, "mpt1": 0, "mnt": 0, "mnt1": 0,
+    "mnt2": 0, "mnt3": 0, "ramp": 1,
+}
+
+# Spine of each net on more than one lane, as the step of PITCH out from the block's left gutter
+SPINES = {"vdd": 0, "vss": 0}
+
 
 def place(kit, groups):
     """Each group's box in nm, rows stacked from y = 0."""
@@ -482,51 +523,10 @@ def route(cell, groups, rows):
             raise OnagerError(f"floorplan: net {net} has no lane")
         return min(lanes[net], key=lambda lane: abs(lane - y))
 
-    # Each port's bus runs on past the group's edge to the first column that is clear down to its lane.
-    # A Metal2 bus beside another that leaves on the same side can't take its via there, since the via's
-    # enclosure is wider than the bus, so its column takes a short Metal2 jog up or down first.
-    exits = []
-    for group in groups.values():
-        for port, side in group.exits.items():
-            net = group.nets[port]
-            layer, bus = group.pin(port)
-            lane = nearest(net, bus.center().y)
-            exits.append((abs(lane - bus.center().y), group, port, side, net, layer, bus, lane))
-    def lifts(group, port, side, layer, bus, lane):
-        """Pad offsets to try, in order. A jog never crosses the bus of another exit on the same side."""
-        if layer == "metal3":
-            return [0]
-        y = bus.center().y
-        others = [item[6].center().y for item in exits
-                  if item[1] is group and item[3] == side and item[2] != port and item[5] == layer]
-        toward = PITCH if lane > y else -PITCH
-
-        def free(lift):
-            if lift > 0:
-                return all(not y < other <= y + lift + PITCH // 2 for other in others)
-            return all(not y + lift - PITCH // 2 <= other < y for other in others)
-
-        beside = [other for other in others if abs(other - y) < PITCH]
-        if beside:
-            away = PITCH if beside[0] < y else -PITCH
-            choices = [lift for lift in (away, 2 * away, 3 * away) if free(lift)]
-            return choices or [0]
-        return [lift for lift in (0, toward, -toward, 2 * toward, -2 * toward) if free(lift)]
-
-    # Exits that must jog take the columns nearest their group first. A Metal3 bus runs on in Metal3 and must
-    # not cross the columns of the buses beyond it, so the bus nearest the lane takes the nearest column.
-    def rank(item):
-        _, group, port, side, net, layer, bus, lane = item
-        if layer == "metal3":
-            return order.index(group.name), False, -bus.center().y if lane > bus.center().y else bus.center().y
-        return order.index(group.name), lifts(group, port, side, layer, bus, lane)[0] == 0, item[0]
-
-    order = list(groups)
-    exits.sort(key=rank)
-
-    def attempt(item, step):
-        """The exit's stub, jog and column at the given column step, or None where one of them meets a wire."""
-        _, group, port, side, net, layer, bus, lane = item
+    # Each port's bus runs on past the group's edge to its column in COLUMNS, which runs down or up to the
+    # lane. A Metal2 bus beside another that leaves on the same side can't take its via there, since the via's
+    # enclosure is wider than the bus, so its column starts from a short Metal2 jog.
+    def exit_wires(group, port, side, layer, bus, lane, step, lift):
         y = bus.center().y
         if side == "right":
             x = group.box.right + GUTTER + WIRE // 2 + step * PITCH
@@ -536,93 +536,75 @@ def route(cell, groups, rows):
             x = group.box.left - GUTTER - WIRE // 2 - step * PITCH
             stub = db.Box(x - WIRE // 2, bus.bottom, bus.left + WIRE, bus.top)
             outside = db.Box(stub.left, stub.bottom, group.box.left, stub.top)
-        if not wiring.clear(layer, outside, net, group):
-            return None
-        for lift in lifts(group, port, side, layer, bus, lane):
-            jog = db.Box(x - WIRE // 2, min(bus.bottom, y + lift - WIRE // 2), x + WIRE // 2,
-                         max(bus.top, y + lift + WIRE // 2))
-            column = wiring.column(x, y + lift, lane)
-            if layer == "metal3" and lane > y:
-                column = db.Box(column.left, bus.bottom, column.right, column.top)
-            elif layer == "metal3":
-                column = db.Box(column.left, column.bottom, column.right, bus.top)
-            if wiring.clear("metal3", column, net, group) and (layer == "metal3" or wiring.clear(
-                    "metal2", jog, net, group)):
-                return x, y + lift, stub, jog, column
-        return None
+        jog = db.Box(x - WIRE // 2, min(bus.bottom, y + lift - WIRE // 2), x + WIRE // 2,
+                     max(bus.top, y + lift + WIRE // 2))
+        column = wiring.column(x, y + lift, lane)
+        if layer == "metal3" and lane > y:
+            column = db.Box(column.left, bus.bottom, column.right, column.top)
+        elif layer == "metal3":
+            column = db.Box(column.left, column.bottom, column.right, bus.top)
+        return x, y + lift, outside, stub, jog, column
 
-    def commit(item, found):
-        net, layer, lane = item[4], item[5], item[7]
-        x, y, stub, jog, column = found
-        wiring.add(layer, stub, net)
-        if layer == "metal2":
-            wiring.add("metal2", jog, net)
-            wiring.cut("via2", x, y)
-        wiring.add("metal3", column, net)
-        taps[net][lane].append(x)
+    for group in groups.values():
+        table = COLUMNS.get(group.name, {})
+        for port, side in group.exits.items():
+            if port not in table:
+                raise OnagerError(f"floorplan: COLUMNS gives {group.name}.{port} no column")
+            step, lift = table[port]
+            net = group.nets[port]
+            layer, bus = group.pin(port)
+            lane = nearest(net, bus.center().y)
+            x, y, outside, stub, jog, column = exit_wires(group, port, side, layer, bus, lane, step,
+                                                          0 if layer == "metal3" else lift * PITCH)
+            if not (wiring.clear(layer, outside, net, group) and wiring.clear("metal3", column, net, group)
+                    and (layer == "metal3" or wiring.clear("metal2", jog, net, group))):
+                raise OnagerError(f"floorplan: the column of {group.name}.{port} ({net}) at step {step} meets "
+                                  f"another wire")
+            wiring.add(layer, stub, net)
+            if layer == "metal2":
+                wiring.add("metal2", jog, net)
+                wiring.cut("via2", x, y)
+            wiring.add("metal3", column, net)
+            taps[net][lane].append(x)
 
-    # The two exits of a mirrored pair in one group take the same column step, so that their columns mirror
-    # each other about the group's centre
-    mirrors = {}
-    for net, row, slot in LANES:
-        for other, other_row, other_slot in LANES:
-            if (row, slot) == (other_row, other_slot) and other != net:
-                mirrors[net] = other
-    done = set()
-    for index, item in enumerate(exits):
-        if index in done:
-            continue
-        group, port, side, net = item[1:5]
-        partner = next((position for position, other in enumerate(exits) if position not in done
-                        and position != index and other[1] is group and other[3] != side
-                        and other[4] == mirrors.get(net, net)), None)
-        pair = [item] + ([exits[partner]] if partner is not None else [])
-        for step in range(60):
-            found = [attempt(member, step) for member in pair]
-            if all(found):
-                break
-        else:
-            raise OnagerError(f"floorplan: no clear column for {group.name}.{port} ({net}) on its {side}")
-        for member, place in zip(pair, found):
-            commit(member, place)
-        done |= {index} | ({partner} if partner is not None else set())
-
-    # Each ring reaches its supply lane by a via stack on the side that faces the lane
+    # Each ring reaches its supply lane by a via stack on the side that faces the lane, at its step in RINGS
     for group in groups.values():
         if not group.cell.rings or group.cell.rings[-1]["net"] not in lanes:
             continue
+        if group.name not in RINGS:
+            raise OnagerError(f"floorplan: RINGS gives the ring of {group.name} no column")
         net, ring = group.ring()
         lane = nearest(net, ring.center().y)
         edge = wiring.kit.rule("contact.size") + 2 * wiring.kit.rule("tap.contact_enclosure")
         y = ring.top - edge // 2 if lane > ring.center().y else ring.bottom + edge // 2
-        for step in range(80):
-            offset = (step + 1) // 2 * PITCH * (1 if step % 2 else -1)
-            x = wiring.kit.down(ring.center().x + offset)
-            column = wiring.column(x, y, lane)
-            pad = db.Box(x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, y + WIRE // 2)
-            if ring.left + PITCH < x < ring.right - PITCH and wiring.clear("metal3", column, net, group) \
-                    and wiring.clear("metal2", pad, net, group):
-                break
-        else:
-            raise OnagerError(f"floorplan: no clear column for the ring of {group.name}")
+        step = RINGS[group.name]
+        offset = (step + 1) // 2 * PITCH * (1 if step % 2 else -1)
+        x = wiring.kit.down(ring.center().x + offset)
+        column = wiring.column(x, y, lane)
+        pad = db.Box(x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, y + WIRE // 2)
+        if not (ring.left + PITCH < x < ring.right - PITCH and wiring.clear("metal3", column, net, group)
+                and wiring.clear("metal2", pad, net, group)):
+            raise OnagerError(f"floorplan: the column of the ring of {group.name} at step {step} meets another "
+                              f"wire or leaves the ring's side")
         wiring.cut("via1", x, y)
         wiring.pad("metal2", x, y, net)
         wiring.cut("via2", x, y)
         wiring.add("metal3", column, net)
         taps[net][lane].append(x)
 
-    # Nets on more than one lane get a spine column at the block's edge
+    # Nets on more than one lane get a spine column at the block's edge, at their step in SPINES
     block = db.Box()
     for group in groups.values():
         block += group.box
     for net, ys in sorted(lanes.items()):
         if len(ys) < 2:
             continue
-        for step in range(40):
-            x = block.left - GUTTER - WIRE // 2 - step * PITCH
-            column = wiring.column(x, min(ys), max(ys))
-            if wiring.clear("metal3", column, net):
-                break
+        if net not in SPINES:
+            raise OnagerError(f"floorplan: SPINES gives {net} no spine")
+        x = block.left - GUTTER - WIRE // 2 - SPINES[net] * PITCH
+        column = wiring.column(x, min(ys), max(ys))
+        if not wiring.clear("metal3", column, net):
+            raise OnagerError(f"floorplan: the spine of {net} meets another wire")
         wiring.add("metal3", column, net)
         for y in ys:
             taps[net][y].append(x)

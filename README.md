@@ -157,8 +157,9 @@ and the values it may take, before any file is written.
 The class AB folded-cascode OTA lives in `blocks/ota/`. On SKY130 and on
 SG13G2 it exists as an xschem schematic with its on-chip bias. On SKY130 it
 also has a layout, drawn by `blocks/ota/layout.py` from the library's
-primitives with every size read from the committed netlist, and signed off
-on its extracted netlist. The commands below build the netlist and the
+primitives with every size read from the committed netlist, and its rows
+are judged on its extracted netlist, where the phase margin and the slew
+train still miss (`signoff/pending`). The commands below build the netlist and the
 layout, run the mismatch study and print the sizing equations beside
 simulation, for either kit.
 
@@ -276,9 +277,9 @@ They are listed in the table below.
 Both OTA configurations plant faults in the xschem sheet of their schematic
 in the same way, each meant for one spec row, as the table below lists.
 Each fault's row alone runs again on the planted copy. On SKY130 the copy's
-layout is drawn and extracted again from the planted netlist, and where the
-larger device leaves it no room, the patch also moves a group of the
-floorplan, so the row runs on the planted extraction. On SG13G2 it runs on
+layout is drawn and extracted again from the planted netlist, and the patch
+also moves the groups, lanes or columns of the floorplan that the planted
+netlist would not fit otherwise, so the row runs on the planted extraction. On SG13G2 it runs on
 the planted schematic.
 
 | Fault | Patch | Caught by |
