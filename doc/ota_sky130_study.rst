@@ -2378,53 +2378,53 @@ the loop testbench.
      - 69.9, 69.8
      - 68.9, 68.9
    * - GBW, MHz
-     - 7.01, 4.70
-     - 7.82, 5.22
-     - 5.81, 3.98
-     - 7.74, 5.26
+     - 7.01, 4.71
+     - 7.82, 5.23
+     - 5.81, 3.99
+     - 7.74, 5.27
      - 5.82, 4.02
      - 7.89, 5.17
-     - 5.75, 3.92
+     - 5.75, 3.93
    * - phase margin, deg
      - 61.5, 36.6
      - 61.0, 36.7
      - 63.6, 38.1
      - 60.0, 35.4
      - 62.4, 36.5
-     - 62.0, 38.0
+     - 62.0, 38.1
      - 65.0, 40.2
    * - rising slew, V/us
-     - 5.05, 4.69
-     - 5.08, 4.67
+     - 5.05, 4.70
+     - 5.08, 4.68
      - 4.85, 4.57
-     - 5.04, 4.74
+     - 5.04, 4.75
      - 4.84, 4.61
      - 5.11, 4.59
-     - 4.88, 4.54
+     - 4.88, 4.53
    * - falling slew, V/us
-     - 4.95, 5.02
-     - 4.96, 5.10
-     - 4.66, 4.66
-     - 4.92, 5.24
-     - 4.73, 4.85
-     - 4.97, 4.90
-     - 4.39, 4.25
+     - 4.95, 5.03
+     - 4.96, 5.11
+     - 4.66, 4.67
+     - 4.92, 5.25
+     - 4.73, 4.86
+     - 4.97, 4.91
+     - 4.39, 4.27
    * - rising settling, ns
-     - 166, 548
+     - 166, 547
      - 162, 448
-     - 180, 624
-     - 197, 533
-     - 183, 637
+     - 180, 623
+     - 197, 532
+     - 183, 636
      - 160, 443
-     - 175, 604
+     - 175, 603
    * - falling settling, ns
      - 173, 475
      - 167, 434
-     - 198, 542
-     - 168, 493
-     - 193, 614
+     - 198, 541
+     - 168, 492
+     - 193, 616
      - 166, 436
-     - 212, 461
+     - 212, 460
    * - supply current, uA, extracted
      - 37.6
      - 37.3
@@ -2539,8 +2539,11 @@ list with their figures after extraction.
 
 ``signoff/ota_sky130.toml`` names the built GDS and, as the cell's
 extraction, the netlist that ``make ota`` writes (section 16.8). The run
-``taskset -c 2,3 signoff run signoff/ota_sky130.toml`` took 8 min 11 s on
-two cores and 14.5 CPU minutes. DRC, LVS and extraction passed, the area
+``taskset -c 5,6,7 signoff run signoff/ota_sky130.toml`` took 6 min 4 s on
+three cores and 15.4 CPU minutes, and an earlier run of the same
+configuration on two cores took 8 min 11 s. The whole of ``.ci/run`` on a
+clean clone took 30 min 17 s on two cores (``taskset -c 2,3``), with the OTA's
+extraction and every extracted row in it. DRC, LVS and extraction passed, the area
 reads 22,887 um², and every row ran on the extraction at seven corners and
 40 samples. The worst figure of each row is listed below beside the
 schematic run of section 3.
@@ -2559,7 +2562,7 @@ schematic run of section 3.
      - met
    * - ``gbw``
      - 5.75, ff_hot
-     - 3.92, ff_hot
+     - 3.93, ff_hot
      - met
    * - ``phase_margin``
      - 60.0, ss_cold
@@ -2567,11 +2570,11 @@ schematic run of section 3.
      - missed at all seven corners
    * - ``slew_rise``
      - 4.84, ss_hot
-     - 4.54, ff_hot
+     - 4.53, ff_hot
      - met
    * - ``slew_fall``
      - 4.39, ff_hot
-     - 4.25, ff_hot
+     - 4.27, ff_hot
      - met
    * - ``supply_current``
      - 38.9, ff_hot
@@ -2595,7 +2598,7 @@ schematic run of section 3.
      - met
    * - ``bias_ripple``
      - 0.0011, ff_hot
-     - 0.0003, ff_hot
+     - 0.0001, ff_hot
      - met
    * - ``powerup_release``
      - 0.65 to 5.39
@@ -2607,7 +2610,7 @@ schematic run of section 3.
      - missed in 3 of 40 samples
    * - ``powerup_qfg``
      - 0.061
-     - −0.142, ff_cold
+     - −0.148, ff_cold
      - met
    * - ``dc_gain_range``
      - 62.0, ff_hot
@@ -2623,24 +2626,44 @@ schematic run of section 3.
      - met
    * - ``train_qfg``
      - −9.36, ff_cold
-     - −40.9, tt
+     - −27.6, tt
      - missed at tt, ss_hot and tt_hot, no figure at the three cold corners
    * - ``train_slew_rise``, ``train_slew_fall``
      - 4.66, 4.22
-     - 3.12, 3.34, tt
-     - missed at tt and ss_hot, no figure at the three cold corners
+     - 3.59, 3.87, tt
+     - missed at tt, no figure at the three cold corners
 
-At tt_cold and ff_cold a gate drifts down by up to 0.06 uV and 0.54 uV
+At tt_cold and ff_cold both gates drift down by up to 0.02 uV and 0.3 uV
 per cycle from every start from −30 mV to +30 mV, and a start at −50 mV,
-where M9 starves, fails the forced point, so that no train brackets its
-level and the testbench prints none. Its level lies below −30 mV there. At
+where M9 starves, fails the forced point, so that no train brackets the
+level and the testbench prints none. The level lies below −30 mV there. At
 ss_cold the forced point fails at every start on the extraction, so that
-no train runs from a held level. At tt
-the gates settle at −27.9 mV and −40.9 mV, at ss_hot at −17.6 mV and
-−22.2 mV, and at tt_hot at −9.4 mV and −11.5 mV, against about −9 mV on
-the schematic. The extraction couples each gate to both FVF nodes, 7 fF to
-each, and the rectified kick of each edge pumps the gates lower than the
-batteries alone do on the schematic.
+no train runs from a held level. At tt the gates settle at −26.0 mV and
+−27.6 mV, at ss_hot at −17.2 mV and −17.9 mV, at tt_hot at −10.0 mV and
+−10.2 mV and at ff_hot at −8.1 mV and −8.3 mV, against about −9 mV on the
+schematic.
+
+The wiring of the pseudo-resistors' middle nodes sets much of this. The
+pair first stacked its buses, from the row outward, as a2, b2, mid2, b1,
+a1 and mid1, so that mid2 lay between two buses of g11 and mid1 beside
+qfg9 alone. The extraction put 2.5 fF from mid2 to g11 against 0.4 fF to
+qfg10, and 1.3 fF from mid1 to qfg9 against 0.3 fF to g11, about ten times
+the junction capacitance of the minimum devices. A kick on a gate then
+splits unevenly between the two devices of its element, and the element
+rectifies it. With every capacitor from a middle node to another net but
+the other middle node taken out of the extracted netlist, the trains
+settle at −9.8 mV and −9.6 mV at ss_hot, against −17.6 mV and −22.2 mV
+with them. ``pseudo_resistor`` now runs each middle bus between
+the buses of its own two ends, which gives 1.7 fF and 1.8 fF from mid1 to
+qfg9 and g11, and 1.5 fF and 1.4 fF from mid2 to qfg10 and g11. This
+lifted the lower gate's level at tt from −40.9 mV to −27.6 mV and at ss_hot
+from −22.2 mV to −17.9 mV, and brought the train slew at ss_hot above
+4 V/us, between the first sign-off run on the layout and the run of the
+figures above. The rest of the shift is not pinned down. The
+extraction also gives each middle node 1.4 fF to 2.3 fF to ``vss`` and
+1.6 fF to the other middle node, and moving the Metal4 lanes of qfg9,
+qfg10, g11, ramp and hold off the pseudo-resistor row left these figures
+as they were.
 
 The configuration's faults are planted in the schematic, and their build,
 ``make ota-view ota KIT=sky130``, draws and extracts the planted copy's
@@ -2649,7 +2672,7 @@ layout. ``cbat_short`` and ``fvf_widened`` are caught by ``gbw``, and
 columns of the floorplan that the planted netlist would not fit otherwise.
 ``cascode_ring`` is not caught, because on the extraction the wiring damps
 the loop of M11 and M11C that rang on the schematic, and ``bias_ripple``
-reads 0.0003 mV. It stands in the pending list.
+reads 0.0003 mV on the planted copy. It stands in the pending list.
 
 16.8 Project extraction
 -----------------------

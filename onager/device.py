@@ -419,10 +419,11 @@ def draw_row(cell, row, islands, origin, flipped, width, wells=False):
     return straps, heads, placed
 
 
-def draw_array(cell, device, w, l, rows, flips, body=None, kind=None, strips=(), wells=False):
+def draw_array(cell, device, w, l, rows, flips, body=None, kind=None, strips=(), wells=False, order=None):
     """Rows of fingers stacked upward, each with a bus channel below and above, joined at the left side.
 
-    Buses are horizontal Metal2, one per net and channel. A net with buses in more than one channel gets a
+    Buses are horizontal Metal2, one per net and channel, in the order of the row's diffusion, or for the nets
+    in order, in that order outward from the row. A net with buses in more than one channel gets a
     Metal1 side column at the left that joins them. A row whose index is in strips gets a tap strip of kind
     below its channel, joined to the body's side column.
     """
@@ -450,6 +451,10 @@ def draw_array(cell, device, w, l, rows, flips, body=None, kind=None, strips=(),
     y, channels = 0, []
     for index, (islands, flipped) in enumerate(zip(walked, flips)):
         below, above = channel_nets(islands, flipped)
+        if order:
+            rank = {net: position for position, net in enumerate(order)}
+            below = sorted(below, key=lambda net: -rank.get(net, -1))
+            above = sorted(above, key=lambda net: rank.get(net, len(order)))
         lowest = y
         if index:
             y += k.rule("metal1.space")

@@ -135,7 +135,7 @@ def tap_plans(ring, rows):
     return [plan for plan in plans if rows > 1 or not plan[1]]
 
 
-def assemble(cell, device, w, l, rows, flips, ports, body, ring, wells=False):
+def assemble(cell, device, w, l, rows, flips, ports, body, ring, wells=False, order=None):
     """Draw the rows, the ring or tap strips, the body ties and the pins of a primitive.
 
     The tap strips grow, plan by plan, until every diffusion lies within the kit's latch-up distance of a tap.
@@ -147,7 +147,8 @@ def assemble(cell, device, w, l, rows, flips, ports, body, ring, wells=False):
     plans = [(False, False, False)] if wells else tap_plans(ring, len(rows))
     for below, between, above in plans:
         cell.clear()
-        array = draw_array(cell, device, w, l, rows, flips, body, kind, strips=[1] if between else [], wells=wells)
+        array = draw_array(cell, device, w, l, rows, flips, body, kind, strips=[1] if between else [], wells=wells,
+                           order=order)
         outer, label = body_taps(cell, array, body, kind, ring, below, above)
         if device.type == "p" and not wells:
             well(cell, outer + array.core, "ntap")
@@ -499,7 +500,12 @@ def pseudo_resistor(k, dev, w=None, l=None, gate="mid", pair=False, replica=Fals
         ports += [f"gate{side}"] if gate == "separate" else []
         ports += [f"copy{side}"] if replica else []
     cell.ports = ports + (["vss"] if ring else [])
-    assemble(cell, device, w, l, [row], [False], cell.ports, "vss", ring, wells=True)
+    # Each middle bus runs between the buses of its own two ends, so that a step on either end couples to it
+    # alike and the element stays symmetric after extraction
+    buses = []
+    for side in sides:
+        buses += [f"a{side}", f"mid{side}", f"b{side}"] if side != "2" else [f"b{side}", f"mid{side}", f"a{side}"]
+    assemble(cell, device, w, l, [row], [False], cell.ports, "vss", ring, wells=True, order=buses)
     cell.groups = [group(device, letter, nets[letter], 1, w, l) for letter in order]
     cell.centroids = []
     cell.dummies = dummies

@@ -55,6 +55,17 @@ def test_sides_mirror_each_other(sg13g2):
         assert places[first][1] == places[second][1]
 
 
+@pytest.mark.parametrize("kit, dev, options", [("sky130", "pfet_01v8", {}),
+                                               ("sg13g2", "sg13_lv_pmos", {"gate": "separate", "replica": True})])
+def test_each_middle_bus_lies_between_its_own_ends(kit, dev, options, request):
+    for pair in (False, True):
+        cell = pseudo_resistor(request.getfixturevalue(kit), dev, pair=pair, **options)
+        buses = [pin["name"] for pin in sorted(cell.pins, key=lambda pin: pin["box"][1]) if pin["layer"] == "metal2"]
+        for side in ("1", "2") if pair else ("",):
+            middle = buses.index(f"mid{side}")
+            assert {buses[middle - 1], buses[middle + 1]} == {f"a{side}", f"b{side}"}, buses
+
+
 def test_narrow_fingers_get_contact_pads(sg13g2):
     # A 0.15 um finger is narrower than a contact with its Cnt.c enclosure, 0.30 um, so each diffusion column
     # gets a pad of that size, and the gate keeps Gat.d from the pads

@@ -141,7 +141,9 @@ out on `gate`, which the replica-biased SG13G2 form drives. `replica=True`
 adds the replica diode R from `copy` to `gate` in a well of its own on
 `copy`. `pair=True` draws the elements of both gates, with the port
 suffixes 1 and 2, side 2 mirrored about the centre so that MR1, MR2 and the
-replicas see alike surroundings. A `ptap` ring on `vss` surrounds the wells
+replicas see alike surroundings. The Metal2 bus of each `mid` runs between
+the buses of its own `a` and `b`, so that a step on either end couples to
+the middle node alike. A `ptap` ring on `vss` surrounds the wells
 unless `ring=None`. A finger narrower than a contact with its enclosure,
 such as the 0.15 um of the SG13G2 element, gets a contact pad on each
 diffusion column, and its gates keep the poly-to-diffusion space from the
