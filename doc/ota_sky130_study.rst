@@ -2665,6 +2665,21 @@ extraction also gives each middle node 1.4 fF to 2.3 fF to ``vss`` and
 qfg10, g11, ramp and hold off the pseudo-resistor row left these figures
 as they were.
 
+The power-up hold lets go 0.75 ms later on the extraction at tt, 4.59 ms
+against 3.84 ms after the 10 us ramp, and its spread over 40 samples is
+twice the schematic's, 0.78 ms against 0.41 ms of sigma, which takes 3 of
+the 40 samples past 6 ms. The node ``hold`` is pulled down by MNT3's 0.4 nA
+against the decaying copy of MPD2, and the extraction gives it about 50 fF,
+mostly along the buses of the ramp and chain mirrors, 13 fF each to ramp
+and vdd, 10 fF to vss and 9 fF to dt2. In ngspice runs on the extracted
+deck at tt, taking every capacitor of ``hold`` out gives 3.93 ms, and
+taking all wiring out gives 3.86 ms, while one CPOR of 40 um in place of
+the four units changes nothing. A scratch floorplan with the hold inverter
+MPI and MNI moved beside the ramp detector shortened the lane of ``hold``
+but left most of its capacitance, which sits inside the mirrors, and gave
+4.42 ms at tt and 6.24 ms in the worst sample, so it was not kept. The
+cause of the wider spread is not found.
+
 The configuration's faults are planted in the schematic, and their build,
 ``make ota-view ota KIT=sky130``, draws and extracts the planted copy's
 layout. ``cbat_short`` and ``fvf_widened`` are caught by ``gbw``, and
@@ -2701,3 +2716,13 @@ the project's netlist and 35.48° on Magic's netlist of ``signoff``, the
 least GBW 3.92 MHz and 3.90 MHz, and the worst margin at 0.92 V 31.94° and
 32.04°. The pair current at tt reads 5.58 uA on both the extraction and the
 schematic, and 5.21 uA against 5.06 uA at ss_cold.
+
+Both extractions hold capacitance only, so the wire resistance of the
+layout is left out of every row. In the first drawing, the loop testbench at
+tt on ``signoff``'s netlist with ``parasitics = "rc"`` read 70.29 dB,
+3.84 MHz and 32.3°, within 0.2° of the same netlist without resistance,
+but that netlist holds 32,528 resistors, five sixths of them on ``vss``,
+and the step testbench on it reached the 30-minute time-out of ``signoff
+sim`` at tt. Magic's resistance extraction of the present drawing through
+``extresist`` gives 33,599 resistors and no merged devices. Neither fits
+the CI budget, and no row was run with resistance on the present drawing.
