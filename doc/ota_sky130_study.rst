@@ -2461,8 +2461,8 @@ the attempts below. Taking out the capacitors of g5 and g6 alone, about
 56 fF a node of wiring once the batteries no longer hang on them, gives
 12° back. The node is so sensitive because it is the high-impedance node of
 the FVF loop, whose unity-gain frequency, gm5 gm3 / ((gm2 + gm3) C_g5),
-comes to about 13 MHz by hand on the schematic, with gm5 near 25 uS,
-gm3 / (gm2 + gm3) near 0.2 and 60 fF at g5, about twice the GBW, and
+comes to about 13 MHz on the schematic from the formula, with gm5 near
+25 uS, gm3 / (gm2 + gm3) near 0.2 and 60 fF at g5, about twice the GBW, and
 because the class AB path through C_BAT carries most of the GBW.
 
 The attempts are listed below, each with the worst phase margin of the
