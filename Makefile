@@ -119,9 +119,10 @@ $(OTA_BUILD)/ota_classab.gds: blocks/ota/layout.py $(OTA_DIR)/ota_classab.spice 
 	mkdir -p $(OTA_BUILD)
 	$(PYTHON) blocks/ota/layout.py --kit $(KIT) -o $(OTA_BUILD)
 
-# Magic writes m for merged fingers. The rename gives each merged device that
-# matches one schematic device its name, for the testbenches' current probes,
-# and adds mult beside m, which the kit's mismatch models read.
+# Magic writes one card per finger and dummy, 340 of them, which simulate five
+# times slower than the schematic. onager.extraction merges parallel fingers
+# into the schematic's device, with its name for the testbenches' current
+# probes and its nf or its units with mult, which the kit's mismatch models read.
 $(OTA_BUILD)/ota_classab.extracted.spice: $(OTA_BUILD)/ota_classab.gds blocks/ota/extract.tcl \
                                           onager/extraction.py $(OTA_DIR)/ota_classab.spice
 	rm -f $(OTA_BUILD)/ota_classab.magic.spice

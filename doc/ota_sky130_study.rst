@@ -2697,19 +2697,80 @@ and every dummy, 340 devices against 44 in the schematic, and the spec took
 99 CPU minutes on it, 8 CPU minutes for each corner of the slew train
 alone. ``make ota`` therefore runs Magic itself through
 ``blocks/ota/extract.tcl``, with the same GDS and the kit's tech file, and
-has ``ext2spice`` merge parallel devices into one with a multiplier. The
-result holds 82 devices, 24 of them MIM units, and 1,416 fF of wiring, and
-a train corner takes 1.7 CPU minutes. ``python -m onager.extraction`` then
-gives each merged device that matches one schematic device alone, by model,
-length and nets, the schematic's name, with its drain and source as the
-schematic has them, so that the current probes of ``currents.sp`` read it,
-and it adds ``mult`` beside every ``m``, which the kit's mismatch models
-read. 37 of the 41 schematic transistors take their names. The
-pseudo-resistors keep Magic's, since their middle nets carry no label. Each
-inner net with a lane is labelled on Metal4 in the top cell, which gives
-the extraction the schematic's net names for the testbenches' probes.
+``python -m onager.extraction`` merges the parallel fingers of the result,
+those of one model and length on the same four nets. A set that matches one
+schematic device alone, by model, length and nets, takes that device's
+name, its drain and source as the schematic has them, so that the current
+probes of ``currents.sp`` read it, and its form: the fingers of an
+instance of several fingers become one card of the whole width with
+``nf``, and units that the schematic gives as ``mult`` keep ``mult`` and
+its multiplier. The diffusion areas of the fingers are summed. Fingers with
+all four terminals on one net are left out, as LVS leaves them out. The
+result holds 75 devices, 24 of them MIM units, and 37 of the 41 schematic
+transistors take their names. The pseudo-resistors keep Magic's, since
+their middle nets carry no label. Each inner net with a lane is labelled on
+Metal4 in the top cell, which gives the extraction the schematic's net
+names for the testbenches' probes.
 
-The two extractions were compared once with the loop testbench at the
+The first form of this extraction had ``ext2spice`` merge the fingers into
+one card of one finger's width with a multiplier, and the tables of
+sections 16.5 and 16.7 come from a sign-off run on it. The kit's models
+scale the threshold shift with the width of the instance, so that form
+differed from the schematic's devices of several fingers, and Magic gave
+every copy of a merged card the diffusion areas of its first finger. The sign-off run
+``taskset -c 2-7 signoff run signoff/ota_sky130.toml`` on the present form
+took 3 min 32 s on six cores and 13.6 CPU minutes, and it moves the figures
+as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - First form
+     - Present form
+     - Verdict
+   * - ``phase_margin``
+     - 35.4, ss_cold
+     - 35.7, ss_cold
+     - missed at all seven corners
+   * - ``phase_margin_range``
+     - 31.9, ss_cold
+     - 32.6, ss_cold
+     - missed at every reading
+   * - ``gbw``
+     - 3.93, ff_hot
+     - 3.94, ss_hot
+     - met
+   * - ``slew_rise``, ``slew_fall``
+     - 4.53, 4.27
+     - 4.66, 4.35
+     - met
+   * - ``supply_current_mc``
+     - 41.9
+     - 43.2
+     - met
+   * - ``powerup_release``
+     - 5.95, ss_hot
+     - 6.19, ss_hot
+     - missed at ss_hot after the 10 us ramp
+   * - ``powerup_release_mc``
+     - 6.42, 3 of 40
+     - 6.74, 2 of 40
+     - missed
+   * - ``train_qfg``
+     - −27.6, tt
+     - no value at five corners
+     - one train stops at its start with a time step too small
+
+On the present form one train at each of tt, tt_cold, ss_cold, ss_hot and
+ff_cold stops a few picoseconds after its start, on the input source or on
+the body node of M11C, and ngspice's error voids the corner's run. The trains
+that ran settle at −25.8 mV and −26.7 mV at tt, −17.4 mV and −17.8 mV at
+ss_hot, −10.1 mV and −10.2 mV at tt_hot and −7.8 mV and −8.0 mV at ff_hot,
+as on the first form. All other rows keep their verdicts.
+
+The first form and ``signoff``'s netlist were compared once with the loop testbench at the
 seven corners and both step levels, ``signoff sim`` on a scratch
 configuration with each netlist. The worst phase margin reads 35.42° on
 the project's netlist and 35.48° on Magic's netlist of ``signoff``, the

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# extraction.py  schematic device names on a merged extraction
+# extraction.py  merged fingers with schematic names
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -60,55 +60,93 @@ def signature(model, nodes, parameters):
 
 
 # ----------------------------------------------------------------------------
-# Naming
+# Merging and naming
 # ----------------------------------------------------------------------------
 
+AREAS = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+def plain(parameters, key):
+    value = parameters.get(key, "0")
+    if not re.fullmatch(r"[-+0-9.eE]+", value):
+        raise OnagerError(f"extracted: {key}={value} is not a plain number")
+    return float(value)
+
+
+def merge(cards_, named, forms):
+    """One card for each set of parallel fingers: those of one model and length on the same four nets. The
+    set takes the schematic's name and form where it matches one schematic device alone, with the drain that
+    the schematic gives it. Fingers with all four terminals on one net carry nothing and are left out."""
+    sets, order = {}, []
+    for card in cards_:
+        found = transistor(card)
+        if found is None:
+            order.append(card)
+            continue
+        name, model, nodes, parameters = found
+        if len(set(nodes)) == 1:
+            continue
+        key = signature(model, nodes, parameters)
+        if key not in sets:
+            sets[key] = []
+            order.append(key)
+        sets[key].append((nodes, parameters, name))
+
+    result = []
+    for item in order:
+        if isinstance(item, str):
+            result.append(item)
+            continue
+        fingers = sets[item]
+        name, drain = named.get(item, (None, fingers[0][0][0]))
+        widths = {plain(parameters, "w") for _, parameters, _ in fingers}
+        total = {key: 0.0 for key in AREAS}
+        for nodes, parameters, _ in fingers:
+            for key in AREAS:
+                # A finger turned the other way has its source where the set has its drain
+                total[key if nodes[0] == drain else AREAS[key]] += plain(parameters, key)
+        nodes = fingers[0][0]
+        if nodes[0] != drain:
+            nodes = [nodes[2], nodes[1], nodes[0], nodes[3]]
+        count, width = len(fingers), sum(plain(parameters, "w") for _, parameters, _ in fingers)
+
+        # A set that no schematic device claims keeps its first finger's name, which no other card has
+        label = name or fingers[0][2]
+        card = f"{label} {' '.join(nodes)} {item[0]}"
+        units = forms.get(name, 1)
+        if count > 1 and units == count and len(widths) == 1:
+            # Units of the schematic, each its own instance there, keep their multiplier and its mult
+            each = {key: value / count for key, value in total.items()}
+            card += (f" ad={each['ad']:.6g} as={each['as']:.6g} pd={each['pd']:.6g} ps={each['ps']:.6g}"
+                     f" w={width / count:.6g} l={fingers[0][1]['l']} mult={count} m={count}")
+        else:
+            card += (f" ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g}"
+                     f" w={width:.6g} l={fingers[0][1]['l']}" + (f" nf={count}" if count > 1 else ""))
+        result.append(card)
+    return result
+
+
 def name_devices(extracted, schematic):
-    """The extracted netlist with each merged transistor that matches one schematic device alone, by model,
-    length and nets, under that device's name, and mult beside every m. Dummies and devices on nets that the
-    layout does not label keep the extractor's names."""
-    index = {}
+    """The extracted netlist of one card per finger with each set of parallel fingers merged into one device.
+    A set that matches one schematic device alone, by model, length and nets, takes that device's name and
+    form, of nf fingers or of mult units. Other sets keep a name of the extractor's kind, and nf."""
+    index, forms = {}, {}
     for card in cards(schematic):
         found = transistor(card)
         if found:
             name, model, nodes, parameters = found
-            index.setdefault(signature(model, nodes, parameters), []).append((name, tuple(nodes)))
+            index.setdefault(signature(model, nodes, parameters), []).append((name, nodes[0]))
+            forms[name] = round(number(parameters.get("mult", parameters.get("m", "1"))))
     if not index:
         raise OnagerError("schematic: no transistor found")
 
-    matches = {}
     lines = cards(extracted)
-    for number_, card in enumerate(lines):
-        found = transistor(card)
-        if found:
-            names = index.get(signature(*found[1:]), [])
-            if len(names) == 1:
-                matches.setdefault(names[0], []).append(number_)
-    matches = {name: numbers + [nodes] for (name, nodes), numbers in matches.items()}
     if not any(line.lstrip().lower().startswith(".subckt") for line in lines):
         raise OnagerError("extracted: no .subckt line")
-
-    taken = {card.split()[0] for card in lines if card[:1].upper() == "X"}
-    result = list(lines)
-    named = []
-    for name, (*numbers, nodes) in matches.items():
-        if len(numbers) != 1 or name in taken:
-            continue
-        words = result[numbers[0]].split()
-        words[0] = name
-
-        # Drain and source as the schematic has them, so that a probe of the drain current keeps its sign
-        if words[1] != nodes[0]:
-            words[1], words[3] = words[3], words[1]
-            swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-            words[5:] = [re.sub(r"^(ad|as|pd|ps)=", lambda m: swap[m.group(1)] + "=", word) for word in words[5:]]
-        result[numbers[0]] = " ".join(words)
-        named.append(name)
-    for number_, card in enumerate(result):
-        multiplier = re.search(r"\s[mM]=(\d+)", card)
-        if multiplier and not re.search(r"\smult=", card):
-            result[number_] = card + f" mult={multiplier.group(1)}"
-    return "\n".join(result) + "\n", sorted(named)
+    named = {key: names[0] for key, names in index.items() if len(names) == 1}
+    result = merge(lines, named, forms)
+    taken = [card.split()[0] for card in result if transistor(card)]
+    return "\n".join(result) + "\n", sorted(name for name in taken if name in forms)
 
 
 # ----------------------------------------------------------------------------
@@ -117,7 +155,7 @@ def name_devices(extracted, schematic):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m onager.extraction",
-                                     description="Schematic device names on a merged extraction.")
+                                     description="Merged fingers with schematic names on an extraction.")
     parser.add_argument("extracted", type=Path)
     parser.add_argument("schematic", type=Path)
     parser.add_argument("-o", "--output", type=Path, required=True)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_extraction.py  schematic names on a merged extraction
+# test_extraction.py  merged fingers with schematic names
 # ----------------------------------------------------------------------------
 
 from pathlib import Path
@@ -11,57 +11,64 @@ from onager.extraction import cards, main, name_devices
 
 CASES     = Path(__file__).resolve().parent / "cases"
 SCHEMATIC = (CASES / "extraction_schematic.spice").read_text()
-MERGED    = (CASES / "extraction_merged.spice").read_text()
+FINGERS   = (CASES / "extraction_merged.spice").read_text()
 
 
 def card(text, name):
     return next(line for line in cards(text) if line.split()[:1] == [name])
 
 
+def words(text, name):
+    return dict(word.split("=") for word in card(text, name).split() if "=" in word)
+
+
 # ----------------------------------------------------------------------------
-# Naming
+# Merging and naming
 # ----------------------------------------------------------------------------
 
 def test_unique_matches_take_the_schematic_names():
-    text, named = name_devices(MERGED, SCHEMATIC)
+    text, named = name_devices(FINGERS, SCHEMATIC)
     assert named == ["XM1", "XM2", "XMA", "XMB", "XMT"]
     assert card(text, "XM2").startswith("XM2 f2 inn tail vdd ")
 
 
-def test_drain_and_source_follow_the_schematic_with_their_areas():
-    text, _ = name_devices(MERGED, SCHEMATIC)
-    words = card(text, "XM1").split()
-    assert words[1:5] == ["f1", "inp", "tail", "vdd"]
-    assert "as=0.56" in words and "ad=1.14" in words and "ps=4.28" in words and "pd=8.57" in words
+def test_fingers_merge_into_the_schematic_form_with_their_areas():
+    text, _ = name_devices(FINGERS, SCHEMATIC)
+    assert card(text, "XM1").split()[1:5] == ["f1", "inp", "tail", "vdd"]
+    assert words(text, "XM1") == {"ad": "4.56", "as": "2.24", "pd": "34.28", "ps": "17.12", "w": "16",
+                                  "l": "0.5", "nf": "4"}
+    assert words(text, "XMT")["w"] == "4" and words(text, "XMT")["nf"] == "2"
+    assert "nf" not in words(text, "XM2") and "m" not in words(text, "XM2")
+
+
+def test_drain_and_source_follow_the_schematic():
+    text, _ = name_devices(FINGERS, SCHEMATIC)
+    assert card(text, "XMT").split()[1:5] == ["tail", "bias", "vdd", "vdd"]
     assert card(text, "XMB").split()[1:5] == ["f2", "f1", "vss", "vss"]
 
 
-def test_two_schematic_devices_on_the_same_nets_keep_the_extracted_name():
-    text, named = name_devices(MERGED, SCHEMATIC)
+def test_a_set_that_two_schematic_devices_share_keeps_an_extracted_name():
+    text, named = name_devices(FINGERS, SCHEMATIC)
     assert "XMC" not in named and "XMD" not in named
-    assert card(text, "X6").startswith("X6 out f1 vss vss ")
+    merged = [line for line in cards(text) if line.startswith("X") and line.split()[1:5] == ["out", "f1", "vss", "vss"]]
+    assert len(merged) == 1 and "nf=2" in merged[0] and "w=4 " in merged[0]
 
 
-def test_dummies_and_capacitors_keep_their_names():
-    text, _ = name_devices(MERGED, SCHEMATIC)
-    assert card(text, "X0").split()[1:5] == ["vdd"] * 4
-    assert card(text, "X7").startswith("X7 out vss ")
+def test_unmatched_fingers_merge_with_nf_and_summed_areas():
+    text, _ = name_devices(FINGERS, SCHEMATIC)
+    merged = [line for line in cards(text) if line.startswith("X") and "unit" in line.split()[1:5]]
+    assert len(merged) == 1
+    fields = dict(word.split("=") for word in merged[0].split() if "=" in word)
+    assert (fields["w"], fields["nf"], fields["ad"], fields["as"]) == ("3", "3", "0.88", "0.8")
+
+
+def test_shorted_fingers_are_dropped_and_other_cards_kept():
+    text, _ = name_devices(FINGERS, SCHEMATIC)
+    assert not any(line.split()[1:5] == ["vdd"] * 4 for line in cards(text) if line.startswith("X"))
+    assert card(text, "X15").startswith("X15 out vss ")
+    assert card(text, "X10").split()[1:5] == ["out", "f1", "vss", "vss"]
     assert "C0 out vss 1.5f" in text
-
-
-def test_every_multiplier_gets_mult():
-    text, _ = name_devices(MERGED, SCHEMATIC)
-    assert card(text, "XM1").endswith("M=4 mult=4")
-    assert card(text, "X6").endswith("M=2 mult=2")
-    assert "mult" not in card(text, "XMA")
-
-
-def test_two_merged_groups_of_one_device_keep_their_names():
-    card2 = "X2 f2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt ad=0.56 pd=4.28 as=1.14 ps=8.57 w=4 l=0.5"
-    split = MERGED.replace(card2 + " M=4", card2 + " M=2\n" + card2.replace("X2 f2 inn tail", "X9 tail inn f2") + " M=2")
-    text, named = name_devices(split, SCHEMATIC)
-    assert "XM2" not in named
-    assert card(text, "X2") and card(text, "X9")
+    assert not any(" m=" in line.lower() for line in cards(text))
 
 
 # ----------------------------------------------------------------------------
@@ -70,23 +77,28 @@ def test_two_merged_groups_of_one_device_keep_their_names():
 
 def test_a_schematic_without_transistors_fails():
     with pytest.raises(OnagerError, match="no transistor"):
-        name_devices(MERGED, ".subckt empty a b\n.ends\n")
+        name_devices(FINGERS, ".subckt empty a b\n.ends\n")
 
 
 def test_an_extraction_without_a_subcircuit_fails():
-    body = "\n".join(line for line in MERGED.splitlines() if not line.startswith((".subckt", ".ends")))
+    body = "\n".join(line for line in FINGERS.splitlines() if not line.startswith((".subckt", ".ends")))
     with pytest.raises(OnagerError, match="no .subckt"):
         name_devices(body, SCHEMATIC)
 
 
 def test_a_garbled_length_fails():
     with pytest.raises(OnagerError, match="not a number"):
-        name_devices(MERGED.replace("w=2 l=2 M=2", "w=2 l=two M=2"), SCHEMATIC)
+        name_devices(FINGERS.replace("w=2 l=2", "w=2 l=two"), SCHEMATIC)
+
+
+def test_a_garbled_area_fails():
+    with pytest.raises(OnagerError, match="not a plain number"):
+        name_devices(FINGERS.replace("ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=1", "ad=0.28u pd=2.28 as=0.28 ps=2.28 w=2 l=1", 1), SCHEMATIC)
 
 
 def test_a_leading_continuation_fails():
     with pytest.raises(OnagerError, match="continuation"):
-        name_devices("+ w=1\n" + MERGED, SCHEMATIC)
+        name_devices("+ w=1\n" + FINGERS, SCHEMATIC)
 
 
 def test_the_command_fails_on_a_missing_file(tmp_path, capsys):

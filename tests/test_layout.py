@@ -129,6 +129,11 @@ def test_extraction_names_the_probed_devices_and_nets(built, tmp_path):
     assert {"f1", "f2", "g5", "g6", "g11", "qfg9", "qfg10", "por", "ramp", "s3"} <= nets
     assert sum(1 for line in text.splitlines() if line.startswith("X")) < 100
 
+    # Fingers of one schematic instance fold into it, units keep the schematic's multiplier
+    cards = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
+    assert cards["XM1"].endswith("w=64 l=0.5 nf=16")
+    assert cards["XMPT1"].endswith("w=1 l=2 mult=40 m=40")
+
 
 # ----------------------------------------------------------------------------
 # Written-out columns

@@ -1,12 +1,11 @@
 # ----------------------------------------------------------------------------
-# extract.tcl  OTA netlist with wiring capacitance, fingers merged
+# extract.tcl  OTA netlist with wiring capacitance, one card per finger
 # ----------------------------------------------------------------------------
 #
 # magic -dnull -noconsole -rcfile KIT.magicrc blocks/ota/extract.tcl GDS FOLDER
 #
-# Parallel fingers are merged into one device with m, since an extraction of
-# one device per finger and dummy took five times as long to simulate. The
-# Makefile adds mult beside m, which the kit's models read for mismatch.
+# Magic's own merge writes m with one finger's areas, so the fingers stay
+# apart here, and onager.extraction merges them in the schematic's form.
 
 set gds    [lindex $argv end-1]
 set folder [lindex $argv end]
@@ -31,7 +30,7 @@ extract all
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice hierarchy off
-ext2spice merge aggressive
+ext2spice merge none
 ext2spice subcircuit top on
 ext2spice -o ota_classab.magic.spice
 quit -noprompt

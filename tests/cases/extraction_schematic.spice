@@ -1,5 +1,5 @@
-* extraction_schematic.spice  schematic side of the device naming cases
-.subckt pair vdd vss inp inn out bias
+* extraction_schematic.spice  schematic side of the merging and naming cases
+.subckt pair vdd vss inp inn out bias unit
 XM1 f1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' mult=1 m=1
 XM2 f2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=4 mult=1 m=1
