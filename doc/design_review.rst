@@ -361,6 +361,12 @@ The findings and their covering runs are listed below.
        one with the tracking bias.
      - SG13G2 study, section 14. The loop, step and quiescent testbenches
        at seven corners on each variant, on copies of the schematic.
+   * - R16
+     - medium
+     - The SKY130 behavioural model kept the schematic's GBW and phase
+       margin after sign-off moved to the extracted layout.
+     - Parameters refitted to the extracted figures at tt.
+     - ``tests/test_macro.py`` against ``tests/cases/ota_macro_tt.txt``.
 
 2 Cases of the second review
 ============================

@@ -195,7 +195,13 @@ a second pole, separate slew currents for each edge, the quiescent current
 and the bias input, and `blocks/ota/KIT/ota_classab_macro.spice` gives each
 kit's parameters, fitted at tt. `tests/test_macro.py` compiles the model
 with openvaf and holds its loop gain, GBW, phase margin, slew rates and
-supply current at tt against the transistor figures of the sign-off runs.
+supply current at tt against the transistor figures in
+`tests/cases/ota_macro_tt.txt`. The SKY130 figures come from `signoff run
+signoff/ota_sky130.toml` on the extracted layout,
+`build/sky130/ota/ota_classab.extracted.spice`, so that the model carries
+the layout's phase margin of about 37°. The SG13G2 figures come from
+`signoff run signoff/ota_sg13g2.toml` on the schematic netlist,
+`build/sg13g2/ota/ota_classab.spice`, as that kit has no layout yet.
 
 ```sh
 openvaf blocks/ota/ota_classab_macro.va -o build/ota_classab_macro.osdi
