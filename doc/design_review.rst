@@ -367,6 +367,13 @@ The findings and their covering runs are listed below.
        margin after sign-off moved to the extracted layout.
      - Parameters refitted to the extracted figures at tt.
      - ``tests/test_macro.py`` against ``tests/cases/ota_macro_tt.txt``.
+   * - R17
+     - low
+     - The documents did not say that the SKY130 figures need the supply,
+       bias current and temperature held steady after the power-up hold
+       lets go.
+     - SKY130 study, sections 2, 6 and 16.5, and README section 3 say so.
+     - None, a change of documents only.
 
 2 Cases of the second review
 ============================

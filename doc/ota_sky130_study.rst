@@ -150,7 +150,7 @@ puts ``vcn`` at 0.775 V and the folding nodes at 0.200 V at tt
 (section 13). MP11 feeds M11 with IB from ``vbp``.
 
 The power-up hold answers case 1 of the second review, and it waits for the
-supply to settle. The switches MS1 and MS2 join each quasi-floating gate to
+supply to stop rising. The switches MS1 and MS2 join each quasi-floating gate to
 g11 while node ``hold`` is high, through the inverter MPI and MNI that
 drives ``por``. A ramp detector holds ``hold`` high while vdd rises. CPOR
 hangs from node ``ramp`` to ground, so while vdd rises the diode MPD1 from
@@ -163,7 +163,12 @@ and CPOR draws 58 pA at tt from a ramp of 1.8 V in 100 ms. The release
 after that ramp against the release after a 10 us ramp puts the margin at
 1.25 to 1.7 over the corners. At an operating point no
 current flows in MPD1, ``hold`` is at 0 V and the switches are off, so
-every other bench sees the bare circuit.
+every other bench sees the bare circuit. The hold answers only a rising
+supply soon after power-up. Once it has let go, a move of the supply, a
+break in the bias current or a change of temperature is carried onto the
+quasi-floating gates, which the pseudo-resistors restore only slowly at the
+cold corners. After a move of the size of an ordinary supply tolerance, the
+slew, GBW and supply-current rows fail until the gates are restored.
 
 The reference comes from a chain of unit devices of 1 um by 2 um. MNT1
 takes IB/4 from ``ibias`` as the bias units do, MPT1 and MPT2 divide it by
@@ -712,7 +717,7 @@ its threshold. Section 12 records how the hold came to this form.
 The new pseudo-resistor has no fast direction left, so a gate that the
 hold let go early would not come back at any corner. The hold therefore
 carries the whole burden of the start-up, and the release row holds it to
-the settled supply.
+a supply that has stopped rising.
 
 The pseudo-resistor's own conductance at the operating point is 3.13e-11 S
 at tt and 1.27e-15 S at ss_cold in the operating bench, half that of the
@@ -2436,7 +2441,9 @@ the loop testbench.
 
 After extraction the DC gain, the GBW, both slew rates, the supply
 current, ``qfg_bias``, the pair and branch currents and ``bias_ripple``
-meet their rows at every corner. The phase margin misses at every corner,
+meet their rows at every corner. The figures hold at 1.8 V, with the
+supply, the bias current and the temperature steady since the power-up hold
+let go. No supply range is characterised. The phase margin misses at every corner,
 with 35.4° to 40.2° against 55°, and the settling rows miss as it does.
 The first drawing, with plate lines as wide as the plates, gave 31.0° to
 35.2°. The power-up hold lets go 1.4 ms to 5.95 ms after a ramp at the seven

@@ -161,7 +161,9 @@ SG13G2 it exists as an xschem schematic with its on-chip bias. On SKY130 it
 also has a layout, drawn by `blocks/ota/layout.py` from the library's
 primitives with every size read from the committed netlist, and its rows
 are judged on its extracted netlist, where the phase margin and the slew
-train still miss (`signoff/pending`). The commands below build the netlist and the
+train still miss (`signoff/pending`). The figures hold at 1.8 V, with the
+supply, the bias current and the temperature steady since the power-up hold
+let go. No supply range is characterised. The commands below build the netlist and the
 layout, run the mismatch study and print the sizing equations beside
 simulation, for either kit.
 
