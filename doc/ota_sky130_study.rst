@@ -150,9 +150,9 @@ puts ``vcn`` at 0.775 V and the folding nodes at 0.200 V at tt
 (section 13). MP11 feeds M11 with IB from ``vbp``.
 
 The power-up hold answers case 1 of the second review, and it waits for the
-supply to stop rising. The switches MS1 and MS2 join each quasi-floating gate to
-g11 while node ``hold`` is high, through the inverter MPI and MNI that
-drives ``por``. A ramp detector holds ``hold`` high while vdd rises. CPOR
+supply to stop rising. The switches MS1 and MS2 join each quasi-floating
+gate to g11 while node ``hold`` is high, through the inverter MPI and MNI
+that drives ``por``. A ramp detector holds ``hold`` high while vdd rises. CPOR
 hangs from node ``ramp`` to ground, so while vdd rises the diode MPD1 from
 vdd carries CPOR times its slope, and MPD2 mirrors ten times that current
 into ``hold``. MNT3 sinks a reference current out of ``hold``. Once vdd
@@ -2443,8 +2443,9 @@ After extraction the DC gain, the GBW, both slew rates, the supply
 current, ``qfg_bias``, the pair and branch currents and ``bias_ripple``
 meet their rows at every corner. The figures hold at 1.8 V, with the
 supply, the bias current and the temperature steady since the power-up hold
-let go. No supply range is characterised. The phase margin misses at every corner,
-with 35.4° to 40.2° against 55°, and the settling rows miss as it does.
+let go. No supply range is characterised. The phase margin misses at every
+corner, with 35.4° to 40.2° against 55°, and the settling rows miss as it
+does.
 The first drawing, with plate lines as wide as the plates, gave 31.0° to
 35.2°. The power-up hold lets go 1.4 ms to 5.95 ms after a ramp at the seven
 corners and 3.3 ms to 6.4 ms over 40 samples at tt, past the 6 ms bar in 3

@@ -1,11 +1,9 @@
 * ----------------------------------------------------------------------------
 * ota_classab_macro.spice  behavioural stand-in for the SG13G2 OTA
 * ----------------------------------------------------------------------------
-* The parameters come from the tt figures of signoff run
-* signoff/ota_sg13g2.toml on the schematic: loop gain 65.43 dB, GBW
-* 8.582 MHz and phase margin 59.1 deg with 20 pF, slew 5.11 V/us rising and
-* 4.64 V/us falling on the 0.2 V to 0.6 V step, and 45.5 uA of supply with
-* the 5 uA of ibias.
+* The parameters are fitted to the sg13g2 rows of tests/cases/ota_macro_tt.txt,
+* the tt figures of signoff run signoff/ota_sg13g2.toml on the schematic
+* netlist, build/sg13g2/ota/ota_classab.spice.
 * gm sets the GBW with the second pole that gives the phase margin, gain
 * the DC gain, and the slew currents the slew rates into 20 pF, each raised
 * by the ratio of the transistor's slew to the model's first reading. quiet

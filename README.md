@@ -163,9 +163,9 @@ primitives with every size read from the committed netlist, and its rows
 are judged on its extracted netlist, where the phase margin and the slew
 train still miss (`signoff/pending`). The figures hold at 1.8 V, with the
 supply, the bias current and the temperature steady since the power-up hold
-let go. No supply range is characterised. The commands below build the netlist and the
-layout, run the mismatch study and print the sizing equations beside
-simulation, for either kit.
+let go. No supply range is characterised. The commands below build the
+netlist and the layout, run the mismatch study and print the sizing
+equations beside simulation, for either kit.
 
 ```sh
 make ota KIT=sky130                             # build/sky130/ota/ota_classab.spice, .gds and .extracted.spice
@@ -201,7 +201,7 @@ supply current at tt against the transistor figures in
 `tests/cases/ota_macro_tt.txt`. The SKY130 figures come from `signoff run
 signoff/ota_sky130.toml` on the extracted layout,
 `build/sky130/ota/ota_classab.extracted.spice`, so that the model carries
-the layout's phase margin of about 37°. The SG13G2 figures come from
+the layout's phase margin. The SG13G2 figures come from
 `signoff run signoff/ota_sg13g2.toml` on the schematic netlist,
 `build/sg13g2/ota/ota_classab.spice`, as that kit has no layout yet.
 
