@@ -2768,15 +2768,22 @@ as listed below.
      - missed
    * - ``train_qfg``
      - −27.6, tt
-     - no value at five corners
-     - one train stops at its start with a time step too small
+     - no value at four corners
+     - a train stops at its start, or none holds its start
 
-On the present form one train at each of tt, tt_cold, ss_cold, ss_hot and
-ff_cold stops a few picoseconds after its start, on the input source or on
-the body node of M11C, and ngspice's error voids the corner's run. The trains
-that ran settle at −25.8 mV and −26.7 mV at tt, −17.4 mV and −17.8 mV at
-ss_hot, −10.1 mV and −10.2 mV at tt_hot and −7.8 mV and −8.0 mV at ff_hot,
-as on the first form. All other rows keep their verdicts.
+Magic writes the coupling capacitors in an order that changes from build to
+build, and that order changes ngspice's matrix and with it which trains
+start. ``python -m onager.extraction`` therefore writes them in order of
+their nets and renumbers them, so that one GDS gives one netlist. The
+``train_qfg`` entry and the figures below come from ``signoff sim
+signoff/ota_sky130.toml slewtrain -j 2`` on that netlist. One train at each
+of tt, tt_cold and ff_cold stops a few picoseconds after its start, on the
+input source, and ngspice's error voids the corner's run. At ss_cold no
+train holds its starting level, so all four settle at +0.92 mV and
+−0.87 mV and the testbench brackets no level. The trains that ran settle
+at −17.4 mV and −17.8 mV at ss_hot, −10.0 mV and −10.2 mV at tt_hot and
+−7.8 mV and −8.0 mV at ff_hot, as on the first form. All other rows keep
+their verdicts.
 
 The first form and ``signoff``'s netlist were compared once with the loop testbench at the
 seven corners and both step levels, ``signoff sim`` on a scratch

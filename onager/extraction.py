@@ -126,6 +126,22 @@ def merge(cards_, named, forms):
     return result
 
 
+def capacitors(cards_):
+    """The cards with the parasitic capacitors in order of their nets and renumbered. Magic writes them in
+    an order that changes from build to build, and ngspice's start-up in the slew train depends on it."""
+    found = [index for index, card in enumerate(cards_) if card[:1].upper() == "C"]
+    parts = []
+    for index in found:
+        words = bare(cards_[index]).split()
+        if len(words) != 4:
+            raise OnagerError(f"extracted: {cards_[index]!r} is not a capacitor of two nets and a value")
+        parts.append((*sorted(words[1:3]), number(words[3]), words[3]))
+    result = list(cards_)
+    for serial, (index, (first, second, _, value)) in enumerate(zip(found, sorted(parts))):
+        result[index] = f"C{serial} {first} {second} {value}"
+    return result
+
+
 def name_devices(extracted, schematic):
     """The extracted netlist of one card per finger with each set of parallel fingers merged into one device.
     A set that matches one schematic device alone, by model, length and nets, takes that device's name and
@@ -144,7 +160,7 @@ def name_devices(extracted, schematic):
     if not any(line.lstrip().lower().startswith(".subckt") for line in lines):
         raise OnagerError("extracted: no .subckt line")
     named = {key: names[0] for key, names in index.items() if len(names) == 1}
-    result = merge(lines, named, forms)
+    result = capacitors(merge(lines, named, forms))
     taken = [card.split()[0] for card in result if transistor(card)]
     return "\n".join(result) + "\n", sorted(name for name in taken if name in forms)
 

@@ -71,9 +71,36 @@ def test_shorted_fingers_are_dropped_and_other_cards_kept():
     assert not any(" m=" in line.lower() for line in cards(text))
 
 
+def with_capacitors(*lines):
+    return FINGERS.replace("C0 out vss 1.5f", "\n".join(lines))
+
+
+def test_capacitors_come_out_the_same_in_any_order():
+    first, _ = name_devices(with_capacitors("C0 vss out 1.5f", "C1 tail f1 0.2f", "C2 f1 bias 0"), SCHEMATIC)
+    second, _ = name_devices(with_capacitors("C7 bias f1 0", "C8 out vss 1.5f", "C9 f1 tail 0.2f"), SCHEMATIC)
+    assert first == second
+    assert [line for line in cards(first) if line.startswith("C")] == ["C0 bias f1 0", "C1 f1 tail 0.2f",
+                                                                      "C2 out vss 1.5f"]
+
+
+def test_capacitors_of_the_same_nets_order_by_value():
+    text, _ = name_devices(with_capacitors("C0 out vss 2f", "C1 vss out 1.5f"), SCHEMATIC)
+    assert [line for line in cards(text) if line.startswith("C")] == ["C0 out vss 1.5f", "C1 out vss 2f"]
+
+
 # ----------------------------------------------------------------------------
 # Broken inputs
 # ----------------------------------------------------------------------------
+
+def test_a_capacitor_without_a_value_fails():
+    with pytest.raises(OnagerError, match="not a capacitor"):
+        name_devices(with_capacitors("C0 out vss"), SCHEMATIC)
+
+
+def test_a_garbled_capacitance_fails():
+    with pytest.raises(OnagerError, match="not a number"):
+        name_devices(with_capacitors("C0 out vss 1.5ff"), SCHEMATIC)
+
 
 def test_a_schematic_without_transistors_fails():
     with pytest.raises(OnagerError, match="no transistor"):

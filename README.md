@@ -176,11 +176,13 @@ python3 blocks/ota/sizing.py --kit ihp-sg13g2   # equations and input window, se
 
 On SKY130 `make ota` also extracts the layout with Magic through
 `blocks/ota/extract.tcl`, one card per finger, and `python -m
-onager.extraction` merges the parallel fingers. Each set that matches one
-schematic device alone takes that device's name and its form, of `nf`
-fingers or of `mult` units, so that the testbenches' current probes find
-it and the kit's models see the schematic's device. `signoff/ota_sky130.toml` names
-this netlist as the cell's extraction, and every row runs on it.
+onager.extraction` merges the parallel fingers and writes the parasitic
+capacitors in order of their nets, as Magic's own order changes from build
+to build. Each set that matches one schematic device alone takes that
+device's name and its form, of `nf` fingers or of `mult` units, so that
+the testbenches' current probes find it and the kit's models see the
+schematic's device. `signoff/ota_sky130.toml` names this netlist as the
+cell's extraction, and every row runs on it.
 
 The testbenches are plain ngspice decks in `benches/`, with the
 kit-specific ones and each kit's input level in `benches/sky130/` and
